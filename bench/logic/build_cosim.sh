@@ -1,0 +1,28 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+out=$root/build/cosim
+die() { echo "build_cosim: $*" >&2; exit 1; }
+
+command -v ngspice >/dev/null || die "ngspice is not on PATH"
+command -v verilator >/dev/null || die "verilator is not on PATH"
+
+rm -rf "$out"
+mkdir -p "$out"
+cd "$out"
+
+# vlnggen names its output after a .v source; with only .sv sources the
+# base name is empty, so it writes .so and _obj_dir. The -- keeps ngspice
+# from parsing the Verilator options.
+ngspice -- vlnggen --top-module zintap_cosim "$root"/rtl/*.sv > vlnggen.log 2>&1 ||
+    die "vlnggen failed (see $out/vlnggen.log)"
+[ -f .so ] || die "vlnggen made no library (see $out/vlnggen.log)"
+mv .so zintap_cosim.so
+
+# one 27-bit input and one 24-bit output
+grep -q 'VL_DATA(,din,26,0)' _obj_dir/inputs.h || die "inputs.h does not hold din[26:0]"
+grep -q 'VL_DATA(,dout,23,0)' _obj_dir/outputs.h || die "outputs.h does not hold dout[23:0]"
+[ "$(grep -c VL_DATA _obj_dir/inputs.h)" = 1 ] || die "inputs.h holds more than din"
+[ "$(grep -c VL_DATA _obj_dir/outputs.h)" = 1 ] || die "outputs.h holds more than dout"
+echo "build_cosim: $out/zintap_cosim.so" >&2

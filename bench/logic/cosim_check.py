@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+import sys
+
+PERIOD = 20e-9          # reference period
+VDD = 1.8
+
+
+PRESET_WRITE = 90      # ckr edge of the last preset write
+
+
+def bus_schedule():
+    """(cycle, we, hi, addr, byte) for each ckr rising edge that writes."""
+    groups = [
+        (4, [(0, 0x04F4),     # CTRL: manual override, N 15, wait 4
+             (2, 0x0007),     # BAND 7
+             (3, 0x2080),     # FINE 32.5
+             (0, 0x04F7)]),   # CTRL: enable, start, manual override
+        (40, [(3, 0x2088)]),  # FINE 32.53125, tracking code 4.25
+        # Loop preset: start in tracking at band 11, FINE 33.40625, g = 1.0,
+        # lock count 16, window 1
+        (PRESET_WRITE - 11, [(0, 0x04F4), (2, 0x000B), (3, 0x2168), (4, 0x0020),
+                             (6, 0x1001), (0, 0x04FB)]),
+    ]
+    rows = []
+    for cycle, writes in groups:
+        for addr, word in writes:
+            rows.append((cycle, 1, 1, 0, word >> 8))
+            rows.append((cycle + 1, 1, 0, addr, word & 0xFF))
+            cycle += 2
+    return rows
+
+
+def pwl(levels, name):
+    """Piecewise-linear source that holds levels[k] around ckr edge k."""
+    points = ["0 0"]
+    last = 0
+    for k, level in enumerate(levels):
+        if level != last:
+            t = k * PERIOD + 1e-9          # change 9 ns before the ckr edge
+            points.append(f"{t - 0.1e-9:.4e} {last * VDD}")
+            points.append(f"{t:.4e} {level * VDD}")
+            last = level
+    return f"v{name} {name} 0 pwl({' '.join(points)})"
+
+
+def deck(so_path, cycles):
+    rows = {r[0]: r for r in bus_schedule()}
+    bits = {"we": [], "hi": []}
+    for i in range(3):
+        bits[f"a{i}"] = []
+    for i in range(8):
+        bits[f"b{i}"] = []
+    for k in range(cycles):
+        _, we, hi, addr, byte = rows.get(k, (k, 0, 0, 0, 0))
+        bits["we"].append(we)
+        bits["hi"].append(hi)
+        for i in range(3):
+            bits[f"a{i}"].append((addr >> i) & 1)
+        for i in range(8):
+            bits[f"b{i}"].append((byte >> i) & 1)
+    inputs = (["rstn", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)] + ["up", "dn", "lead"]
+              + ["we", "hi", "a2", "a1", "a0"] + [f"b{i}" for i in range(7, -1, -1)])
+    outputs = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(5, -1, -1)]
+               + [f"trk{i}" for i in range(2, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
+               + ["divrst", "biasen", "dcoen", "outen", "lock", "st2", "st1", "st0"])
+    lines = [
+        "zintap_cosim manual override check",
+        f"vrstn rstn 0 pwl(0 0 50n 0 50.1n {VDD})",
+        # ckr rises at 10 ns, the middle of the reference period
+        f"vckr ckr 0 pulse(0 {VDD} 10n 50p 50p 9.95n 20n)",
+        "vfb fb 0 0",
+        "vq7 q7 0 0", "vq6 q6 0 0", "vq5 q5 0 0", "vq4 q4 0 0",
+        f"vq3 q3 0 {VDD}", f"vq2 q2 0 {VDD}", f"vq1 q1 0 {VDD}", f"vq0 q0 0 {VDD}",
+        "vup up 0 0", "vdn dn 0 0", "vlead lead 0 0",
+    ]
+    for name, levels in bits.items():
+        lines.append(pwl(levels, name))
+    lines += [
+        ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)",
+        ".model dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p)",
+        f".model logic d_cosim simulation=\"{so_path}\" delay=10p",
+        f"ain [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] adc",
+        f"alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('o_' + n for n in outputs)}] logic",
+        f"aout [{' '.join('o_' + n for n in outputs)}] [{' '.join(outputs)}] dac",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran 0.2n {cycles * PERIOD * 1e9:.0f}n",
+        "wrdata cosim_check.dat " + " ".join(f"v({n})" for n in outputs),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check(path, cycles):
+    with open(path) as f:
+        header = f.readline().split()
+        table = [list(map(float, line.split())) for line in f if line.strip()]
+    if not table:
+        sys.exit("cosim_check: empty waveform table")
+    col = {name: i for i, name in enumerate(header)}
+
+    def value(row, names):
+        v = 0
+        for n in names:
+            v = (v << 1) | (row[col[f"v({n})"]] > 0.9)
+        return v
+
+    samples = []
+    for k in range(cycles - 1):
+        t = k * PERIOD + 19e-9               # just before ckr edge k + 1
+        row = min(table, key=lambda r: abs(r[0] - t))
+        samples.append({
+            "band": value(row, [f"band{i}" for i in range(3, -1, -1)]),
+            "fine": value(row, [f"fine{i}" for i in range(5, -1, -1)]),
+            "trk": value(row, [f"trk{i}" for i in range(2, -1, -1)]),
+            "p": value(row, [f"p{i}" for i in range(2, -1, -1)]),
+            "divrst": value(row, ["divrst"]),
+            "en": value(row, ["biasen", "dcoen", "outen"]),
+            "state": value(row, ["st2", "st1", "st0"]),
+            "lock": value(row, ["lock"]),
+        })
+    for k, s in enumerate(samples):
+        print(f"{k:3d} {s}", file=sys.stderr)
+    fails = []
+    steady = samples[25:40]
+    dither = samples[46:PRESET_WRITE - 11]
+    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] != 4 for s in steady):
+        fails.append("FINE 32.5: band 7, fine 32, tracking 4")
+    if any(s["state"] != 6 or s["en"] != 7 or s["divrst"] != 0 or s["p"] != 7 for s in steady):
+        fails.append("manual state with bias, DCO and output on, divider running at N = 15")
+    fives = sum(s["trk"] == 5 for s in dither)
+    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] not in (4, 5) for s in dither) \
+            or abs(fives / len(dither) - 0.25) > 0.05:
+        fails.append(f"FINE 32.53125: tracking 4 and 5, a quarter fives ({fives}/{len(dither)})")
+    # Preset: WAIT from the next edge, TRACK and the divider released five
+    # edges later, lock after 2 ignored and 16 good samples
+    w = PRESET_WRITE
+    release = next((k for k in range(w, len(samples)) if samples[k]["divrst"] == 0), None)
+    locked = next((k for k in range(w, len(samples)) if samples[k]["lock"]), None)
+    tracking = samples[w + 8:]
+    fours = sum(s["trk"] == 4 for s in tracking)
+    if samples[w + 1]["state"] != 1 or release != w + 6 or samples[w + 6]["state"] != 5:
+        fails.append(f"preset: WAIT at {w + 1}, TRACK and divider release at {w + 6} (release at {release})")
+    if locked is None or locked != w + 6 + 18:
+        fails.append(f"preset: lock 18 cycles after the release (at {locked})")
+    if any(s["band"] != 11 or s["fine"] != 33 or s["trk"] not in (3, 4) or s["en"] != 7 for s in tracking) \
+            or abs(fours / len(tracking) - 0.25) > 0.07:
+        fails.append(f"preset: band 11, fine 33, tracking 3 and 4, a quarter fours ({fours}/{len(tracking)})")
+    for f in fails:
+        print(f"cosim_check: failed: {f}", file=sys.stderr)
+    print(f"cosim_failures = {len(fails)}")
+    return len(fails)
+
+
+if __name__ == "__main__":
+    mode, cycles = sys.argv[1], int(sys.argv[3])
+    if mode == "deck":
+        sys.stdout.write(deck(sys.argv[2], cycles))
+    else:
+        sys.exit(1 if check(sys.argv[2], cycles) else 0)

@@ -1,0 +1,30 @@
+#!/bin/bash
+set -euo pipefail
+# No corner bears at RTL, and under signoff the corner variables may be absent.
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    export SIGNOFF_HEADER=${SIGNOFF_HEADER:-} SIGNOFF_NETLIST=${SIGNOFF_NETLIST:-}
+    export SIGNOFF_CORNER=${SIGNOFF_CORNER:-tt} SIGNOFF_VDD=${SIGNOFF_VDD:-1.8} SIGNOFF_TEMP=${SIGNOFF_TEMP:-27}
+fi
+source "$(dirname "$0")/../common/env.sh" logic
+
+command -v verilator >/dev/null || die "verilator is not on PATH"
+bench=$ROOT/bench/logic
+
+# CLOSED-LOOP BENCH
+rm -rf "$RUN_DIR/obj"
+verilator --cc --exe --build -j 1 -O2 -CFLAGS -O2 -Wno-fatal --top-module zintap_logic \
+    -Mdir "$RUN_DIR/obj" -o tb_loop "$ROOT"/rtl/zintap_*.sv "$bench/tb_loop.cpp" \
+    > "$RUN_DIR/verilator.log" 2>&1 || die "verilator build failed (see $RUN_DIR/verilator.log)"
+"$RUN_DIR/obj/tb_loop" "$RUN_DIR" > "$RUN_DIR/tb_loop.out" 2> "$RUN_DIR/tb_loop.log" ||
+    die "tb_loop failed (see $RUN_DIR/tb_loop.log)"
+cat "$RUN_DIR/tb_loop.log" >&2
+for figure in failures lms_fail_flagged latency_cycles; do
+    grep -qE "^$figure = -?[0-9]+$" "$RUN_DIR/tb_loop.out" || die "tb_loop gave no $figure"
+done
+
+# RESET TEST
+RESET_TEST_DIR=$RUN_DIR/reset bash "$bench/reset_test.sh" > "$RUN_DIR/reset.out" ||
+    die "reset test failed"
+grep -qE '^reset_unknown_outputs = [0-9]+$' "$RUN_DIR/reset.out" || die "reset test gave no figure"
+
+cat "$RUN_DIR/tb_loop.out" "$RUN_DIR/reset.out"

@@ -1,0 +1,486 @@
+#include "Vzintap_logic.h"
+#include "Vzintap_logic___024root.h"
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <deque>
+#include <memory>
+#include <random>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+constexpr double kRefPeriod = 20e-9;
+constexpr int kStateSearch = 2, kStateAcquire = 3, kStateCalibrate = 4, kStateTrack = 5;
+
+// PLANT
+// Linear DCO, multi-modulus divider with restart, flash TDC and tri-state
+// PFD with arbiter, all referred to the reference edges at k * 20 ns.
+struct Plant {
+    double f0 = 370e6;          // band 0, fine 0
+    double band_step = 47e6;
+    double fine_step = 0.95e6;
+    double tdc_step = 12e-12;
+    double divider_delay = 150e-12;
+    double drift_per_cycle = 0;  // Hz a reference cycle, added to f0
+    double release_offset = NAN; // first feedback edge error; NAN: random DCO phase
+    int ratio = 15;
+
+    double theta = 0;            // DCO cycles since the last feedback edge
+    double freq = 0;
+    bool held = true;
+    int pfd = 0;                 // +1 up, -1 dn
+    bool lead = false;
+    uint8_t sampled = 0x0F;
+    double last_error = 0;       // feedback edge minus nearest reference edge
+    long fb_edges = 0;
+    std::mt19937 rng{12345};
+
+    double frequency(int band, int fine, int trk) const {
+        return f0 + band * band_step + (fine + trk / 8.0) * fine_step;
+    }
+
+    uint8_t tdc(double t) const {
+        uint8_t q = 0;
+        for (int i = 0; i < 8; i++) {
+            double x = (t - (i - 3.5) * tdc_step) / kRefPeriod;
+            if (x - std::floor(x) < 0.5) q |= uint8_t(1u << i);
+        }
+        return q;
+    }
+
+    void pfd_ref() { if (pfd == 0) lead = true; if (pfd < 1) pfd++; }
+    void pfd_fb() { if (pfd == 0) lead = false; if (pfd > -1) pfd--; }
+
+    void release() {
+        std::uniform_real_distribution<double> phase(0.0, 1.0);
+        double dco_phase = freq > 0 ? phase(rng) / freq : 0;
+        double offset = std::isnan(release_offset) ? divider_delay + dco_phase : release_offset;
+        // First edge one reference period plus offset after the release
+        theta = ratio - freq * (kRefPeriod + offset);
+        held = false;
+        pfd = 0;
+        lead = false;
+    }
+};
+
+struct Bench {
+    std::unique_ptr<VerilatedContext> context;
+    std::unique_ptr<Vzintap_logic> dut;
+    Plant plant;
+    long cycle = 0;
+    double time = 0;
+    std::deque<std::pair<int, uint16_t>> writes;
+    bool q_override = false;
+    uint8_t q_forced = 0x0F;
+    FILE* trace = nullptr;
+
+    explicit Bench(const std::string& trace_path) {
+        context = std::make_unique<VerilatedContext>();
+        dut = std::make_unique<Vzintap_logic>(context.get());
+        trace = std::fopen(trace_path.c_str(), "w");
+        if (trace)
+            std::fprintf(trace, "cycle state band fine trk div_rst lock q_count error_ps freq_mhz "
+                                "gear overflow_run lms_phase k g\n");
+        dut->clk = 0;
+        dut->rst_n = 0;
+        dut->fb = 0;
+        dut->q = 0x0F;
+        dut->up = dut->dn = dut->lead = 0;
+        dut->bus_we = 0;
+        dut->bus_addr = 0;
+        dut->bus_wdata = 0;
+        dut->eval();
+        for (int i = 0; i < 3; i++) step();
+        dut->rst_n = 1;
+        dut->eval();
+        for (int i = 0; i < 3; i++) step();
+    }
+
+    ~Bench() {
+        if (trace) std::fclose(trace);
+        dut->final();
+    }
+
+    void write(int address, uint16_t value) { writes.emplace_back(address, value); }
+
+    uint16_t read(int address) {
+        dut->bus_addr = address;
+        dut->eval();
+        return dut->bus_rdata;
+    }
+
+    void fb_pulse() {
+        dut->fb = 1;
+        dut->eval();
+        dut->fb = 0;
+        dut->eval();
+    }
+
+    void advance(double until) {
+        Plant& p = plant;
+        while (!p.held && p.freq > 0) {
+            double edge = time + (p.ratio - p.theta) / p.freq;
+            if (edge > until) break;
+            time = edge;
+            p.theta = 0;
+            p.fb_edges++;
+            p.sampled = p.tdc(edge);
+            p.last_error = edge - std::round(edge / kRefPeriod) * kRefPeriod;
+            p.pfd_fb();
+            fb_pulse();
+        }
+        if (!p.held && p.freq > 0) p.theta += p.freq * (until - time);
+        time = until;
+    }
+
+    int popcount(uint8_t q) const { int n = 0; for (int i = 0; i < 8; i++) n += (q >> i) & 1; return n; }
+
+    // One reference period: reference edge (ckr falls), half a period,
+    // ckr rises, half a period.
+    void step() {
+        Plant& p = plant;
+        double ref_edge = cycle * kRefPeriod;
+        advance(ref_edge);
+        p.f0 += p.drift_per_cycle;
+        dut->clk = 0;
+        dut->eval();
+        // divider restart retimed by the reference
+        bool rst = dut->div_rst;
+        if (p.held && !rst && dut->rst_n) p.release();
+        else if (!p.held && rst) { p.held = true; p.pfd = 0; p.lead = false; }
+        else if (!p.held) p.pfd_ref();
+
+        advance(ref_edge + kRefPeriod / 2);
+
+        if (!writes.empty()) {
+            dut->bus_we = 1;
+            dut->bus_addr = writes.front().first;
+            dut->bus_wdata = writes.front().second;
+            writes.pop_front();
+        }
+        dut->clk = 1;
+        dut->eval();
+        dut->bus_we = 0;
+
+        // retiming flops on ckr
+        dut->q = q_override ? q_forced : p.sampled;
+        dut->up = p.pfd == 1;
+        dut->dn = p.pfd == -1;
+        dut->lead = p.lead;
+        dut->eval();
+        p.freq = dut->dco_en ? p.frequency(dut->band, dut->fine, dut->trk) : 0;
+
+        // Internal signals by their Verilator names, for the trace only
+        if (trace) {
+            auto* root = dut->rootp;
+            std::fprintf(trace, "%ld %d %d %d %d %d %d %d %.1f %.4f %d %d %d %d %d\n", cycle, dut->state,
+                         dut->band, dut->fine, dut->trk, dut->div_rst, dut->lock, popcount(dut->q),
+                         p.last_error * 1e12, p.freq * 1e-6, root->zintap_logic__DOT__gear,
+                         root->zintap_logic__DOT__u_filter__DOT__overflow_run,
+                         root->zintap_logic__DOT__u_lms__DOT__phase, root->zintap_logic__DOT__u_lms__DOT__k,
+                         root->zintap_logic__DOT__u_lms__DOT__gain_acc >> 8);
+        }
+        cycle++;
+    }
+
+    // Run until cond holds or limit cycles pass; returns the cycle or -1
+    template <typename Cond>
+    long run_until(long limit, Cond cond) {
+        for (long i = 0; i < limit; i++) {
+            step();
+            if (cond()) return cycle;
+        }
+        return -1;
+    }
+};
+
+uint16_t ctrl_word(bool enable, bool start, bool manual, bool track, int ratio, int wait) {
+    return uint16_t(enable | start << 1 | manual << 2 | track << 3 | ratio << 4 | wait << 8);
+}
+
+struct Results {
+    int checks = 0;
+    std::vector<std::string> misses;
+    void expect(bool ok, const std::string& name, const std::string& detail = "") {
+        checks++;
+        if (!ok) {
+            misses.push_back(name);
+            std::fprintf(stderr, "MISS %s %s\n", name.c_str(), detail.c_str());
+        } else {
+            std::fprintf(stderr, "ok   %s %s\n", name.c_str(), detail.c_str());
+        }
+    }
+};
+
+std::string run_dir = ".";
+
+// Fine code, with fraction, that puts the DCO exactly on N * f_ref in a band
+double lock_code(const Plant& p, int band) {
+    return (p.ratio * 50e6 - p.f0 - band * p.band_step) / p.fine_step;
+}
+
+// Preset in tracking, as the transistor loop starts: band, fine with its
+// fraction, g = 1, lock count 16.
+void preset_case(Results& r, const std::string& name, double offset) {
+    Bench b(run_dir + "/trace_" + name + ".txt");
+    b.plant.ratio = 15;
+    b.plant.release_offset = offset;
+    int band = 7;
+    double code = lock_code(b.plant, band);
+    uint16_t fine = uint16_t(std::lround(code * 256));
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, band);
+    b.write(3, fine);
+    b.write(4, 32);
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long release = b.run_until(40, [&] { return !b.dut->div_rst; });
+    r.expect(release > 0 && b.dut->state == kStateTrack, name + ".enters_track");
+    long locked = b.run_until(60, [&] { return b.dut->lock; });
+    long after = locked - release;
+    r.expect(locked > 0 && after <= 48, name + ".lock_within_50_cycles",
+             "lock " + std::to_string(after) + " cycles after release");
+    // Stays locked with every code near the centre
+    int worst = 0;
+    for (int i = 0; i < 200; i++) {
+        b.step();
+        worst = std::max(worst, std::abs(b.popcount(b.dut->q) - 4));
+        if (!b.dut->lock) break;
+    }
+    r.expect(b.dut->lock && worst <= 1, name + ".holds_lock", "worst code offset " + std::to_string(worst));
+}
+
+// Cold start at N = 10, then 10 to 15 to 10 while locked
+void ratio_case(Results& r) {
+    Bench b(run_dir + "/trace_ratio.txt");
+    b.plant.ratio = 10;
+    b.write(0, ctrl_word(true, true, false, false, 10, 50));
+    bool saw_search = false, saw_calibrate = false;
+    long locked = b.run_until(4000, [&] {
+        saw_search |= b.dut->state == kStateSearch;
+        saw_calibrate |= b.dut->state == kStateCalibrate;
+        return b.dut->lock;
+    });
+    r.expect(locked > 0 && saw_search && saw_calibrate, "ratio.cold_start_lock_n10",
+             "lock at cycle " + std::to_string(locked) + ", band " + std::to_string(b.dut->band));
+    std::fprintf(stderr, "     cold start: lock at %.2f us, g = %d\n", locked * 0.02, b.read(4) >> 8);
+    int band10 = b.dut->band;
+
+    // A ratio outside 10..15 is refused and flagged, and the loop stays
+    b.write(0, ctrl_word(true, false, false, false, 9, 50));
+    for (int i = 0; i < 4; i++) b.step();
+    r.expect((b.read(1) & 0x10) && b.dut->div_p == 2 && b.dut->lock && b.dut->state == kStateTrack,
+             "ratio.refuses_9");
+
+    for (int ratio : {15, 10}) {
+        for (int i = 0; i < 50; i++) b.step();
+        b.plant.ratio = ratio;   // the divider follows div_p at once
+        b.write(0, ctrl_word(true, false, false, false, ratio, 50));
+        long search = b.run_until(4, [&] { return b.dut->state == kStateSearch; });
+        r.expect(search > 0 && !b.dut->lock, "ratio.to_" + std::to_string(ratio) + "_restarts_search");
+        bool calibrated = false;
+        long again = b.run_until(4000, [&] {
+            calibrated |= b.dut->state == kStateCalibrate;
+            return b.dut->lock;
+        });
+        double f = b.plant.frequency(b.dut->band, b.dut->fine, b.dut->trk);
+        r.expect(again > 0 && calibrated && b.dut->div_p == ratio - 8, "ratio.to_" + std::to_string(ratio) + "_relocks",
+                 "lock after " + std::to_string(again - search) + " cycles, band " + std::to_string(b.dut->band) +
+                 ", f " + std::to_string(f * 1e-6) + " MHz, g " + std::to_string(b.read(4) >> 8));
+        if (ratio == 10) r.expect(b.dut->band == band10, "ratio.back_to_n10_band");
+    }
+}
+
+// DCO gain far outside the range of g (8x below or above it): the
+// calibration must end in lms_fail, and the loop must not claim lock
+int calibration_fail_case(Results& r) {
+    int flagged = 1;
+    for (double scale : {1.0 / 16, 16.0}) {
+        Bench b(run_dir + (scale < 1 ? "/trace_lms_fail_low.txt" : "/trace_lms_fail_high.txt"));
+        std::string name = scale < 1 ? "lms_fail.dco_gain_low" : "lms_fail.dco_gain_high";
+        b.plant.ratio = 15;
+        b.plant.fine_step = 0.95e6 * scale;
+        b.plant.f0 = 750e6 - 7 * b.plant.band_step - 32.5 * b.plant.fine_step;
+        b.write(0, ctrl_word(true, true, false, false, 15, 50));
+        long done = b.run_until(6000, [&] { return (b.read(1) & 0x4) != 0; });
+        bool seen = done > 0;
+        bool locked = false;
+        for (int i = 0; i < 200; i++) { b.step(); locked |= b.dut->lock; }
+        uint16_t status = b.read(1);
+        r.expect(seen, name + ".flagged", "at cycle " + std::to_string(done) + ", status " + std::to_string(status));
+        r.expect(!locked && !(status & 0x20), name + ".no_lock_unconverged");
+        if (!seen) flagged = 0;
+    }
+    return flagged;
+}
+
+// Code change after a TDC step, in ckr cycles from the edge that retimes q
+int latency_case(Results& r) {
+    Bench b(run_dir + "/trace_latency.txt");
+    b.q_override = true;
+    b.q_forced = 0x0F;
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(3, 0x2000);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    for (int i = 0; i < 40; i++) b.step();
+    int before = b.dut->fine * 8 + b.dut->trk;
+    b.q_forced = 0xFF;       // retimed at the next ckr edge
+    long retimed = b.cycle;
+    long changed = b.run_until(8, [&] { return b.dut->fine * 8 + b.dut->trk != before; });
+    int latency = changed > 0 ? int(changed - retimed) - 1 : -1;
+    r.expect(latency == 1, "latency.one_cycle", std::to_string(latency) + " cycles");
+    return latency;
+}
+
+// Drift after lock: the fine code rails, the status bit rises, the band
+// stays, and the loss of lock at the rail goes back to the band search.
+void drift_case(Results& r) {
+    Bench b(run_dir + "/trace_drift.txt");
+    b.plant.ratio = 15;
+    b.plant.release_offset = 20e-12;
+    int band = 7;
+    uint16_t fine = uint16_t(std::lround(lock_code(b.plant, band) * 256));
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, band);
+    b.write(3, fine);
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long locked = b.run_until(100, [&] { return b.dut->lock; });
+    r.expect(locked > 0, "drift.locks");
+    b.plant.drift_per_cycle = -5e3;   // the DCO slows 0.25 MHz a microsecond
+    long railed = b.run_until(8000, [&] { return (b.read(1) & 0x8) != 0; });
+    r.expect(railed > 0 && b.dut->band == band && b.dut->state == kStateTrack, "drift.rail_flag_band_kept",
+             "rail at cycle " + std::to_string(railed));
+    long search = b.run_until(2000, [&] { return b.dut->state == kStateSearch; });
+    r.expect(search > 0 && (b.read(1) & 0x2), "drift.loss_at_rail_restarts_search");
+    b.plant.drift_per_cycle = 0;
+    long again = b.run_until(4000, [&] { return b.dut->lock; });
+    r.expect(again > 0 && b.dut->band != band, "drift.relocks_in_another_band",
+             "band " + std::to_string(b.dut->band));
+}
+
+// Band and fine search for targets across two bands at N = 10 and 15: the
+// chosen band holds the target inside its fine range, and the search code is
+// within 5 LSB of the exact code. The starting phase of up to a DCO period
+// makes the last fine steps unsure within about 2 LSB of the target.
+void search_case(Results& r) {
+    int misses = 0, worst = 0;
+    for (int ratio : {10, 15})
+        for (int position = 0; position < 40; position++) {
+            Bench b("/dev/null");
+            b.plant.ratio = ratio;
+            b.plant.rng.seed(position + 1);
+            b.plant.f0 = 370e6 + position * 0.05 * b.plant.band_step;
+            b.write(0, ctrl_word(true, true, false, false, ratio, 50));
+            long acquire = b.run_until(1000, [&] { return b.dut->state == kStateAcquire; });
+            double exact = lock_code(b.plant, b.dut->band);
+            int offset = int(std::lround(std::abs(b.dut->fine + b.dut->trk / 8.0 - exact)));
+            bool ok = acquire > 0 && exact >= 2 && exact <= 61 && offset <= 5;
+            if (!ok) {
+                misses++;
+                std::fprintf(stderr, "     search N %d position %d: band %d fine %d, exact code %.2f\n", ratio,
+                             position, b.dut->band, b.dut->fine, exact);
+            }
+            worst = std::max(worst, offset);
+        }
+    r.expect(misses == 0, "search.targets_across_bands",
+             std::to_string(misses) + " of 80 missed, worst offset " + std::to_string(worst) + " LSB");
+}
+
+// Cold starts over N and over the spread of the TDC step and the DCO gain:
+// lock, and g within 20% of the value that gives the target loop gain
+void spread_case(Results& r) {
+    double worst_lock = 0, worst_gain = 1;
+    for (double tdc : {7e-12, 12e-12, 21e-12})
+        for (double scale : {0.7, 1.0, 1.35})
+            for (int ratio = 10; ratio <= 15; ratio++) {
+                Bench b("/dev/null");
+                b.plant.ratio = ratio;
+                b.plant.tdc_step = tdc;
+                b.plant.fine_step = 0.95e6 * scale;
+                b.plant.band_step = 47e6 * scale;
+                b.plant.f0 = 370e6 + 0.33 * b.plant.band_step;
+                b.write(0, ctrl_word(true, true, false, false, ratio, 50));
+                long locked = b.run_until(2000, [&] { return b.dut->lock; });
+                double ideal = 32 * 2.113 * ratio * 2.5e15 * tdc / b.plant.fine_step;
+                double gain = (b.read(4) >> 8) / ideal;
+                char name[64];
+                std::snprintf(name, sizeof name, "spread.n%d_tdc%.0f_dco%.2f", ratio, tdc * 1e12, scale);
+                char detail[96];
+                std::snprintf(detail, sizeof detail, "lock %.2f us, g %.2f of ideal", locked * 0.02, gain);
+                r.expect(locked > 0 && std::abs(gain - 1) <= 0.2, name, detail);
+                if (locked > 0) worst_lock = std::max(worst_lock, locked * 0.02);
+                if (std::abs(gain - 1) > std::abs(worst_gain - 1)) worst_gain = gain;
+            }
+    std::fprintf(stderr, "     spread: slowest lock %.2f us, worst g %.2f of ideal\n", worst_lock, worst_gain);
+}
+
+// Cold starts over ratios and plant spreads; a survey, not a check
+void survey(int argc, char** argv) {
+    bool one = argc > 6;
+    for (double tdc : {7e-12, 12e-12, 21e-12})
+        for (double fine_scale : {0.7, 1.0, 1.35})
+            for (int ratio = 10; ratio <= 15; ratio++)
+                for (double shift : {0.0, 0.33, 0.66}) {
+                    if (one && (std::abs(tdc * 1e12 - std::atof(argv[3])) > 0.1 ||
+                                std::abs(fine_scale - std::atof(argv[4])) > 0.01 || ratio != std::atoi(argv[5]) ||
+                                std::abs(shift - std::atof(argv[6])) > 0.01))
+                        continue;
+                    Bench b(one ? run_dir + "/trace_survey.txt" : "/dev/null");
+                    b.plant.ratio = ratio;
+                    b.plant.tdc_step = tdc;
+                    b.plant.fine_step = 0.95e6 * fine_scale;
+                    b.plant.band_step = 47e6 * fine_scale;
+                    b.plant.f0 = 370e6 * fine_scale + shift * b.plant.band_step;
+                    b.write(0, ctrl_word(true, true, false, false, ratio, 50));
+                    long t_search = -1, t_acquire = -1, t_calibrate = -1, t_track = -1;
+                    long locked = b.run_until(5000, [&] {
+                        int st = b.dut->state;
+                        if (st == kStateSearch && t_search < 0) t_search = b.cycle;
+                        if (st == kStateAcquire && t_acquire < 0) t_acquire = b.cycle;
+                        if (st == kStateCalibrate && t_calibrate < 0) t_calibrate = b.cycle;
+                        if (st == kStateTrack && t_track < 0) t_track = b.cycle;
+                        return b.dut->lock;
+                    });
+                    uint16_t status = b.read(1);
+                    double f = b.plant.frequency(b.dut->band, b.dut->fine, b.dut->trk);
+                    std::printf("tdc %2.0f fine %.2f N %d shift %.2f: lock %6.2f us search %3ld acquire %4ld "
+                                "calibrate %4ld band %2d fine %2d g %3d ideal %5.1f status %04x f_err %.3f%%\n",
+                                tdc * 1e12, fine_scale, ratio, shift, locked * 0.02,
+                                t_acquire - t_search, t_calibrate - t_acquire, t_track - t_calibrate,
+                                b.dut->band, b.dut->fine, b.read(4) >> 8,
+                                32 * 2.113 * ratio * 2.5e15 * tdc / b.plant.fine_step, status,
+                                (f / (ratio * 50e6) - 1) * 100);
+                }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc > 1) run_dir = argv[1];
+    if (argc > 2 && std::string(argv[2]) == "survey") {
+        survey(argc, argv);
+        return 0;
+    }
+    Results r;
+    preset_case(r, "preset_late_50ps", 50e-12);
+    preset_case(r, "preset_early_50ps", -50e-12);
+    ratio_case(r);
+    int flagged = calibration_fail_case(r);
+    int latency = latency_case(r);
+    drift_case(r);
+    search_case(r);
+    spread_case(r);
+    std::fprintf(stderr, "%d checks, %zu missed\n", r.checks, r.misses.size());
+    for (const auto& m : r.misses) std::fprintf(stderr, "missed: %s\n", m.c_str());
+    std::printf("failures = %zu\n", r.misses.size());
+    std::printf("lms_fail_flagged = %d\n", flagged);
+    if (latency >= 0) std::printf("latency_cycles = %d\n", latency);
+    return 0;
+}

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Writes the ngspice decks of the loop bench: the closed loop and the preset DCO run."""
+
+import argparse
+import sys
+
+REF_PERIOD = 20e-9
+REF_EDGE = 200e-12          # 10-90% of the reference source
+REF_R = 50                  # source impedance of the reference
+BUS_SETUP = 2e-9            # bus changes this long after a reference rising edge
+BRIDGE_DELAY = "10p"        # every bridge and the co-simulation, set explicitly
+DAC_EDGE = "60p"
+
+COSIM_IN = (["rst_n", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)]
+            + ["up", "dn", "lead", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"]
+            + [f"bus_b{i}" for i in range(7, -1, -1)])
+COSIM_OUT = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(5, -1, -1)]
+             + [f"trk{i}" for i in range(2, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
+             + ["div_rst", "bias_en", "dco_en", "out_en", "lock", "state2", "state1", "state0"])
+TO_BLOCKS = [name for name in COSIM_OUT if name not in ("lock", "state2", "state1", "state0")]
+FROM_BLOCKS = ["ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]
+BENCH_DRIVEN = ["rst_n", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"] + [f"bus_b{i}" for i in range(8)]
+
+
+def reference_pwl(start, cycles, step_after, step):
+    """Rising edges at start + k*T, delayed by `step` from edge `step_after` + 1 on."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        shift = step if k > step_after else 0.0
+        rise = start + k * REF_PERIOD + shift
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_EDGE / 0.8, 1.0), (fall, 1.0), (fall + REF_EDGE / 0.8, 0.0)]
+    return points
+
+
+def pwl_line(name, node, points):
+    body = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
+    return f"v{name} {node} 0 pwl({body})"
+
+
+def bus_points(writes, start, first_cycle):
+    """Byte-wide bus: high byte then low byte, one reference cycle each."""
+    levels = {name: [(0.0, 0)] for name in BENCH_DRIVEN if name != "rst_n"}
+
+    def put(name, time, value):
+        last = levels[name][-1][1]
+        if value != last:
+            levels[name] += [(time, last), (time + 100e-12, value)]
+
+    cycle = first_cycle
+    for address, value in writes:
+        for high in (1, 0):
+            time = start + cycle * REF_PERIOD + BUS_SETUP
+            byte = (value >> 8) & 0xFF if high else value & 0xFF
+            put("bus_we", time, 1)
+            put("bus_hi", time, high)
+            for bit in range(3):
+                put(f"bus_a{bit}", time, (address >> bit) & 1)
+            for bit in range(8):
+                put(f"bus_b{bit}", time, (byte >> bit) & 1)
+            cycle += 1
+    put("bus_we", start + cycle * REF_PERIOD + BUS_SETUP, 0)
+    return levels, cycle
+
+
+def loop_deck(args):
+    writes = [(int(a, 0), int(v, 0)) for a, v in (w.split(":") for w in args.writes.split(","))]
+    levels, last_cycle = bus_points(writes, args.ref_start, args.first_write_cycle)
+    cycles = int(args.tstop / REF_PERIOD) + 3
+    lines = [
+        "* Zintap closed loop, transistor blocks with the logic in d_cosim",
+        f".include {args.header}",
+        f".include {args.stdcells}",
+        f".include {args.netlist}",
+        f".include {args.top}",
+        "",
+        "* SUPPLIES",
+        "vip vdd_ip 0 {vdd}",
+        "vdig vdd_dig 0 {vdd}",
+        "",
+        "* REFERENCE",
+        pwl_line("ref", "ref_src", reference_pwl(args.ref_start, cycles, args.step_after, args.step)),
+        f"rref ref_src ref_in {REF_R}",
+        "",
+        "* IP",
+        "xtop vdd_ip 0 ref_in clk_out " + " ".join(
+            [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
+            + [f"p{i}" for i in range(3)] + ["div_rst", "bias_en", "dco_en", "out_en"]
+            + ["ref", "ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]) + " zintap_top",
+        "cfabric clk_out 0 0.5p",
+        "",
+        "* LOGIC",
+        f".model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f".model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+        f'.model logic d_cosim simulation="{args.cosim}" delay={BRIDGE_DELAY}',
+    ]
+    for name in FROM_BLOCKS:
+        lines.append(f"xin_{name} {name} 0 0 vdd_dig vdd_dig {name}_l sky130_fd_sc_hd__buf_2")
+    for name in BENCH_DRIVEN:
+        lines.append(f"xin_{name} {name}_s 0 0 vdd_dig vdd_dig {name}_l sky130_fd_sc_hd__buf_2")
+    lines.append("ain [" + " ".join(f"{n}_l" for n in COSIM_IN) + "] ["
+                 + " ".join(f"d_{n}" for n in COSIM_IN) + "] to_logic")
+    lines.append("alogic [" + " ".join(f"d_{n}" for n in COSIM_IN) + "] ["
+                 + " ".join(f"o_{n}" for n in COSIM_OUT) + "] logic")
+    lines.append("aout [" + " ".join(f"o_{n}" for n in COSIM_OUT) + "] ["
+                 + " ".join(f"{n}_l" for n in COSIM_OUT) + "] from_logic")
+    for name in TO_BLOCKS:
+        lines.append(f"xout_{name} {name}_l 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
+    lines += ["", "* BENCH STIMULUS",
+              pwl_line("rst_n", "rst_n_s", [(0.0, 0), (args.ref_start + 1.2 * REF_PERIOD, 0),
+                                            (args.ref_start + 1.2 * REF_PERIOD + 100e-12, 1)])]
+    for name, points in levels.items():
+        lines.append(pwl_line(name, f"{name}_s", points))
+    probes = (["v(ref)", "v(fb)", "v(ckr)", "v(clk_out)", "v(lock_l)", "v(div_rst)"]
+              + [f"v(q{i})" for i in range(8)] + [f"v(fine{i})" for i in range(6)]
+              + [f"v(trk{i})" for i in range(3)] + ["v(vdd_ip)", "i(vip)"])
+    lines += [
+        "",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {args.tstep} {args.tstop:.6e} 0 {args.tmax} uic",
+        f"wrdata {args.wrdata} " + " ".join(probes),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    print(f"bus writes end at cycle {last_cycle}", file=sys.stderr)
+    return "\n".join(lines) + "\n"
+
+
+def dco_deck(args):
+    """The DCO with the loop's loads, its codes stepped through segments by kit buffers."""
+    segments = [tuple(float(x) for x in seg.split(":")) for seg in args.segments.split(",")]
+    bits = {f"band{i}": [] for i in range(4)}
+    bits.update({f"fine{i}": [] for i in range(6)})
+    bits.update({f"trk{i}": [] for i in range(3)})
+    time = 0.0
+    for band, fine, trk, length in segments:
+        for name, value, count in (("band", band, 4), ("fine", fine, 6), ("trk", trk, 3)):
+            for bit in range(count):
+                level = (int(value) >> bit) & 1
+                points = bits[f"{name}{bit}"]
+                if not points:
+                    points.append((0.0, level))
+                elif points[-1][1] != level:
+                    points += [(time, points[-1][1]), (time + 100e-12, level)]
+        time += length
+    lines = [
+        "* Zintap DCO at preset codes, with the loop's loads",
+        f".include {args.header}",
+        f".include {args.stdcells}",
+        f".include {args.netlist}",
+        "",
+        "* SUPPLIES",
+        "vip vdd_ip 0 {vdd}",
+        "vdig vdd_dig 0 {vdd}",
+        "",
+        "* CODES THROUGH LOGIC-LIKE DRIVERS",
+    ]
+    for name, points in bits.items():
+        lines.append(pwl_line(name, f"{name}_s", points))
+        lines.append(f"x{name} {name}_s 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* DCO AND ITS LOADS",
+        "xbias vdd_ip 0 vdd_ip iref zintap_bias",
+        "xdco vdd_ip 0 vdd_ip iref " + " ".join([f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)]
+                                                 + [f"trk{i}" for i in range(3)]) + " dco_out zintap_dco",
+        "xdiv vdd_ip 0 dco_out vdd_ip vdd_ip vdd_ip 0 fb zintap_divider",
+        "xout vdd_ip 0 vdd_ip dco_out clk_out zintap_outbuf",
+        "cw_iref iref 0 20f",
+        "cw_dco_out dco_out 0 8f",
+        "cw_fb fb 0 15f",
+        "cfabric clk_out 0 0.5p",
+        "",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {args.tstep} {time:.6e} 0 {args.tmax} uic",
+        f"wrdata {args.wrdata} v(dco_out)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["loop", "dco"])
+    parser.add_argument("--segments", help="band:fine:trk:seconds,... for the dco mode")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--stdcells", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--top")
+    parser.add_argument("--cosim")
+    parser.add_argument("--writes", help="address:value,... in order")
+    parser.add_argument("--ref-start", type=float, default=5e-9)
+    parser.add_argument("--first-write-cycle", type=int, default=4)
+    parser.add_argument("--step-after", type=int, default=10**6, help="index of the last undelayed reference edge")
+    parser.add_argument("--step", type=float, default=0.0, help="reference phase step in seconds")
+    parser.add_argument("--tstop", type=float)
+    parser.add_argument("--tstep", default="5p")
+    parser.add_argument("--tmax", default="5p")
+    parser.add_argument("--wrdata", required=True)
+    args = parser.parse_args()
+    needed = ["segments"] if args.mode == "dco" else ["top", "cosim", "writes", "tstop"]
+    missing = [name for name in needed if getattr(args, name) is None]
+    if missing:
+        parser.error("the %s mode needs --%s" % (args.mode, ", --".join(missing)))
+    sys.stdout.write(dco_deck(args) if args.mode == "dco" else loop_deck(args))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+.subckt zintap_outbuf vdd vss en in out
+
+* GATED INPUT STAGE
+xp1a n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, keeps input near 3 fF
+xp1b n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xp1a
+xn1a n1 in n1s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, wider than PMOS
+xn1b n1s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xn1a
+cw_n1 n1 vss 1f
+
+* TAPER
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ fanout about 3
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ fanout about 3
+cw_n2 n2 vss 1f
+xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32 $ fanout about 3.3
+xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ fanout about 3.3
+cw_n3 n3 vss 2f
+
+* OUTPUT DRIVER
+xp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ about 75 ohm into 0.5 pF
+xn4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ about 75 ohm into 0.5 pF
+cw_out out vss 5f
+.ends zintap_outbuf

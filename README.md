@@ -1,0 +1,64 @@
+# Zintap
+
+Zintap is an all-digital integer-N PLL for SKY130 that clocks the fabric of a network-on-chip
+switch. It multiplies a 50 MHz reference by N = 10 to 15, giving 500 to 750 MHz in 50 MHz steps
+into a 0.5 pF load, at 1.8 V ±5% from -40 to 125 °C. The phase detector is a 3-bit flash TDC. Its
+eight parallel buffers of unequal drive give a nominal 12 ps step. A bang-bang PFD beside it
+handles errors beyond the TDC range. A sign-sign LMS normalises the loop gain K_TDC·K_DCO/N
+through a multiplier in the digital filter. The analog blocks are hand-written SPICE on the kit's
+devices, and the logic is SystemVerilog co-simulated in ngspice through d_cosim and Verilator.
+
+```
+              +---------------------------------------------------------------+
+ ref_in ----->| refbuf --+--> TDC, 8 paths of unequal drive -- q[7:0] ---+     |
+ 50 MHz       |          +--> BB-PFD ---------------------- up, dn, lead -+     |
+              |          +--> ckr (inverted ref, logic clock)            v     |
+              |                                            +------------------+ |
+              |   bias (res_high_po) -- iref               | logic at 50 MHz  | |
+              |                          |                 | sequencer, band  | |
+              |                          v                 | search, LMS, PI, |<-- register bus
+              |   DCO, 5 starved stages <-- band fine trk -| sigma-delta, lock| |
+              |        |                                   +------------------+ |
+              |        +--> outbuf --------------------------------------------------> clk_out, 0.5 pF
+              |        +--> divider /10..15 --> fb (to TDC and BB-PFD)          |
+              |                  ^ p[2:0], restart retimed by ref               |
+              +---------------------------------------------------------------+
+```
+
+## Results
+
+Figures at the typical corner (tt, 1.8 V, 27 °C). "Schematic" means the transistor netlists
+in `spice/` with estimated junction areas and wire loads. Rows not met, or not built yet, are
+listed in `signoff/pending`.
+
+| Figure | Limit | Value | Source | Run |
+|---|---|---|---|---|
+| to be filled | | | | |
+
+## Use
+
+The main job is the closed loop on transistors at 750 MHz, 50 reference cycles from 50 ps off
+lock, with the logic in d_cosim:
+
+    make loop              # CORNER=tt by default; ss and ff are the other corners
+
+The tests (measurement code, logic reset test and logic bench):
+
+    make test
+
+`signoff` is a tool that the project needs. It is installed on the build machines and run by
+`make signoff` or `signoff run signoff/zintap.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. CI (`.ci/run`) builds everything from source, runs `make test`,
+then the whole sign-off run, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `spice/` | one subcircuit a block, and `zintap_top.spice`, which connects them |
+| `rtl/` | the logic, one module a file |
+| `bench/` | testbenches, one folder a bench; `bench/behavioural/` holds stand-ins of the blocks |
+| `meas/` | `zmeas`, the measurement code (C++, tested by ctest) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, notes on design failures, plots |
+| `tests/cases/` | test inputs written for the project |
