@@ -172,15 +172,16 @@ module zintap_logic (
 
     // LOOP FILTER
     // Under manual override, and whenever the loop is open, the code is
-    // forced and still passes the sigma-delta. A start in tracking applies
-    // the preset codes already in WAIT, so that the DCO has settled on them
-    // when the divider is released.
+    // forced and still passes the sigma-delta. The preset codes stay on
+    // through the step from MANUAL (manual override just cleared) to WAIT
+    // and through WAIT under start in tracking, so that the DCO has settled
+    // on them when the divider is released.
     logic        force_en, use_preset;
     logic [13:0] force_code, c0;
     logic [5:0]  code_int;
     logic [3:0]  tdc_count;
 
-    assign use_preset = manual || (state == 3'd1 && track_start);
+    assign use_preset = manual || state == 3'd6 || (state == 3'd1 && track_start);
     assign force_en   = manual || !filter_active;
     assign force_code = use_preset ? fine_reg : (search ? search_code : 14'h2000);
     assign c0         = (state == 3'd1) ? fine_reg : search_code;

@@ -5,12 +5,15 @@
 * TRI-STATE PFD
 xup ref vdd reset_b vss vss vdd vdd up_raw sky130_fd_sc_hd__dfrtp_1 $ ref edge sets up
 xdn fb vdd reset_b vss vss vdd vdd dn_raw sky130_fd_sc_hd__dfrtp_1 $ fb edge sets dn
+cw_ref ref vss 1f
+cw_fb fb vss 1f
 cw_up_raw up_raw vss 2f
 cw_dn_raw dn_raw vss 2f
 
 * RESET PATH
 * The delay cell keeps both outputs high for a full swing before the reset, so that the
-* detector has no dead zone.
+* detector has no dead zone ("Design and Analysis of All Digital PLL for Multi-Frequency
+* Generator", section 6.3).
 xboth up_raw dn_raw vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1 $ both set
 xreset_delay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__dlygate4sd1_1 $ reset pulse width
 cw_both_b both_b vss 1f

@@ -5,35 +5,36 @@ xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static signal
 
 * BETA MULTIPLIER
-xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, long for matching
-xn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ four units sets ratio K
-xr1 rs vss vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ sets PTAT current, 3.4 uA
-xp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps headroom at 1.71 V
-xp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xp1
+xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ unit diode, long against drain swing
+xn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ four units sets ratio K
+xr1 rs vss vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ sets PTAT current, 3 uA
+xp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ lvt for headroom, long against supply
+xp2 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matches xp1
 cw_pg pg vss 2f
 
 * THRESHOLD REFERENCE
 xn5 y x vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ low density, falling Vgs
-xn6 z y x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, small
-xr2 x vss vss sky130_fd_pr__res_high_po_0p35 l=54 $ Vgs over R, 9.8 uA
-xp5 z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xp1
-xp6 y z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xp5
+xn6 z y x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ follower, lvt and wide for headroom
+xcy vss y vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gate capacitor, dominant pole at y
+xr2 x vss vss sky130_fd_pr__res_high_po_0p35 l=50.6 $ Vgs over R, 11 uA
+xp5 z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ same unit as xp1
+xp6 y z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matches xp5
 cw_z z vss 2f
 
 * SUM AND CASCODED OUTPUT
-xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ three PTAT units
-xpb ns z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one falling unit
+xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5 $ three PTAT units
+xpb ns z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ one falling unit
 xno1 nb ns vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ low Vdsat for output swing
 xnc1 ns nc nb vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ cascode, matches xnc2
 xno2 no ns vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ matches xno1, 1:1
 xnc2 iref_dco nc no vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ cascode, raises output resistance
-xpc nc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PTAT unit
+xpc nc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ one PTAT unit
 xncb nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ sets cascode gate
 cw_ns ns vss 3f
 cw_iref iref_dco vss 10f
 
 * START-UP
-xs1 su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ senses ng, as strong as xn1
+xs1 su ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ senses ng, same as xn1
 xs2 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, sub-uA
 xs3 pg su ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start current into the diode
 xs4 sv x vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ senses x, quarter of xn5

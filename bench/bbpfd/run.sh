@@ -52,7 +52,7 @@ deck=bbpfd.cir
     done <<< "$cases"
     echo
     echo ".options method=trap"
-    echo ".tran 1p $t_sample 0 2p"
+    echo ".tran 1p $t_sample 0 5p"
     echo ".control"
     echo "run"
     while read -r name _; do

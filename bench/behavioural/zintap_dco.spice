@@ -16,6 +16,8 @@ bfine fine vss v = u(v(fine0,vss)-{vdd/2}) + 2*u(v(fine1,vss)-{vdd/2}) + 4*u(v(f
 * PHASE IN CYCLES
 bfreq vss phase i = u(v(en,vss)-{vdd/2}) * (f0 + band_step*v(band) + fine_step*v(fine))
 cphase phase vss 1 ic=0
+* DC path for the operating point; its leak is 1e-18 of the frequency current
+rphase phase vss 1e12
 
 * SQUARE WAVE OUT
 bout out vss v = {vdd/2} * (1 + tanh(edge * sin(6.283185307179586 * v(phase))))

@@ -68,7 +68,7 @@ startup_ok=$(awk -v a="$iref_fast" -v b="$iref_slow" -v tol=0.05 'BEGIN {
     ok = a > 0 && b > 0 && (a / b - 1)^2 < tol^2 && a > 5 && a < 60; print ok ? 1 : 0 }')
 
 # POWER
-# Block supply only: the iref_dco current is drawn from the DCO's own supply.
+# Block supply only, because the iref_dco current comes from the DCO's own supply
 power=$("$ZMEAS" power "$RUN_DIR/fast.txt" 'v(vdd)' 'i(vsupply)' --from 4e-6 --to 6e-6 |
         awk '$1 == "power_mw" { print $3 }')
 [ -n "$power" ] || die "zmeas power gave no figure"

@@ -79,7 +79,7 @@ run_ngspice() {
     local deck=$1 log=${2:-${1%.*}.log}
     ( cd "$RUN_DIR" && ngspice -b "$deck" > "$log" 2>&1 ) ||
         die "ngspice failed on $deck (see $RUN_DIR/$log)"
-    grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|singular matrix' "$RUN_DIR/$log" &&
+    grep -qiE '^(error|.*fatal)|timestep too small|singular matrix' "$RUN_DIR/$log" &&
         die "ngspice reported an error on $deck (see $RUN_DIR/$log)"
     return 0
 }

@@ -7,7 +7,7 @@ shopt -s inherit_errexit
 
 # STIMULUS
 # Three decks: six dividers at 1.07 GHz (N = 10..15), one at 1.3 GHz (N = 15), and one at
-# 750 MHz (N = 15) for power. Each reset is released half an input period after an input edge.
+# 750 MHz (N = 15) on its own supply for power. Each reset is released half an input period after an input edge.
 t_start=0.2e-9
 
 clock() {   # name frequency
@@ -23,9 +23,9 @@ reset() {   # name release_time
     echo "r$1 $1_src $1_r 100"
     echo "x$1_drive $1_r 0 0 vdd vdd $1 sky130_fd_sc_hd__buf_2"
 }
-load() {    # node supply: a kit buffer to the logic, a PFD flop, the TDC's fb buffer and wire
-    echo "x$1_logic $1 0 0 $2 $2 $1_logic sky130_fd_sc_hd__buf_2"
-    echo "x$1_pfd $1 $2 $2 0 0 $2 $2 $1_pfd sky130_fd_sc_hd__dfrtp_1"
+load() {    # node: a kit buffer to the logic, a PFD flop, the TDC's fb buffer and wire
+    echo "x$1_logic $1 0 0 vdd vdd $1_logic sky130_fd_sc_hd__buf_2"
+    echo "x$1_pfd $1 vdd vdd 0 0 vdd vdd $1_pfd sky130_fd_sc_hd__dfrtp_1"
     echo "c$1_tdc $1 0 10f"
 }
 divider() { # name supply p2 p1 p0
@@ -35,7 +35,7 @@ divider() { # name supply p2 p1 p0
         [ "$bit" = 1 ] && bits="$bits high" || bits="$bits low"
     done
     echo "xdiv_$1 $2 0 clk$bits rst out_$1 zintap_divider"
-    load "out_$1" "$2"
+    load "out_$1"
 }
 release_time() {    # frequency edges
     awk -v f="$1" -v k="$2" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + (k + 0.5) / f }'

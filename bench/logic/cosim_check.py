@@ -16,10 +16,10 @@ def bus_schedule():
              (3, 0x2080),     # FINE 32.5
              (0, 0x04F7)]),   # CTRL: enable, start, manual override
         (40, [(3, 0x2088)]),  # FINE 32.53125, tracking code 4.25
-        # Loop preset: start in tracking at band 11, FINE 33.40625, g = 1.0,
-        # lock count 16, window 1
-        (PRESET_WRITE - 11, [(0, 0x04F4), (2, 0x000B), (3, 0x2168), (4, 0x0020),
-                             (6, 0x1001), (0, 0x04FB)]),
+        # Loop preset from manual override with the DCO running: start in
+        # tracking at band 11, FINE 33.40625, g = 1.0, lock count 16, window 1
+        (PRESET_WRITE - 11, [(0, 0x04F7), (6, 0x1001), (2, 0x000B), (3, 0x2168),
+                             (4, 0x0020), (0, 0x04FB)]),
     ]
     rows = []
     for cycle, writes in groups:
@@ -136,18 +136,21 @@ def check(path, cycles):
     if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] not in (4, 5) for s in dither) \
             or abs(fives / len(dither) - 0.25) > 0.05:
         fails.append(f"FINE 32.53125: tracking 4 and 5, a quarter fives ({fives}/{len(dither)})")
-    # Preset: WAIT from the next edge, TRACK and the divider released five
-    # edges later, lock after 2 ignored and 16 good samples
+    # Preset: the codes hold from the FINE write on, through WAIT (divider
+    # held again) and TRACK five edges later, where the divider is released.
+    # Lock follows 2 ignored and 16 good samples.
     w = PRESET_WRITE
-    release = next((k for k in range(w, len(samples)) if samples[k]["divrst"] == 0), None)
     locked = next((k for k in range(w, len(samples)) if samples[k]["lock"]), None)
-    tracking = samples[w + 8:]
+    tracking = samples[w - 3:]
     fours = sum(s["trk"] == 4 for s in tracking)
-    if samples[w + 1]["state"] != 1 or release != w + 6 or samples[w + 6]["state"] != 5:
+    release = next((k for k in range(w + 1, len(samples)) if samples[k]["divrst"] == 0), None)
+    if samples[w]["state"] != 6 or samples[w + 1]["state"] != 1 or samples[w + 1]["divrst"] != 1 \
+            or release != w + 6 or samples[w + 6]["state"] != 5:
         fails.append(f"preset: WAIT at {w + 1}, TRACK and divider release at {w + 6} (release at {release})")
     if locked is None or locked != w + 6 + 18:
         fails.append(f"preset: lock 18 cycles after the release (at {locked})")
-    if any(s["band"] != 11 or s["fine"] != 33 or s["trk"] not in (3, 4) or s["en"] != 7 for s in tracking) \
+    if any(s["band"] != 11 or s["fine"] != 33 or s["trk"] not in (3, 4) or s["en"] not in (6, 7)
+           for s in tracking) \
             or abs(fours / len(tracking) - 0.25) > 0.07:
         fails.append(f"preset: band 11, fine 33, tracking 3 and 4, a quarter fours ({fours}/{len(tracking)})")
     for f in fails:

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the ngspice decks of the loop bench: the closed loop and the preset DCO run."""
+"""Writes the ngspice decks of the loop bench: the closed loop and the DCO at preset codes."""
 
 import argparse
 import sys
 
 REF_PERIOD = 20e-9
-REF_EDGE = 200e-12          # 10-90% of the reference source
+REF_EDGE = 250e-12          # 0-100% edge of the reference source
 REF_R = 50                  # source impedance of the reference
 BUS_SETUP = 2e-9            # bus changes this long after a reference rising edge
 BRIDGE_DELAY = "10p"        # every bridge and the co-simulation, set explicitly
@@ -20,17 +20,7 @@ COSIM_OUT = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range
 TO_BLOCKS = [name for name in COSIM_OUT if name not in ("lock", "state2", "state1", "state0")]
 FROM_BLOCKS = ["ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]
 BENCH_DRIVEN = ["rst_n", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"] + [f"bus_b{i}" for i in range(8)]
-
-
-def reference_pwl(start, cycles, step_after, step):
-    """Rising edges at start + k*T, delayed by `step` from edge `step_after` + 1 on."""
-    points = [(0.0, 0.0)]
-    for k in range(cycles):
-        shift = step if k > step_after else 0.0
-        rise = start + k * REF_PERIOD + shift
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE / 0.8, 1.0), (fall, 1.0), (fall + REF_EDGE / 0.8, 0.0)]
-    return points
+CODES = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
 
 
 def pwl_line(name, node, points):
@@ -63,15 +53,22 @@ def bus_points(writes, start, first_cycle):
     return levels, cycle
 
 
+def header_lines(args, title):
+    return [title, f".include {args.header}", f".include {args.stdcells}", f".include {args.netlist}"]
+
+
 def loop_deck(args):
+    """Closed loop. The run stops at the first feedback edge after the divider's release and moves
+    the reference so that its next edge comes `late` before the feedback edge after that one."""
     writes = [(int(a, 0), int(v, 0)) for a, v in (w.split(":") for w in args.writes.split(","))]
     levels, last_cycle = bus_points(writes, args.ref_start, args.first_write_cycle)
-    cycles = int(args.tstop / REF_PERIOD) + 3
-    lines = [
-        "* Zintap closed loop, transistor blocks with the logic in d_cosim",
-        f".include {args.header}",
-        f".include {args.stdcells}",
-        f".include {args.netlist}",
+    # divider held in restart from two cycles after the last write until the release
+    guard = args.ref_start + (last_cycle + 2) * REF_PERIOD
+    limit = guard + (args.wait_cycles + 10 + args.cycles + 2) * REF_PERIOD
+    half = args.vdd / 2
+    width = REF_PERIOD / 2 - REF_EDGE
+    pulse = f"0 {args.vdd} {{}} {REF_EDGE:.4e} {REF_EDGE:.4e} {width:.6e} {REF_PERIOD:.6e}"
+    lines = header_lines(args, "* Zintap closed loop with the logic in d_cosim") + [
         f".include {args.top}",
         "",
         "* SUPPLIES",
@@ -79,13 +76,12 @@ def loop_deck(args):
         "vdig vdd_dig 0 {vdd}",
         "",
         "* REFERENCE",
-        pwl_line("ref", "ref_src", reference_pwl(args.ref_start, cycles, args.step_after, args.step)),
+        f"vref ref_src 0 pulse({pulse.format(f'{args.ref_start:.6e}')})",
         f"rref ref_src ref_in {REF_R}",
         "",
         "* IP",
         "xtop vdd_ip 0 ref_in clk_out " + " ".join(
-            [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
-            + [f"p{i}" for i in range(3)] + ["div_rst", "bias_en", "dco_en", "out_en"]
+            CODES + [f"p{i}" for i in range(3)] + ["div_rst", "bias_en", "dco_en", "out_en"]
             + ["ref", "ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]) + " zintap_top",
         "cfabric clk_out 0 0.5p",
         "",
@@ -113,31 +109,51 @@ def loop_deck(args):
         lines.append(pwl_line(name, f"{name}_s", points))
     probes = (["v(ref)", "v(fb)", "v(ckr)", "v(clk_out)", "v(lock_l)", "v(div_rst)"]
               + [f"v(q{i})" for i in range(8)] + [f"v(fine{i})" for i in range(6)]
-              + [f"v(trk{i})" for i in range(3)] + ["v(vdd_ip)", "i(vip)"])
+              + [f"v(trk{i})" for i in range(3)] + ["v(vdd_ip)", "i(vip)", "v(vdd_dig)", "i(vdig)"])
     lines += [
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {args.tstep} {args.tstop:.6e} 0 {args.tmax} uic",
+        f"stop when time > {guard:.6e}",
+        f"tran {args.tmax} {limit:.6e} 0 {args.tmax}",
+        "",
+        "* FIRST FEEDBACK EDGE AFTER THE RELEASE",
+        "delete all",
+        f"stop when v(fb) > {half}",
+        "resume",
+        "let last = length(time) - 1",
+        f"let edge = time[last - 1] + ({half} - v(fb)[last - 1]) * (time[last] - time[last - 1])"
+        " / (v(fb)[last] - v(fb)[last - 1])",
+        "",
+        "* REFERENCE STEP",
+        f"meas tran source_edge when v(ref_src)={half} rise=2",
+        f"meas tran buffer_edge when v(ref)={half} rise=2",
+        f"let delay = edge + {REF_PERIOD:.6e} - {args.late:.6e} - (buffer_edge - source_edge) - {REF_EDGE / 2:.6e}",
+        f"alter @vref[pulse] = [ {pulse.format('$&delay')} ]",
+        f"let finish = edge + {REF_PERIOD:.6e} + {args.cycles} * {REF_PERIOD:.6e} + 1e-9",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "",
+        f"print edge delay finish > {args.meta}",
         f"wrdata {args.wrdata} " + " ".join(probes),
         "quit",
         ".endc",
         ".end",
     ]
-    print(f"bus writes end at cycle {last_cycle}", file=sys.stderr)
+    print(f"writes end at cycle {last_cycle}, guard {guard:.3e} s", file=sys.stderr)
     return "\n".join(lines) + "\n"
 
 
 def dco_deck(args):
-    """The DCO with the loop's loads, its codes stepped through segments by kit buffers."""
+    """The DCO with the loop's loads, its codes stepped through segments by kit buffers. The bias
+    runs from the operating point and the ring starts on an enable edge, as it does in the loop."""
     segments = [tuple(float(x) for x in seg.split(":")) for seg in args.segments.split(",")]
-    bits = {f"band{i}": [] for i in range(4)}
-    bits.update({f"fine{i}": [] for i in range(6)})
-    bits.update({f"trk{i}": [] for i in range(3)})
-    time = 0.0
+    bits = {name: [] for name in CODES}
+    time = args.start
     for band, fine, trk, length in segments:
         for name, value, count in (("band", band, 4), ("fine", fine, 6), ("trk", trk, 3)):
             for bit in range(count):
@@ -148,17 +164,16 @@ def dco_deck(args):
                 elif points[-1][1] != level:
                     points += [(time, points[-1][1]), (time + 100e-12, level)]
         time += length
-    lines = [
-        "* Zintap DCO at preset codes, with the loop's loads",
-        f".include {args.header}",
-        f".include {args.stdcells}",
-        f".include {args.netlist}",
+    lines = header_lines(args, "* Zintap DCO at preset codes, with the loop's loads") + [
         "",
         "* SUPPLIES",
         "vip vdd_ip 0 {vdd}",
         "vdig vdd_dig 0 {vdd}",
         "",
-        "* CODES THROUGH LOGIC-LIKE DRIVERS",
+        "* CODES AND ENABLES THROUGH LOGIC-LIKE DRIVERS",
+        "xon vdd_dig 0 0 vdd_dig vdd_dig on sky130_fd_sc_hd__buf_2",
+        pwl_line("ring", "ring_s", [(0.0, 0), (args.start / 2, 0), (args.start / 2 + 100e-12, 1)]),
+        "xring ring_s 0 0 vdd_dig vdd_dig ring_on sky130_fd_sc_hd__buf_2",
     ]
     for name, points in bits.items():
         lines.append(pwl_line(name, f"{name}_s", points))
@@ -166,22 +181,21 @@ def dco_deck(args):
     lines += [
         "",
         "* DCO AND ITS LOADS",
-        "xbias vdd_ip 0 vdd_ip iref zintap_bias",
-        "xdco vdd_ip 0 vdd_ip iref " + " ".join([f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)]
-                                                 + [f"trk{i}" for i in range(3)]) + " dco_out zintap_dco",
+        "xbias vdd_ip 0 on iref zintap_bias",
+        "xdco vdd_ip 0 ring_on iref " + " ".join(CODES) + " dco_out zintap_dco",
         "xdiv vdd_ip 0 dco_out vdd_ip vdd_ip vdd_ip 0 fb zintap_divider",
-        "xout vdd_ip 0 vdd_ip dco_out clk_out zintap_outbuf",
+        "xout vdd_ip 0 on dco_out clk_out zintap_outbuf",
         "cw_iref iref 0 20f",
         "cw_dco_out dco_out 0 8f",
         "cw_fb fb 0 15f",
         "cfabric clk_out 0 0.5p",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {args.tstep} {time:.6e} 0 {args.tmax} uic",
+        f"tran {args.tmax} {time:.6e} 0 {args.tmax}",
         f"wrdata {args.wrdata} v(dco_out)",
         "quit",
         ".endc",
@@ -193,23 +207,27 @@ def dco_deck(args):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["loop", "dco"])
-    parser.add_argument("--segments", help="band:fine:trk:seconds,... for the dco mode")
     parser.add_argument("--header", required=True)
     parser.add_argument("--stdcells", required=True)
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--wrdata", required=True)
+    parser.add_argument("--tmax", default="13.3p")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    # dco mode
+    parser.add_argument("--segments", help="band:fine:trk:seconds,... for the dco mode")
+    parser.add_argument("--start", type=float, default=10e-9, help="dco mode: ring start settling time")
+    # loop mode
     parser.add_argument("--top")
     parser.add_argument("--cosim")
     parser.add_argument("--writes", help="address:value,... in order")
     parser.add_argument("--ref-start", type=float, default=5e-9)
     parser.add_argument("--first-write-cycle", type=int, default=4)
-    parser.add_argument("--step-after", type=int, default=10**6, help="index of the last undelayed reference edge")
-    parser.add_argument("--step", type=float, default=0.0, help="reference phase step in seconds")
-    parser.add_argument("--tstop", type=float)
-    parser.add_argument("--tstep", default="5p")
-    parser.add_argument("--tmax", default="5p")
-    parser.add_argument("--wrdata", required=True)
+    parser.add_argument("--wait-cycles", type=int, default=10)
+    parser.add_argument("--cycles", type=int, default=50)
+    parser.add_argument("--late", type=float, default=50e-12)
+    parser.add_argument("--meta", default="loop.meta")
     args = parser.parse_args()
-    needed = ["segments"] if args.mode == "dco" else ["top", "cosim", "writes", "tstop"]
+    needed = ["segments"] if args.mode == "dco" else ["top", "cosim", "writes"]
     missing = [name for name in needed if getattr(args, name) is None]
     if missing:
         parser.error("the %s mode needs --%s" % (args.mode, ", --".join(missing)))

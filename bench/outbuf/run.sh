@@ -46,7 +46,7 @@ wave=$RUN_DIR/outbuf.txt
 [ -s "$wave" ] || die "no waveform"
 
 # EDGES
-edges() {  # column level [--falling]
+edges() {  # column, level, direction flag, output file
     "$ZMEAS" edges "$wave" "$1" --level "$2" ${3:-} --from "$settle" --to "$stop" > "$RUN_DIR/$4" ||
         die "zmeas edges failed on $1 at $2"
     [ "$(wc -l < "$RUN_DIR/$4")" -ge 10 ] || die "too few edges on $1 at $2"
@@ -82,6 +82,8 @@ out_period=$("$ZMEAS" period "$wave" 'v(out)' --level "$mid" --from "$settle" --
              awk '$1 == "period_s" { print $3 }')
 [ -n "$out_period" ] || die "no output period"
 duty=$(awk -v h="$high_ps" -v t="$out_period" 'BEGIN { printf "%.2f\n", 100 * h * 1e-12 / t }')
+in_high_ps=$(lag in_rise.txt in_fall.txt)
+awk -v h="$in_high_ps" -v t="$out_period" 'BEGIN { printf "outbuf: input duty %.2f %%\n", 100 * h * 1e-12 / t }' >&2
 
 # POWER AND INPUT CAPACITANCE
 power_of() {

@@ -64,8 +64,8 @@ $(for i in 0 1 2 3 4 5 6 7; do
 done)
 
 .options method=trap
-* the default truncation tolerance misplaces a decision by up to 7 ps once the step grows to 250 ps
-.options trtol=1
+* default tolerances misplace a decision by up to 7 ps once the step grows to 250 ps
+.options trtol=1 reltol=3e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

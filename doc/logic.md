@@ -93,4 +93,4 @@ Lock is set after LOCK.count consecutive samples within LOCK.window codes of 4, 
 
 The slowest cold starts are in the plants of highest gain (7 ps TDC step with 1.35 of the nominal DCO gain), where the acquisition at g = 1.0 cannot settle and waits for its 256-cycle limit before the calibration lowers g. A GAIN preset nearer the corner's value, written under manual override before the start, avoids the wait.
 
-The d_cosim shell is built by `bench/logic/build_cosim.sh` and checked by `bench/logic/cosim_check.sh`, which drives it in ngspice through adc_bridge and dac_bridge with all delays set. Under manual override with BAND = 7 and FINE = 32.5 the outputs hold band 7, fine 32 and trk 4, and with FINE = 32.53125 trk takes 5 in one cycle of four. The preset write sequence of `registers.md` (band 11, FINE 33.40625, lock count 16) then gives WAIT at the next edge, TRACK with the divider released five edges later, and, with the TDC inputs held at the centre code, lock 18 cycles after the release.
+The d_cosim shell is built by `bench/logic/build_cosim.sh` and checked by `bench/logic/cosim_check.sh`, which drives it in ngspice through adc_bridge and dac_bridge with all delays set. Under manual override with BAND = 7 and FINE = 32.5 the outputs hold band 7, fine 32 and trk 4, and with FINE = 32.53125 trk takes 5 in one cycle of four. The preset write sequence of `registers.md` (band 11, FINE 33.40625, lock count 16) then gives WAIT at the next edge and TRACK with the divider released five edges later, with the DAC codes unchanged from the FINE write on, and, with the TDC inputs held at the centre code, lock 18 cycles after the release.

@@ -82,14 +82,14 @@ Start in tracking at N = 15 from band B and fine code F (for example F = 33.4062
 
 | Write | Address | Value | Purpose |
 |---|---|---|---|
-| 1 | 0 | 0x04F4 | manual override on, so that the presets are taken; N = 15, wait 4 |
-| 2 | 2 | B | preset band |
-| 3 | 3 | round(256 F) | preset fine code with its fraction |
-| 4 | 4 | 0x0020 | g = 1.0 |
-| 5 | 6 | 0x1001 | lock count 16, window 1 |
+| 1 | 0 | 0x04F7 | manual override with enable and start, so that the presets are taken and the DCO runs on them; N = 15, wait 4 |
+| 2 | 6 | 0x1001 | lock count 16, window 1 |
+| 3 | 2 | B | preset band |
+| 4 | 3 | round(256 F) | preset fine code with its fraction |
+| 5 | 4 | 0x0020 | g = 1.0 |
 | 6 | 0 | 0x04FB | enable, start, start in tracking, manual override off |
 
-The sequencer enters WAIT at the edge after write 6 and TRACK five cycles later, where it releases the divider. The first two TDC samples after the release are ignored.
+The DACs follow BAND and FINE from their writes on. At the edge after write 6 the sequencer enters WAIT and holds the divider, and five cycles later it enters TRACK and releases it. The first two TDC samples after the release are ignored. With 0x04F4 as write 1 the DCO stays off until write 6 and starts in WAIT on the preset codes.
 
 Manual override at band B and fine code F:
 
