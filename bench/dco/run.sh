@@ -100,8 +100,7 @@ cw_fabric clk_out 0 0.5p
 
 .save v(dco_out) v(vdd_dco) i(vdco)
 .ic v(xdco.ring1)=0
-* Source stepping finds each operating point about four times faster than gmin stepping.
-.options method=trap klu reltol=2e-3 gminsteps=0
+.options method=trap klu reltol=2e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -191,7 +190,9 @@ EOF
 
     # GAIN AND TRACKING STEP
     # The same step for every point here, so that the integration error cancels
-    # in the differences.
+    # in the differences, and the default tolerance, since a tracking step is
+    # only 1.5e-4 of the frequency.
+    echo "option reltol=1e-3"
     fine_point lock 0 0 8e8 7e8
     fine_point trk7 0 7 8e8 7e8
     fine_point fine_up 2 0 8e8 7e8

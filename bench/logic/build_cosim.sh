@@ -15,7 +15,7 @@ cd "$out"
 # vlnggen names its output after a .v source; with only .sv sources the
 # base name is empty, so it writes .so and _obj_dir. The -- keeps ngspice
 # from parsing the Verilator options.
-ngspice -- vlnggen --top-module zintap_cosim "$root"/rtl/*.sv > vlnggen.log 2>&1 ||
+ngspice -- vlnggen --top-module zintap_cosim "$root/rtl/"*.sv > vlnggen.log 2>&1 ||
     die "vlnggen failed (see $out/vlnggen.log)"
 [ -f .so ] || die "vlnggen made no library (see $out/vlnggen.log)"
 mv .so zintap_cosim.so

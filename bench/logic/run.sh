@@ -13,7 +13,7 @@ bench=$ROOT/bench/logic
 # CLOSED-LOOP BENCH
 rm -rf "$RUN_DIR/obj"
 verilator --cc --exe --build -j 1 -O2 -CFLAGS -O2 -Wno-fatal --top-module zintap_logic \
-    -Mdir "$RUN_DIR/obj" -o tb_loop "$ROOT"/rtl/zintap_*.sv "$bench/tb_loop.cpp" \
+    -Mdir "$RUN_DIR/obj" -o tb_loop "$ROOT/rtl/"zintap_*.sv "$bench/tb_loop.cpp" \
     > "$RUN_DIR/verilator.log" 2>&1 || die "verilator build failed (see $RUN_DIR/verilator.log)"
 "$RUN_DIR/obj/tb_loop" "$RUN_DIR" > "$RUN_DIR/tb_loop.out" 2> "$RUN_DIR/tb_loop.log" ||
     die "tb_loop failed (see $RUN_DIR/tb_loop.log)"

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Mismatch set for the TDC: seeds 1 to 20 at one corner, two runs at a time
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 corner=${CORNER:-tt}
