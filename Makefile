@@ -9,7 +9,7 @@ ifneq ($(filter $(CORNER),$(CORNERS)),$(CORNER))
 $(error unknown corner '$(CORNER)': use one of $(CORNERS))
 endif
 
-.PHONY: all meas cosim test loop loop-behavioural dco tdc model logic reset-test flow fit datasheet \
+.PHONY: all meas cosim cosim-check test loop loop-behavioural dco tdc model logic reset-test plots flow fit datasheet \
         tdc-layout divider bbpfd bias outbuf signoff clean
 
 all: meas cosim
@@ -39,6 +39,9 @@ reset-test:
 logic: cosim
 	bash bench/logic/run.sh
 
+cosim-check: cosim
+	bash bench/logic/cosim_check.sh
+
 # BENCHES
 loop: meas cosim
 	CORNER=$(CORNER) bash bench/loop/run.sh
@@ -58,6 +61,10 @@ endif
 
 divider bias outbuf bbpfd: meas
 	CORNER=$(CORNER) bash bench/$@/run.sh
+
+# Lock transient of the last loop run at the corner, for doc/plots
+plots:
+	bash bench/loop/plot.sh $(BUILD)/run/loop/$(CORNER) doc/plots/loop_lock_$(CORNER).png
 
 # Listed in signoff/pending until they exist
 model fit flow tdc-layout datasheet:

@@ -76,16 +76,18 @@ row is listed in ``signoff/pending``.
      - high
      - The band never moves in tracking, the bias mixes in a complementary term, and a fine code at
        a rail sets a status bit.
-     - ``make dco`` prints ``drift_pct`` at fixed codes from -40 to 125 C at each corner. The bias
-       bench prints the reference current over temperature.
+     - ``make dco`` prints ``drift_pct`` at fixed codes from -40 to 125 C at each corner. The
+       schematic gives -9.3% at tt, -27.2% at ss and +17.5% at ff, so the +/-3% is not met yet. The
+       ring speeds up by about 0.1% a kelvin at a fixed current, and the bias current is flat.
+       Listed in ``signoff/pending``.
    * - S1
      - Drift after lock can exceed the fine range left, because lock may land up to half a band off
        centre. The band never moves, so the clock leaves its frequency.
      - high
      - Loss of lock with the fine code at a rail restarts from the band search. Widening the fine
        span against the measured drift is still open.
-     - ``make dco`` prints ``drift_pct``. The model case that ramps temperature after lock is not
-       yet built.
+     - ``make dco`` prints ``drift_pct`` (see R8: the drift is several times the fine range left).
+       The model case that ramps temperature after lock is not yet built.
    * - S2
      - An arbiter offset beyond the TDC range makes the loop settle outside it, because the sign on
        overflow came from a separate flop.

@@ -108,10 +108,11 @@ option numdgt=12
 EOF
 
     # PROBE
-    # A short run at the lowest code sets the first point's step and length.
+    # A short run at the lowest code sets the first point's step and length. It must see three
+    # edges at band 0, fine 0, the slowest point at every corner.
     set_codes 0 0 0
     cat <<EOF
-tran 2e-11 16e-9 0 2e-11
+tran 2e-11 40e-9 0 2e-11
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(dco_out)=$half rise=2

@@ -20,6 +20,7 @@ COSIM_OUT = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range
 TO_BLOCKS = [name for name in COSIM_OUT if name not in ("lock", "state2", "state1", "state0")]
 FROM_BLOCKS = ["ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]
 BENCH_DRIVEN = ["rst_n", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"] + [f"bus_b{i}" for i in range(8)]
+PRESET_ENABLES = ("bias_en", "dco_en")
 CODES = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
 
 
@@ -101,8 +102,17 @@ def loop_deck(args):
     lines.append("aout [" + " ".join(f"o_{n}" for n in COSIM_OUT) + "] ["
                  + " ".join(f"{n}_l" for n in COSIM_OUT) + "] from_logic")
     for name in TO_BLOCKS:
-        lines.append(f"xout_{name} {name}_l 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* BENCH STIMULUS",
+        if name in PRESET_ENABLES:
+            lines.append(f"xout_{name} {name}_l preset 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__or2_1")
+        else:
+            lines.append(f"xout_{name} {name}_l 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
+    release = args.ref_start + (args.first_write_cycle + 3) * REF_PERIOD
+    lines += ["", "* PRESET VOLTAGES",
+              "* Bias and DCO start at their operating point, held on until the logic's first write",
+              "* has enabled them. A DCO started from its enable edge creeps by about 1% over 2 us.",
+              pwl_line("preset", "preset", [(0.0, 1), (release, 1), (release + 100e-12, 0)]),
+              ".ic v(xtop.xdco.ring1)=0",
+              "", "* BENCH STIMULUS",
               pwl_line("rst_n", "rst_n_s", [(0.0, 0), (args.ref_start + 1.2 * REF_PERIOD, 0),
                                             (args.ref_start + 1.2 * REF_PERIOD + 100e-12, 1)])]
     for name, points in levels.items():
@@ -149,8 +159,8 @@ def loop_deck(args):
 
 
 def dco_deck(args):
-    """The DCO with the loop's loads, its codes stepped through segments by kit buffers. The bias
-    runs from the operating point and the ring starts on an enable edge, as it does in the loop."""
+    """The DCO with the loop's loads, its codes stepped through segments by kit buffers. Bias and
+    DCO run from their operating point, with the ring kicked, as they do in the loop."""
     segments = [tuple(float(x) for x in seg.split(":")) for seg in args.segments.split(",")]
     bits = {name: [] for name in CODES}
     time = args.start
@@ -172,8 +182,6 @@ def dco_deck(args):
         "",
         "* CODES AND ENABLES THROUGH LOGIC-LIKE DRIVERS",
         "xon vdd_dig 0 0 vdd_dig vdd_dig on sky130_fd_sc_hd__buf_2",
-        pwl_line("ring", "ring_s", [(0.0, 0), (args.start / 2, 0), (args.start / 2 + 100e-12, 1)]),
-        "xring ring_s 0 0 vdd_dig vdd_dig ring_on sky130_fd_sc_hd__buf_2",
     ]
     for name, points in bits.items():
         lines.append(pwl_line(name, f"{name}_s", points))
@@ -182,13 +190,14 @@ def dco_deck(args):
         "",
         "* DCO AND ITS LOADS",
         "xbias vdd_ip 0 on iref zintap_bias",
-        "xdco vdd_ip 0 ring_on iref " + " ".join(CODES) + " dco_out zintap_dco",
+        "xdco vdd_ip 0 on iref " + " ".join(CODES) + " dco_out zintap_dco",
         "xdiv vdd_ip 0 dco_out vdd_ip vdd_ip vdd_ip 0 fb zintap_divider",
         "xout vdd_ip 0 on dco_out clk_out zintap_outbuf",
         "cw_iref iref 0 20f",
         "cw_dco_out dco_out 0 8f",
         "cw_fb fb 0 15f",
         "cfabric clk_out 0 0.5p",
+        ".ic v(xdco.ring1)=0",
         "",
         ".options method=trap klu",
         ".control",
@@ -215,7 +224,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     # dco mode
     parser.add_argument("--segments", help="band:fine:trk:seconds,... for the dco mode")
-    parser.add_argument("--start", type=float, default=10e-9, help="dco mode: ring start settling time")
+    parser.add_argument("--start", type=float, default=10e-9, help="dco mode: settling time before the first segment")
     # loop mode
     parser.add_argument("--top")
     parser.add_argument("--cosim")

@@ -88,13 +88,21 @@ echo "band $BAND, fine code near $estimate" >&2
 
 # PRESET FINE CODE
 # 150 periods at the two integer codes around the target, with the loop's loads and time step.
+# The pair moves until the target lies between its codes, so that the fraction is interpolated.
 low=$(awk -v x="$estimate" 'BEGIN { x = int(x); if (x < 0) x = 0; if (x > 62) x = 62; print x }')
-high=$((low + 1))
-mapfile -t fine < <(dco_run preset_fine "$BAND:$low:0:230e-9,$BAND:$high:0:230e-9")
-(( ${#fine[@]} == 2 )) || die "the fine code run gave ${#fine[@]} of 2 frequencies"
-read -r FINE_CODE PRESET_FRACTION < <(awk -v a="${fine[0]}" -v b="${fine[1]}" -v t="$TARGET_HZ" -v c=$low 'BEGIN {
-    x = c + (t - a) / (b - a); printf "%d %.4f\n", int(x * 256 + 0.5), x }')
-echo "preset: band $BAND fine $PRESET_FRACTION ($(mhz "${fine[0]}") MHz at $low, $(mhz "${fine[1]}") MHz at $high)" >&2
+for attempt in 1 2 3; do
+    high=$((low + 1))
+    mapfile -t fine < <(dco_run preset_fine_$attempt "$BAND:$low:0:230e-9,$BAND:$high:0:230e-9")
+    (( ${#fine[@]} == 2 )) || die "the fine code run gave ${#fine[@]} of 2 frequencies"
+    read -r FINE_CODE PRESET_FRACTION < <(awk -v a="${fine[0]}" -v b="${fine[1]}" -v t="$TARGET_HZ" -v c=$low 'BEGIN {
+        x = c + (t - a) / (b - a); printf "%d %.4f\n", int(x * 256 + 0.5), x }')
+    echo "fine $PRESET_FRACTION from $(mhz "${fine[0]}") MHz at $low and $(mhz "${fine[1]}") MHz at $high" >&2
+    next=$(awk -v x="$PRESET_FRACTION" 'BEGIN { x = int(x); if (x < 0) x = 0; if (x > 62) x = 62; print x }')
+    [ "$next" = "$low" ] && break
+    low=$next
+done
+[ "$next" = "$low" ] || die "the preset fine code did not settle between two measured codes"
+echo "preset: band $BAND fine $PRESET_FRACTION" >&2
 (( FINE_CODE > 0 && FINE_CODE < 64 * 256 )) || die "preset fine code $PRESET_FRACTION is outside the fine range"
 
 # REGISTER WRITES
@@ -127,9 +135,12 @@ q_columns=$(printf "v(q%d)," 0 1 2 3 4 5 6 7)
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_ip)' 'i(vip)' --from "$window_from" --to "$window_to" > "$RUN_DIR/power.figures"
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_dig)' 'i(vdig)' --from "$window_from" --to "$window_to" > "$RUN_DIR/interface.figures"
 
+# FIGURES
+# The loop's power row needs the logic's share from OpenSTA, and its TIE row the extracted TDC,
+# so this schematic run prints both under names of their own.
 awk -F' = ' '$1 ~ /^(locked|lock_cycle|period_error_pct|code_min|code_max)$/' "$RUN_DIR/loop.figures"
-awk -F' = ' '$1 == "tie_pp_ps"' "$RUN_DIR/tie.figures"
-awk -F' = ' '$1 == "power_mw"' "$RUN_DIR/power.figures"
+awk -F' = ' '$1 == "tie_pp_ps" { print "tie_schematic_pp_ps = " $2 }' "$RUN_DIR/tie.figures"
+awk -F' = ' '$1 == "power_mw" { print "analog_power_mw = " $2 }' "$RUN_DIR/power.figures"
 awk -F' = ' '$1 == "power_mw" { print "interface_power_mw = " $2 }' "$RUN_DIR/interface.figures"
 echo "preset_fine = $PRESET_FRACTION"
 echo "preset_band = $BAND"
