@@ -1,4 +1,4 @@
-* Behavioural stand-in: XSPICE frequency divider fixed at 15, input gated by rst
+* Behavioural stand-in: XSPICE frequency divider fixed at 15, held low by rst
 * A second d_cosim instance beside the logic crashes ngspice, so the stand-in
 * uses d_fdiv and ignores p0..p2. Held in rst from the start, it counts from zero.
 .subckt zintap_divider vdd vss in p0 p1 p2 rst out
@@ -10,6 +10,7 @@
 ain [in rst] [din drst] div_in
 ahold drst run hold
 agate [din run] dgated gate_in
-acount dgated dout count
+acount dgated dcount count
+aheld [dcount run] dout gate_in
 aout [dout] [out] div_out
 .ends zintap_divider

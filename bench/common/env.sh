@@ -1,5 +1,4 @@
-# Sourced by every bench script: run folder, corner header, cell netlist.
-# Under signoff the three come from SIGNOFF_*; from make they are built here.
+# Run folder, corner header and cell netlist come from SIGNOFF_* under signoff, and are built here from make.
 
 bench_name=$1
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)

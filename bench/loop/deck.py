@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the ngspice decks of the loop bench: the closed loop and the DCO at preset codes."""
-
 import argparse
 import sys
 

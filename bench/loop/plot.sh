@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Lock transient of a loop bench run as a PNG: phase error and fine code per reference cycle.
 # usage: bench/loop/plot.sh RUN_DIR OUTPUT.png
 set -euo pipefail
 run=$1

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Closed loop at 750 MHz: preset from the bench's own DCO measurement, 50 ps late, 50 cycles.
 set -euo pipefail
 source "$(dirname "$0")/../common/env.sh" loop
 

@@ -27,13 +27,33 @@ devices, and the logic is SystemVerilog co-simulated in ngspice through d_cosim 
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C). "Schematic" means the transistor netlists
-in `spice/` with estimated junction areas and wire loads. Rows not met, or not built yet, are
-listed in `signoff/pending`.
+Figures at the typical corner (tt, 1.8 V, 27 °C) unless a corner is named. "Schematic" means
+the transistor netlists in `spice/` with estimated junction areas and wire loads. Each figure
+names the run that made it. Rows that are not met, or whose part is not built, are listed in
+`signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| to be filled | | | | |
+| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 420.9 (ss 453.7, ff 422.8) | schematic | `make dco` at each corner |
+| Highest frequency of the highest band | ≥ 750 MHz | 1094.4 (ss 914.2, ff 1309.1) | schematic | `make dco` at each corner |
+| Least overlap of adjacent bands | ≥ 5% | 34.5 (ss 24.0, ff 38.0) | schematic | `make dco` at each corner |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.67 (ss -20.2, ff -0.93) | schematic | `make dco` at each corner |
+| Mean TDC step | 7 to 21 ps | 12.19 (ss 15.42, ff 9.88) | schematic | `make tdc` at each corner |
+| Missing TDC codes, 20 mismatch samples | 0 | 0 at tt, ss and ff | schematic | `make tdc MC=1` at each corner |
+| Logic bench failures | 0 | 0 | RTL | `make logic` |
+| LMS failure flagged in the case that cannot calibrate | 1 | 1 | RTL | `make logic` |
+| Unknown outputs after reset | 0 | 0 | RTL | `make reset-test` |
+LOOP_ROWS
+Bandwidth, peaking, cold-start lock time, random jitter and the model's agreement with the
+transistors come from the loop model, which is not built yet. The flow figures come from the
+OpenROAD flow script, which is not built yet either.
+
+## Plots
+
+The plots in `doc/plots/` are generated and committed with their generators:
+
+- `dco_tuning_tt.png`, every band's tuning line at tt, from `make dco` (bench/dco/plot_tuning.py)
+- `loop_lock_tt.png`, phase error, TDC code and fine code per cycle of the transistor loop at tt, from `make loop` then `make plots` (bench/loop/plot.sh)
 
 ## Use
 
