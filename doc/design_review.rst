@@ -22,8 +22,9 @@ row is listed in ``signoff/pending``.
      - high
      - The loop bench presets the sequencer in tracking, with the LMS frozen at the preset gain and
        marked converged, and writes a lock count of 16.
-     - ``make loop`` (signoff bench ``loop``) prints ``lock_cycle``. The logic bench starts a case
-       from the same preset.
+     - ``make loop`` (signoff bench ``loop``) prints ``lock_cycle``. The stand-in loop raises the
+       flag at cycle 26. The transistor loop does not lock yet (listed in ``signoff/pending``). The
+       logic bench starts a case from the same preset.
    * - R2
      - Acquisition at tracking gains slews 0.0075 to 0.0125 fine LSB a cycle out of TDC range, so
        half a band takes 34 to 67 us.
@@ -77,16 +78,18 @@ row is listed in ``signoff/pending``.
      - The band never moves in tracking, the bias mixes in a complementary term, and a fine code at
        a rail sets a status bit.
      - ``make dco`` prints ``drift_pct`` at fixed codes from -40 to 125 C at each corner. The
-       schematic gives -9.3% at tt, -27.2% at ss and +17.5% at ff, so the +/-3% is not met yet. The
-       ring speeds up by about 0.1% a kelvin at a fixed current, and the bias current is flat.
-       Listed in ``signoff/pending``.
+       ring speeds up by about 0.1% a kelvin at a fixed current, so the bias current now falls with
+       temperature (1.09 times its 27 C value at -40 C, 0.87 times at 125 C). The schematic gives
+       -2.67% at tt and -0.93% at ff, but -20.2% at ss, where the cold ring no longer follows its
+       current. The ss case is listed in ``signoff/pending``.
    * - S1
      - Drift after lock can exceed the fine range left, because lock may land up to half a band off
        centre. The band never moves, so the clock leaves its frequency.
      - high
-     - Loss of lock with the fine code at a rail restarts from the band search. Widening the fine
-       span against the measured drift is still open.
-     - ``make dco`` prints ``drift_pct`` (see R8: the drift is several times the fine range left).
+     - Loss of lock with the fine code at a rail restarts from the band search. The bias now falls
+       with temperature against the ring's own drift (see R8). The ss corner and a fine span with
+       room for the drift are still open.
+     - ``make dco`` prints ``drift_pct`` (see R8; at ss the drift is several times the fine range left).
        The model case that ramps temperature after lock is not yet built.
    * - S2
      - An arbiter offset beyond the TDC range makes the loop settle outside it, because the sign on

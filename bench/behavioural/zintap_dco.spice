@@ -14,8 +14,9 @@ bfine fine vss v = u(v(fine0,vss)-{vdd/2}) + 2*u(v(fine1,vss)-{vdd/2}) + 4*u(v(f
 + + 0.125*u(v(trk0,vss)-{vdd/2}) + 0.25*u(v(trk1,vss)-{vdd/2}) + 0.5*u(v(trk2,vss)-{vdd/2})
 
 * PHASE IN CYCLES
-bfreq vss phase i = u(v(en,vss)-{vdd/2}) * (f0 + band_step*v(band) + fine_step*v(fine))
-cphase phase vss 1 ic=0
+* The phase starts at zero from the operating point, where time is zero.
+bfreq vss phase i = u(time - 1e-15) * u(v(en,vss)-{vdd/2}) * (f0 + band_step*v(band) + fine_step*v(fine))
+cphase phase vss 1
 * DC path for the operating point; its leak is 1e-18 of the frequency current
 rphase phase vss 1e12
 

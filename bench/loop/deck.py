@@ -22,6 +22,11 @@ PRESET_ENABLES = ("bias_en", "dco_en")
 CODES = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
 
 
+# Transients with KLU; KLU is never used for .noise
+CONTROL_START = [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+                 "option numdgt=12"]
+
+
 def pwl_line(name, node, points):
     body = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
     return f"v{name} {node} 0 pwl({body})"
@@ -120,11 +125,7 @@ def loop_deck(args):
               + [f"v(trk{i})" for i in range(3)] + ["v(vdd_ip)", "i(vip)", "v(vdd_dig)", "i(vdig)"])
     lines += [
         "",
-        ".options method=trap klu",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL_START,
         f"stop when time > {guard:.6e}",
         f"tran {args.tmax} {limit:.6e} 0 {args.tmax}",
         "",
@@ -197,11 +198,7 @@ def dco_deck(args):
         "cfabric clk_out 0 0.5p",
         ".ic v(xdco.ring1)=0",
         "",
-        ".options method=trap klu",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL_START,
         f"tran {args.tmax} {time:.6e} 0 {args.tmax}",
         f"wrdata {args.wrdata} v(dco_out)",
         "quit",
