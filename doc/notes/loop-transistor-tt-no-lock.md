@@ -9,6 +9,10 @@ What the run shows:
 - Three to six cycles after the release the feedback period is 148 to 216 ps short, so the DCO runs at 755 to 758 MHz, about 1% fast, while the code reads 30.2 to 30.3. The code alone cannot explain this. At the same time the divider starts counting, and the output buffer starts switching its 0.5 pF, neither of which happens before the release in the loop deck. In the preset deck both run from the start.
 - The stand-in loop and every single-block swap but the DCO's lock on the same bench.
 
-Not found yet: what moves the DCO by 1% after the release. The next runs are the DCO deck with the divider and output buffer switched on at a chosen time, and the loop deck with the DCO's code bits and `iref` probed across the release.
+The same happens at the other corners. At ss the first feedback period after the step is about 720 ps long (the DCO 3.5% slow against its preset) and at ff about 170 ps long (0.8% slow), and neither locks.
 
-Run that showed it: `CORNER=tt bash bench/loop/run.sh`, 09:32 to 10:23.
+Not found yet: what moves the DCO away from its preset code once the loop runs. One difference stands out. The preset deck holds the codes still, while in the loop the sigma-delta toggles the tracking LSB every cycle, and the fine bits move with the filter. Charge that the DAC switches couple into the high-capacitance starving lines at each toggle could shift the DCO's mean frequency, and the stand-in DCO has no such path, which would explain why the stand-in loops lock. A first check supports this. In the DCO deck at tt, band 7, fine 30, the DCO runs at 749.857 MHz with the tracking code held at 4 and at 750.788 MHz with it toggled between 4 and 5 every 20 ns, where half a tracking step (+0.07 MHz) is expected. The switching alone moves the mean by about 0.8 fine LSB, which matches the 0.13% of the first cycles at tt. Larger moves of the fine bits in acquisition would move it further. The next steps are DAC cells that steer their current between two paths instead of switching it off, so that the starving lines see a constant load, and the loop deck with the DCO's `sum`, `bias_n` and `bias_p` probed across the release.
+
+Run for the check: the loop bench's DCO deck (`bench/loop/deck.py dco`) at tt with segments `7:30:4:200e-9` then ten pairs `7:30:5:20e-9,7:30:4:20e-9`, frequencies from `zmeas period`.
+
+Runs that showed it: `CORNER=tt bash bench/loop/run.sh`, and the same with `CORNER=ss` and `CORNER=ff`.
