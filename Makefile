@@ -62,8 +62,9 @@ endif
 divider bias outbuf bbpfd: meas
 	CORNER=$(CORNER) bash bench/$@/run.sh
 
-# Lock transient of the last loop run at the corner, for doc/plots
+# Tuning lines and lock transient from the last dco and loop runs at the corner
 plots:
+	bash bench/dco/plot.sh $(BUILD)/run/dco/$(CORNER) doc/plots/dco_tuning_$(CORNER).png
 	bash bench/loop/plot.sh $(BUILD)/run/loop/$(CORNER) doc/plots/loop_lock_$(CORNER).png
 
 # Listed in signoff/pending until they exist

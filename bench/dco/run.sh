@@ -275,10 +275,3 @@ echo "power_mw = $value"
 
 awk -v b="$lock_band" -v c="$lock_fine" -v f="$f_lock" \
     'BEGIN { printf "code near 750 MHz: band %d fine %d trk 0 gives %.3f MHz\n", b, c, f / 1e6 }' >&2
-
-# PLOT
-if [ "$CORNER" = tt ] && [ -z "${SIGNOFF_DIR:-}" ]; then
-    mkdir -p "$ROOT/doc/plots"
-    python3 "$(dirname "$0")/plot_tuning.py" "$bands" "$ROOT/doc/plots/dco_tuning_tt.png" >&2 ||
-        die "tuning plot failed"
-fi

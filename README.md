@@ -54,7 +54,7 @@ OpenROAD flow script, which is not built yet either.
 
 The plots in `doc/plots/` are generated and committed with their generators:
 
-- `dco_tuning_tt.png`, every band's tuning line at tt, from `make dco` (bench/dco/plot_tuning.py)
+- `dco_tuning_tt.png`, every band's tuning line at tt, from `make dco` then `bash bench/dco/plot.sh build/run/dco/tt doc/plots/dco_tuning_tt.png` (`make plots` draws it with the loop's plot)
 - `loop_lock_tt_standins.png`, phase error, TDC code and fine code per cycle of the stand-in loop at tt, from `make loop-behavioural` then `bash bench/loop/plot.sh build/run/loop/tt_behavioural doc/plots/loop_lock_tt_standins.png`. The transistor loop's plot (`make plots`) follows once it locks.
 
 ## Use
