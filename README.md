@@ -46,6 +46,7 @@ names the run that made it. Rows that are not met, or whose part is not built, a
 | Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | not locked: the DCO's mean frequency moves with its own code switching, so it leaves its preset | schematic | `make loop` at tt |
 | Stand-in loop locked (all six blocks behavioural) | 1 | 1, flag at cycle 26, codes 3 to 4 in the last 10 cycles | stand-ins | `make loop-behavioural` |
 | Each block alone in the stand-in loop | locks | TDC, BB-PFD, divider, bias with output buffer lock; the DCO does not | schematic and stand-ins | `bench/loop/run.sh` with `BEHAVIOURAL` |
+
 Bandwidth, peaking, cold-start lock time, random jitter and the model's agreement with the
 transistors come from the loop model, which is not built yet. The flow figures come from the
 OpenROAD flow script, which is not built yet either.
