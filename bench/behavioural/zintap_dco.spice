@@ -1,6 +1,5 @@
 * Behavioural stand-in: phase integrator with a linear code-to-frequency law
-* The law is f = f0 + band_step*band + fine_step*(fine + trk/8); the loop bench
-* overrides the three parameters with a fit of the transistor DCO at its corner.
+* The law is f = f0 + band_step*band + fine_step*(fine + trk/8), with typical values.
 .subckt zintap_dco vdd vss en iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5
 + trk0 trk1 trk2 out
 .param f0=370e6 band_step=47e6 fine_step=0.95e6 edge=12
