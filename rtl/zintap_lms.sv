@@ -4,45 +4,92 @@
 module zintap_lms (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic               start,         // begin a calibration from gain_init
+    input  logic               start,         // begin a calibration
+    input  logic               estimate,      // with start: first g from the band search
     input  logic               run,           // calibration state
     input  logic               freeze,        // take gain_init, mark converged
     input  logic               clear,         // forget convergence
-    input  logic [7:0]         gain_init,
+    input  logic               retry,         // forget a failure (new start or ratio)
+    input  logic [7:0]         gain_init,     // GAIN register, 5 fraction bits
+    input  logic [5:0]         count_step,    // band search count over 4 bands
     input  logic signed [3:0]  error,
     input  logic               overflow,
-    output logic [7:0]         gain,
+    output logic [11:0]        gain,          // g with 9 fraction bits
     output logic signed [15:0] inject,
     output logic               hold,
     output logic               converged,
-    output logic               fail,
+    output logic               failed,        // held until a retry
+    output logic               fail,          // one cycle as the calibration fails
     output logic               done
 );
 
-    // A code step of g * 53/256 fine LSB held for 8 cycles ramps the phase
-    // by 3.5 TDC codes when g*K = 2.11 codes a fine LSB a cycle, the gain
-    // that gives the 1.0 MHz bandwidth at Kp = 1/16. Each update steps out
-    // and back, and compares the sum of both moves with 7 codes.
-    localparam int          SETTLE      = 8;
-    localparam int          STEP_CYCLES = 8;
-    localparam int          TAIL        = 4;   // latency before the step shows in full
-    localparam logic [7:0]  STEP_CODE   = 8'd53;
-    localparam logic signed [5:0] TARGET = 6'sd7;
+    // A code step of g * 85/256 fine LSB held for 6 cycles ramps the phase
+    // by 3 TDC codes when g*K = 1.5 codes a fine LSB a cycle, the gain that
+    // gives the 1.0 MHz closed-loop bandwidth at Kp = 1/16 and Ki/Kp = 2^-6.
+    // Each update steps out and back, and compares the sum of both moves
+    // with 6 codes. A step of 3 codes leaves half a code to the end of the
+    // TDC range, so that the phase left by the loop inside the centre code
+    // does not take a step on target out of range.
+    localparam int          SETTLE      = 4;
+    localparam int          STEP_CYCLES = 6;
+    localparam int          TAIL        = 3;   // latency before the step shows in full
+    localparam logic [7:0]  STEP_CODE   = 8'd85;
+    localparam logic signed [5:0] TARGET = 6'sd6;
     localparam logic [4:0]  MAX_UPDATES = 5'd24;
-    localparam logic [15:0] GAIN_MAX    = 16'hFF00;
-    localparam logic [15:0] GAIN_MIN    = 16'h0400;
+    localparam logic [2:0]  K_FIRST     = 3'd3;
+    localparam logic [2:0]  K_LAST      = 3'd4;
+    localparam logic [15:0] GAIN_MAX    = 16'hFF00;   // 7.97
+    localparam logic [15:0] GAIN_MIN    = 16'h0200;   // 1/16
+
+    // The count step over 4 bands gives the fine step as a share of the
+    // target frequency, taking 31 fine LSB a band and a 32.5-cycle window.
+    // With a TDC step of 12 ps, K = 0.41 * count_step, so g = 3.63 /
+    // count_step, in gain_acc units 29,710 / count_step, then scaled by
+    // GAIN / 32.
+    localparam logic [15:0] ESTIMATE    = 16'd29710;
 
     typedef enum logic [2:0] {IDLE, SETTLING, FIRST, FIRST_TAIL, SECOND, SECOND_TAIL} phase_t;
 
     phase_t      phase;
     logic [4:0]  timer;
-    logic [15:0] gain_acc;        // g with 8 extra fraction bits
+    logic [15:0] gain_acc;        // g with 13 fraction bits
     logic [2:0]  k;
-    logic        last_dir, have_dir;
+    logic        last_dir, have_dir, turned;
     logic [4:0]  updates;
     logic [3:0]  count_start, count_mid;
     logic        beyond;          // the phase left the TDC range
     logic        up_first;        // order of the two steps, swapped each update
+
+    // FIRST GAIN
+    // A table of ESTIMATE / count_step, so that no divider is built
+    logic [15:0] reciprocal [64];
+    logic [15:0] estimated;
+    logic [23:0] scaled;
+    logic [15:0] gain_start;
+
+    for (genvar n = 0; n < 64; n++) begin : g_reciprocal
+        assign reciprocal[n] = (n == 0) ? GAIN_MAX : 16'(ESTIMATE / 16'(n));
+    end
+
+    assign estimated  = reciprocal[count_step];
+    assign scaled     = ({8'd0, estimated} * {16'd0, gain_init}) >> 5;
+    assign gain_start = !estimate             ? {gain_init, 8'd0} :
+                        (scaled > 24'(GAIN_MAX)) ? GAIN_MAX :
+                        (scaled < 24'(GAIN_MIN)) ? GAIN_MIN : scaled[15:0];
+
+    // A step starts after four samples in a row at the centre code, so that
+    // the loop is not still crossing it with a frequency error that would
+    // drift the phase while the code is held.
+    logic [1:0] centre_run;
+    logic       centred;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                          centre_run <= '0;
+        else if (error != 4'sd0 || overflow) centre_run <= '0;
+        else if (centre_run != 2'd3)         centre_run <= centre_run + 2'd1;
+    end
+
+    assign centred = centre_run == 2'd3;
 
     // MEASUREMENT
     // Stepping the code up speeds the DCO, so the TDC count falls, and it
@@ -50,15 +97,26 @@ module zintap_lms (
     // loop adds to one move and takes from the other, so the sum is free of
     // it. The loop parks the phase anywhere inside the centre code, which
     // would bias the count of one order of steps, so the order alternates.
+    // At the smallest step each decision takes the sum over two updates, one
+    // of each order, which cancels that bias and halves the quantisation.
     logic [3:0]  count;
-    logic signed [5:0] moved;
-    logic        too_big, on_target;
+    logic signed [5:0] moved, moved_half;
+    logic signed [6:0] moved_sum, target_sum;
+    logic        too_big, on_target, drifted;
+    logic        pairing, half_done, beyond_half;
+
+    assign pairing    = k == K_LAST;
 
     assign count     = 4'(signed'(error) + 4'sd4);
     assign moved     = up_first ? signed'(6'(count_start) + 6'(count) - 6'(count_mid) - 6'(count_mid))
                                 : signed'(6'(count_mid) + 6'(count_mid) - 6'(count_start) - 6'(count));
-    assign too_big   = beyond || overflow || (moved > TARGET);
-    assign on_target = !too_big && (moved == TARGET);
+    // Out of range only at the end of the step back, the phase has drifted
+    // rather than stepped too far, and the update is void.
+    assign drifted    = !beyond && overflow;
+    assign moved_sum  = pairing ? 7'(moved) + 7'(moved_half) : 7'(moved);
+    assign target_sum = pairing ? 7'(TARGET) <<< 1 : 7'(TARGET);
+    assign too_big    = beyond || (pairing && beyond_half) || (moved_sum > target_sum);
+    assign on_target  = !too_big && (moved_sum == target_sum);
 
     // GAIN STEP
     logic [15:0] delta, gain_up, gain_down, gain_next;
@@ -66,46 +124,60 @@ module zintap_lms (
     assign delta     = gain_acc >> k;
     assign gain_up   = (gain_acc > GAIN_MAX - delta) ? GAIN_MAX : gain_acc + delta;
     assign gain_down = (gain_acc < GAIN_MIN + delta) ? GAIN_MIN : gain_acc - delta;
-    assign gain_next = on_target ? gain_acc : (too_big ? gain_down : gain_up);
+    assign gain_next = (on_target || drifted) ? gain_acc : (too_big ? gain_down : gain_up);
 
     // STEP INJECTION
     logic [15:0] step_size;
 
-    assign step_size = ({8'd0, gain_acc[15:8]} * {8'd0, STEP_CODE}) >> 5;
+    assign step_size = 16'(({8'd0, gain_acc[15:4]} * {12'd0, STEP_CODE}) >> 9);
     assign inject    = (phase == FIRST)  ? (up_first ? signed'(step_size) : -signed'(step_size)) :
                        (phase == SECOND) ? (up_first ? -signed'(step_size) : signed'(step_size)) : 16'sd0;
     assign hold      = (phase == FIRST) || (phase == FIRST_TAIL) || (phase == SECOND) || (phase == SECOND_TAIL);
 
     // SEQUENCE
-    logic last_update, reversal;
+    // Until the first change of direction the step grows (k down, to 1/4)
+    // after two updates the same way, so that a first gain far off is
+    // reached in a few updates. From then on it only shrinks (k up) at each
+    // change of direction, and convergence is the first change of direction
+    // at the smallest step.
+    logic last_update, reversal, railed;
 
     assign last_update = updates == MAX_UPDATES - 5'd1;
-    assign reversal    = on_target || (have_dir && too_big != last_dir);
+    assign reversal    = !drifted && (on_target || (have_dir && too_big != last_dir));
+    assign railed      = gain_next == GAIN_MAX || gain_next == GAIN_MIN;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
             timer       <= '0;
             gain_acc    <= 16'h2000;
-            k           <= 3'd3;
+            k           <= K_FIRST;
             last_dir    <= 1'b0;
             have_dir    <= 1'b0;
+            turned      <= 1'b0;
+            half_done   <= 1'b0;
+            moved_half  <= '0;
+            beyond_half <= 1'b0;
             updates     <= '0;
             count_start <= '0;
             count_mid   <= '0;
             beyond      <= 1'b0;
             up_first    <= 1'b1;
             converged   <= 1'b0;
+            failed      <= 1'b0;
             fail        <= 1'b0;
             done        <= 1'b0;
         end else begin
             done <= 1'b0;
+            fail <= 1'b0;
+
+            if (retry) failed <= 1'b0;
 
             if (freeze) begin
                 phase     <= IDLE;
                 gain_acc  <= {gain_init, 8'd0};
                 converged <= 1'b1;
-                fail      <= 1'b0;
+                failed    <= 1'b0;
             end else if (clear) begin
                 phase     <= IDLE;
                 converged <= 1'b0;
@@ -113,12 +185,13 @@ module zintap_lms (
                 phase     <= SETTLING;
                 timer     <= '0;
                 up_first  <= 1'b1;
-                gain_acc  <= {gain_init, 8'd0};
-                k         <= 3'd3;
+                gain_acc  <= gain_start;
+                k         <= K_FIRST;
                 have_dir  <= 1'b0;
+                turned    <= 1'b0;
+                half_done <= 1'b0;
                 updates   <= '0;
                 converged <= 1'b0;
-                fail      <= 1'b0;
             end else if (run) begin
                 timer <= timer + 5'd1;
 
@@ -127,7 +200,7 @@ module zintap_lms (
                     // proportional path adds nothing that the hold would
                     // freeze. A loop that has not got there counts as an
                     // update without a step, so that it ends in a failure.
-                    SETTLING: if (timer >= 5'(SETTLE - 1) && error == 4'sd0 && !overflow) begin
+                    SETTLING: if (timer >= 5'(SETTLE - 1) && error == 4'sd0 && !overflow && centred) begin
                         count_start <= count;
                         beyond      <= 1'b0;
                         phase       <= FIRST;
@@ -136,10 +209,10 @@ module zintap_lms (
                         timer   <= '0;
                         updates <= updates + 5'd1;
                         if (last_update) begin
-                            phase    <= IDLE;
-                            fail     <= 1'b1;
-                            done     <= 1'b1;
-                            gain_acc <= {gain_init, 8'd0};
+                            phase  <= IDLE;
+                            failed <= 1'b1;
+                            fail   <= 1'b1;
+                            done   <= 1'b1;
                         end
                     end
 
@@ -160,26 +233,45 @@ module zintap_lms (
                         timer <= '0;
                     end
 
-                    SECOND_TAIL: if (timer == 5'(TAIL - 1)) begin
-                        phase    <= SETTLING;
-                        up_first <= !up_first;
-                        timer    <= '0;
-                        updates  <= updates + 5'd1;
-                        gain_acc <= gain_next;
-                        last_dir <= too_big;
-                        have_dir <= !on_target;
+                    SECOND_TAIL: if (timer == 5'(TAIL - 1) && pairing && !half_done) begin
+                        phase       <= SETTLING;
+                        up_first    <= !up_first;
+                        timer       <= '0;
+                        updates     <= updates + 5'd1;
+                        half_done   <= !drifted;
+                        moved_half  <= moved;
+                        beyond_half <= beyond;
+                        if (last_update) begin
+                            phase  <= IDLE;
+                            failed <= 1'b1;
+                            fail   <= 1'b1;
+                            done   <= 1'b1;
+                        end
+                    end else if (timer == 5'(TAIL - 1)) begin
+                        phase     <= SETTLING;
+                        up_first  <= !up_first;
+                        timer     <= '0;
+                        updates   <= updates + 5'd1;
+                        half_done <= 1'b0;
+                        gain_acc  <= gain_next;
+                        if (!drifted) begin
+                            last_dir <= too_big;
+                            have_dir <= !on_target;
+                        end
 
-                        if (reversal && k != 3'd6) k <= k + 3'd1;
+                        if (reversal && k != K_LAST)                                 k <= k + 3'd1;
+                        else if (!reversal && !drifted && have_dir && !turned && k != 3'd2) k <= k - 3'd1;
+                        if (reversal) turned <= 1'b1;
 
-                        if (reversal && k == 3'd6) begin
+                        if (reversal && k == K_LAST) begin
                             phase     <= IDLE;
                             converged <= 1'b1;
                             done      <= 1'b1;
-                        end else if (gain_next == GAIN_MAX || gain_next == GAIN_MIN || last_update) begin
-                            phase    <= IDLE;
-                            fail     <= 1'b1;
-                            done     <= 1'b1;
-                            gain_acc <= {gain_init, 8'd0};
+                        end else if (railed || last_update) begin
+                            phase  <= IDLE;
+                            failed <= 1'b1;
+                            fail   <= 1'b1;
+                            done   <= 1'b1;
                         end
                     end
 
@@ -189,6 +281,6 @@ module zintap_lms (
         end
     end
 
-    assign gain = gain_acc[15:8];
+    assign gain = gain_acc[15:4];
 
 endmodule

@@ -1,7 +1,9 @@
 // Top of the PLL logic, clocked by the inverted reference.
 `timescale 1ns/1ps
 
-module zintap_logic (
+module zintap_logic #(
+    parameter int TRK_BITS = 3                 // tracking DAC bits, 4 for a 1/16 fine LSB step
+) (
     input  logic        clk,           // ckr
     input  logic        rst_n,
     input  logic        fb,
@@ -15,7 +17,7 @@ module zintap_logic (
     output logic [15:0] bus_rdata,
     output logic [3:0]  band,
     output logic [5:0]  fine,
-    output logic [2:0]  trk,
+    output logic [TRK_BITS-1:0] trk,
     output logic [2:0]  div_p,
     output logic        div_rst,
     output logic        bias_en,
@@ -49,7 +51,7 @@ module zintap_logic (
     logic [7:0]  lock_count;
     logic        lock_lost_set, lms_fail, rail_set, lms_converged;
     logic [3:0]  search_band;
-    logic [7:0]  gain;
+    logic [11:0] gain;                   // 9 fraction bits
 
     zintap_regs u_regs (
         .clk           (clk),
@@ -65,7 +67,7 @@ module zintap_logic (
         .lms_converged (lms_converged),
         .state         (state),
         .band_live     (band),
-        .gain_live     (gain),
+        .gain_live     (gain[11:4]),
         .enable        (enable),
         .start         (start),
         .manual        (manual),
@@ -83,10 +85,11 @@ module zintap_logic (
     );
 
     // SEQUENCER
-    logic        search_done, lms_done, loss, at_rail;
+    logic        search_done, lms_done, loss, at_rail, off_rail;
     logic        seq_div_rst, search, search_start, band_preset;
     logic        filter_active, filter_load, load_acq, blank;
-    logic        lms_start, lms_run, lms_freeze, lms_clear, lock_run;
+    logic        lms_start, lms_estimate, lms_retry, lms_run, lms_freeze, lms_clear, lock_run;
+    logic        lms_failed;
     logic [1:0]  gear;
     logic        settled;
 
@@ -104,9 +107,11 @@ module zintap_logic (
         .settled       (settled),
         .lms_done      (lms_done),
         .lms_converged (lms_converged),
+        .lms_failed    (lms_failed),
         .loss          (loss),
         .lock          (lock),
         .at_rail       (at_rail),
+        .off_rail      (off_rail),
         .state         (state),
         .bias_en       (bias_en),
         .dco_en        (dco_en),
@@ -120,6 +125,8 @@ module zintap_logic (
         .load_acq      (load_acq),
         .blank         (blank),
         .lms_start     (lms_start),
+        .lms_estimate  (lms_estimate),
+        .lms_retry     (lms_retry),
         .lms_run       (lms_run),
         .lms_freeze    (lms_freeze),
         .lms_clear     (lms_clear),
@@ -130,6 +137,7 @@ module zintap_logic (
 
     // BAND SEARCH
     logic [13:0] search_code;
+    logic [5:0]  count_step;
     logic        search_div_rst;
 
     zintap_band_search u_search (
@@ -142,6 +150,7 @@ module zintap_logic (
         .lead        (lead),
         .band        (search_band),
         .code        (search_code),
+        .count_step  (count_step),
         .div_rst     (search_div_rst),
         .done        (search_done)
     );
@@ -156,16 +165,20 @@ module zintap_logic (
         .clk       (clk),
         .rst_n     (rst_local_n),
         .start     (lms_start),
+        .estimate  (lms_estimate),
         .run       (lms_run),
         .freeze    (lms_freeze),
         .clear     (lms_clear),
+        .retry     (lms_retry),
         .gain_init (gain_reg),
+        .count_step(count_step),
         .error     (error),
         .overflow  (overflow),
         .gain      (gain),
         .inject    (inject),
         .hold      (hold),
         .converged (lms_converged),
+        .failed    (lms_failed),
         .fail      (lms_fail),
         .done      (lms_done)
     );
@@ -186,7 +199,7 @@ module zintap_logic (
     assign force_code = use_preset ? fine_reg : (search ? search_code : 14'h2000);
     assign c0         = (state == 3'd1) ? fine_reg : search_code;
 
-    zintap_pi_filter u_filter (
+    zintap_pi_filter #(.TRK_BITS(TRK_BITS)) u_filter (
         .clk        (clk),
         .rst_n      (rst_local_n),
         .active     (filter_active && !manual),
@@ -214,7 +227,8 @@ module zintap_logic (
         .trk        (trk)
     );
 
-    assign at_rail = (code_int == 6'd0) || (code_int == 6'd63);
+    assign at_rail  = (code_int == 6'd0) || (code_int == 6'd63);
+    assign off_rail = (code_int >= 6'd4) && (code_int <= 6'd59);
 
     // LOCK
     zintap_lock_detect u_lock (

@@ -15,9 +15,11 @@ module zintap_seq (
     input  logic       settled,
     input  logic       lms_done,
     input  logic       lms_converged,
+    input  logic       lms_failed,
     input  logic       loss,
     input  logic       lock,
     input  logic       at_rail,
+    input  logic       off_rail,       // fine code 4 LSB or more from either rail
 
     output logic [2:0] state,
     output logic       bias_en,
@@ -32,6 +34,8 @@ module zintap_seq (
     output logic       load_acq,
     output logic       blank,
     output logic       lms_start,
+    output logic       lms_estimate,   // first g from the band search
+    output logic       lms_retry,
     output logic       lms_run,
     output logic       lms_freeze,
     output logic       lms_clear,
@@ -44,10 +48,12 @@ module zintap_seq (
                            S_CALIBRATE = 3'd4, S_TRACK = 3'd5, S_MANUAL = 3'd6;
 
     logic [2:0] next;
-    logic [7:0] timer;
+    logic [8:0] timer;
     logic [1:0] blank_left;
     logic       release_div;
     logic       running;
+    logic       searched;
+    logic       rail_armed;
 
     assign running = (state == S_SEARCH) || (state == S_ACQUIRE) ||
                      (state == S_CALIBRATE) || (state == S_TRACK);
@@ -62,12 +68,14 @@ module zintap_seq (
         lms_start     = 1'b0;
         lms_freeze    = 1'b0;
         lms_clear     = 1'b0;
+        lms_retry     = 1'b0;
         release_div   = 1'b0;
 
         if (!enable) begin
             next = S_RESET;
         end else if (start) begin
-            next = S_WAIT;
+            next      = S_WAIT;
+            lms_retry = 1'b1;
         end else if (manual && running) begin
             next = S_MANUAL;
         end else if (ratio_change && running) begin
@@ -75,9 +83,10 @@ module zintap_seq (
             next         = S_SEARCH;
             search_start = 1'b1;
             lms_clear    = 1'b1;
+            lms_retry    = 1'b1;
         end else begin
             unique case (state)
-                S_WAIT: if (timer >= wait_cycles) begin
+                S_WAIT: if (timer >= {1'b0, wait_cycles}) begin
                     if (manual) begin
                         next = S_MANUAL;
                     end else if (track_start) begin
@@ -100,15 +109,17 @@ module zintap_seq (
                     release_div = 1'b1;
                 end
 
+                // After a failed calibration the loop tracks at the last g
+                // and calibrates again only after a new start or ratio.
                 S_ACQUIRE: if (!blank && settled && gear == 2'd0) begin
-                    next      = lms_converged ? S_TRACK : S_CALIBRATE;
-                    lms_start = !lms_converged;
-                end else if (timer == 8'hFF) begin
-                    // Not settled in 5 us: the loop gain at the preset g is
-                    // too high to settle (or too low to pull in), so calibrate
-                    // g at once, which ends in lms_fail if it cannot.
-                    next      = S_CALIBRATE;
-                    lms_start = 1'b1;
+                    next      = (lms_converged || lms_failed) ? S_TRACK : S_CALIBRATE;
+                    lms_start = !lms_converged && !lms_failed;
+                end else if (timer == 9'h1FF) begin
+                    // Not settled in 10 us: the loop gain at this g is too
+                    // high to settle (or too low to pull in), so calibrate g
+                    // at once, which ends in lms_fail if it cannot.
+                    next      = lms_failed ? S_TRACK : S_CALIBRATE;
+                    lms_start = !lms_failed;
                 end
 
                 S_CALIBRATE: if (lms_done) next = S_TRACK;
@@ -142,14 +153,25 @@ module zintap_seq (
             dco_en     <= 1'b0;
             out_en     <= 1'b0;
             div_rst    <= 1'b1;
+            searched   <= 1'b0;
+            rail_armed <= 1'b1;
         end else begin
             state   <= next;
-            timer   <= (next != state || start) ? 8'd0 : (timer == 8'hFF ? timer : timer + 8'd1);
+            timer   <= (next != state || start) ? 9'd0 : (timer == 9'h1FF ? timer : timer + 9'd1);
             bias_en <= next != S_RESET;
             dco_en  <= next != S_RESET;
             out_en  <= next == S_TRACK || next == S_MANUAL;
 
             div_rst <= next == S_RESET || next == S_WAIT || next == S_SEARCH;
+
+            // A new rail event needs the code to have left the rail by 4 LSB
+            // (or tracking to start again), so that a code dithering at the
+            // rail sets the flag once.
+            if (state != S_TRACK || off_rail) rail_armed <= 1'b1;
+            else if (rail_set)                rail_armed <= 1'b0;
+
+            if (band_preset)      searched <= 1'b0;
+            else if (search_done) searched <= 1'b1;
 
             // The first two samples after a restart are stale.
             if (release_div)             blank_left <= 2'd2;
@@ -162,7 +184,8 @@ module zintap_seq (
     assign filter_active = (state == S_ACQUIRE) || (state == S_CALIBRATE) || (state == S_TRACK);
     assign lms_run       = state == S_CALIBRATE;
     assign lock_run      = state == S_TRACK;
-    assign rail_set      = (state == S_TRACK) && at_rail;
+    assign lms_estimate  = searched;
+    assign rail_set      = state == S_TRACK && at_rail && rail_armed;   // event, not level
     assign lock_lost_set = loss && lock;
 
 endmodule

@@ -28,3 +28,12 @@ RESET_TEST_DIR=$RUN_DIR/reset bash "$bench/reset_test.sh" > "$RUN_DIR/reset.out"
 grep -qE '^reset_unknown_outputs = [0-9]+$' "$RUN_DIR/reset.out" || die "reset test gave no figure"
 
 cat "$RUN_DIR/tb_loop.out" "$RUN_DIR/reset.out"
+
+# A miss fails make test and make logic. Under signoff the figures are
+# judged by their rows, so the script ends normally there.
+failures=$(sed -n 's/^failures = //p' "$RUN_DIR/tb_loop.out")
+flagged=$(sed -n 's/^lms_fail_flagged = //p' "$RUN_DIR/tb_loop.out")
+unknown=$(sed -n 's/^reset_unknown_outputs = //p' "$RUN_DIR/reset.out")
+if [ -z "${SIGNOFF_DIR:-}" ] && { [ "$failures" != 0 ] || [ "$flagged" != 1 ] || [ "$unknown" != 0 ]; }; then
+    die "$failures bench misses, lms_fail_flagged = $flagged, $unknown unknown outputs after reset"
+fi

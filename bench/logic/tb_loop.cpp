@@ -16,6 +16,7 @@
 namespace {
 
 constexpr double kRefPeriod = 20e-9;
+constexpr double kFineStep = 1.5e6;   // 40 ps a cycle at 750 MHz, 2.0 band steps of fine range
 constexpr int kStateSearch = 2, kStateAcquire = 3, kStateCalibrate = 4, kStateTrack = 5;
 
 // PLANT
@@ -24,7 +25,7 @@ constexpr int kStateSearch = 2, kStateAcquire = 3, kStateCalibrate = 4, kStateTr
 struct Plant {
     double f0 = 370e6;          // band 0, fine 0
     double band_step = 47e6;
-    double fine_step = 0.95e6;
+    double fine_step = kFineStep;
     double tdc_step = 12e-12;
     double divider_delay = 150e-12;
     double drift_per_cycle = 0;  // Hz a reference cycle, added to f0
@@ -53,6 +54,9 @@ struct Plant {
         }
         return q;
     }
+
+    // Delays every later feedback edge by the given time
+    void kick(double seconds) { theta -= freq * seconds; }
 
     void pfd_ref() { if (pfd == 0) lead = true; if (pfd < 1) pfd++; }
     void pfd_fb() { if (pfd == 0) lead = false; if (pfd > -1) pfd--; }
@@ -86,7 +90,7 @@ struct Bench {
         trace = std::fopen(trace_path.c_str(), "w");
         if (trace)
             std::fprintf(trace, "cycle state band fine trk div_rst lock q_count error_ps freq_mhz "
-                                "gear overflow_run lms_phase k g\n");
+                                "gear overflow_run lms_phase k g integ mark converged failed\n");
         dut->clk = 0;
         dut->rst_n = 0;
         dut->fb = 0;
@@ -139,6 +143,9 @@ struct Bench {
         time = until;
     }
 
+    // g with all its fraction bits
+    double gain() const { return dut->rootp->zintap_logic__DOT__u_lms__DOT__gain_acc / 8192.0; }
+
     int popcount(uint8_t q) const { int n = 0; for (int i = 0; i < 8; i++) n += (q >> i) & 1; return n; }
 
     // One reference period: reference edge (ckr falls), half a period,
@@ -179,12 +186,15 @@ struct Bench {
         // Internal signals by their Verilator names, for the trace only
         if (trace) {
             auto* root = dut->rootp;
-            std::fprintf(trace, "%ld %d %d %d %d %d %d %d %.1f %.4f %d %d %d %d %d\n", cycle, dut->state,
+            std::fprintf(trace, "%ld %d %d %d %d %d %d %d %.1f %.4f %d %d %d %d %d %.3f %.3f %d %d\n", cycle, dut->state,
                          dut->band, dut->fine, dut->trk, dut->div_rst, dut->lock, popcount(dut->q),
                          p.last_error * 1e12, p.freq * 1e-6, root->zintap_logic__DOT__gear,
                          root->zintap_logic__DOT__u_filter__DOT__overflow_run,
                          root->zintap_logic__DOT__u_lms__DOT__phase, root->zintap_logic__DOT__u_lms__DOT__k,
-                         root->zintap_logic__DOT__u_lms__DOT__gain_acc >> 8);
+                         root->zintap_logic__DOT__u_lms__DOT__gain_acc >> 8,
+                         root->zintap_logic__DOT__u_filter__DOT__integ / 65536.0,
+                         root->zintap_logic__DOT__u_filter__DOT__integ_mark / 65536.0,
+                         root->zintap_logic__DOT__lms_converged, root->zintap_logic__DOT__lms_failed);
         }
         cycle++;
     }
@@ -219,6 +229,11 @@ struct Results {
 };
 
 std::string run_dir = ".";
+
+// g that gives g*K = 1.5 TDC codes a fine LSB a cycle
+double ideal_gain(const Plant& p) {
+    return 1.5 * p.ratio * 2.5e15 * p.tdc_step / p.fine_step;
+}
 
 // Fine code, with fraction, that puts the DCO exactly on N * f_ref in a band
 double lock_code(const Plant& p, int band) {
@@ -297,25 +312,69 @@ void ratio_case(Results& r) {
     }
 }
 
-// DCO gain far outside the range of g (8x below or above it): the
-// calibration must end in lms_fail, and the loop must not claim lock
+// Loops that settle at their starting g but need a g beyond a rail. The
+// TDC step is set so that the g for the target lies past the rail, and
+// GAIN scales the band search's estimate so that the loop starts at a
+// loop gain it can settle at: twice the target for the low rail, and for
+// the high rail two thirds of it, with half the band step so that the
+// estimate comes out high enough. The calibration must take g to its rail
+// and fail for that reason, keep tracking at that g with STATUS.lms_fail
+// set and without lock, and calibrate again only after a new start. The
+// flag is sticky: a write of 1 clears it while the failure stands, and only
+// the failure after the new start sets it again.
 int calibration_fail_case(Results& r) {
+    struct Case { const char* name; double tdc; double band_step; int gain; double rail; };
     int flagged = 1;
-    for (double scale : {1.0 / 16, 16.0}) {
-        Bench b(run_dir + (scale < 1 ? "/trace_lms_fail_low.txt" : "/trace_lms_fail_high.txt"));
-        std::string name = scale < 1 ? "lms_fail.dco_gain_low" : "lms_fail.dco_gain_high";
+    for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 7, 1.0 / 16},
+                          Case{"lms_fail.g_above_rail", 300e-12, 23.5e6, 255, 0xFF00 / 8192.0}}) {
+        std::string name = c.name;
+        Bench b(run_dir + "/trace_" + name.substr(9) + ".txt");
         b.plant.ratio = 15;
-        b.plant.fine_step = 0.95e6 * scale;
-        b.plant.f0 = 750e6 - 7 * b.plant.band_step - 32.5 * b.plant.fine_step;
+        b.plant.tdc_step = c.tdc;
+        b.plant.band_step = c.band_step;
+        b.plant.f0 = 750e6 - 7 * b.plant.band_step - 30.5 * b.plant.fine_step;
+        b.write(0, ctrl_word(false, false, true, false, 15, 50));
+        b.write(4, c.gain);
         b.write(0, ctrl_word(true, true, false, false, 15, 50));
-        long done = b.run_until(6000, [&] { return (b.read(1) & 0x4) != 0; });
-        bool seen = done > 0;
-        bool locked = false;
-        for (int i = 0; i < 200; i++) { b.step(); locked |= b.dut->lock; }
+        bool calibrated = false;
+        long failed = b.run_until(5000, [&] {
+            calibrated |= b.dut->state == kStateCalibrate;
+            return (b.read(1) & 0x4) != 0;
+        });
+        char detail[128];
+        std::snprintf(detail, sizeof detail, "flag at %.2f us, g %.4f, rail %.4f, ideal g %.4f", failed * 0.02,
+                      b.gain(), c.rail, ideal_gain(b.plant));
+        bool at_rail = failed > 0 && std::abs(b.gain() - c.rail) < 1e-6;
+        r.expect(calibrated && at_rail, name + ".g_at_rail_flagged", detail);
+        if (!at_rail) flagged = 0;
+
+        // Tracks at the last g, no lock, no new calibration
+        bool locked = false, again = false, left = false;
+        double g_kept = b.gain();
+        for (int i = 0; i < 1000; i++) {
+            b.step();
+            locked |= b.dut->lock;
+            again |= b.dut->state == kStateCalibrate;
+            left |= b.dut->state != kStateTrack && b.dut->state != kStateAcquire;
+        }
         uint16_t status = b.read(1);
-        r.expect(seen, name + ".flagged", "at cycle " + std::to_string(done) + ", status " + std::to_string(status));
-        r.expect(!locked && !(status & 0x20), name + ".no_lock_unconverged");
-        if (!seen) flagged = 0;
+        r.expect(!locked && !again && !left && b.gain() == g_kept && (status & 0x24) == 0x04,
+                 name + ".tracks_at_last_g", "status " + std::to_string(status));
+
+        // Cleared by a write of 1 while the failure stands, and stays clear
+        b.write(1, 0x4);
+        bool reset_seen = false;
+        for (int i = 0; i < 200; i++) { b.step(); reset_seen |= (b.read(1) & 0x4) != 0; }
+        r.expect(!reset_seen, name + ".flag_clears_and_stays");
+
+        // A new start calibrates again and sets the flag again
+        b.write(0, ctrl_word(true, true, false, false, 15, 50));
+        calibrated = false;
+        long second = b.run_until(3000, [&] {
+            calibrated |= b.dut->state == kStateCalibrate;
+            return (b.read(1) & 0x4) != 0;
+        });
+        r.expect(calibrated && second > 0, name + ".new_start_retries");
     }
     return flagged;
 }
@@ -338,25 +397,77 @@ int latency_case(Results& r) {
     return latency;
 }
 
+// Loss of lock forced by a 400 ps phase step from a preset in tracking, at
+// the DCO gain and TDC step of a corner, with g preset as the transistor
+// loop writes it, and with a jump of the DCO frequency in fine LSB at the
+// same time. The high gear must bring the phase back into the TDC range and
+// step down, and the loop must lock again.
+void relock_case(Results& r, const std::string& name, int ratio, double fine_ps, double tdc, int gain,
+                 double jump = 0) {
+    Bench b(run_dir + "/trace_" + name + ".txt");
+    b.plant.ratio = ratio;
+    b.plant.tdc_step = tdc;
+    b.plant.fine_step = fine_ps / kRefPeriod * ratio * 50e6;
+    b.plant.f0 = ratio * 50e6 - 7 * b.plant.band_step - 29.4 * b.plant.fine_step;
+    b.plant.release_offset = 20e-12;
+    uint16_t fine = uint16_t(std::lround(lock_code(b.plant, 7) * 256));
+    b.write(0, ctrl_word(false, false, true, false, ratio, 4));
+    b.write(2, 7);
+    b.write(3, fine);
+    b.write(4, gain);
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, ratio, 4));
+    long locked = b.run_until(100, [&] { return b.dut->lock; });
+    r.expect(locked > 0, name + ".locks");
+    for (int i = 0; i < 50; i++) b.step();
+    b.plant.kick(400e-12);
+    b.plant.f0 += jump * b.plant.fine_step;
+    long lost = b.run_until(40, [&] { return b.dut->state == kStateAcquire; });
+    int worst = 0;
+    long again = b.run_until(1000, [&] { return b.dut->lock; });
+    for (int i = 0; i < 100; i++) {
+        b.step();
+        worst = std::max(worst, std::abs(b.popcount(b.dut->q) - 4));
+    }
+    r.expect(lost > 0 && again > 0 && b.dut->lock && worst <= 1, name + ".relocks",
+             "lock " + std::to_string(again - lost) + " cycles after the loss, then worst code offset " +
+             std::to_string(worst));
+}
+
 // Drift after lock: the fine code rails, the status bit rises, the band
 // stays, and the loss of lock at the rail goes back to the band search.
+// The rail flag is an event: cleared while the code is still at the rail,
+// it stays clear.
 void drift_case(Results& r) {
     Bench b(run_dir + "/trace_drift.txt");
     b.plant.ratio = 15;
     b.plant.release_offset = 20e-12;
+    b.plant.f0 = 750e6 - 7 * b.plant.band_step - 56 * b.plant.fine_step;
     int band = 7;
     uint16_t fine = uint16_t(std::lround(lock_code(b.plant, band) * 256));
     b.write(0, ctrl_word(false, false, true, false, 15, 4));
     b.write(2, band);
     b.write(3, fine);
+    b.write(4, uint16_t(std::lround(32 * ideal_gain(b.plant))));
     b.write(6, 0x1001);
     b.write(0, ctrl_word(true, true, false, true, 15, 4));
     long locked = b.run_until(100, [&] { return b.dut->lock; });
     r.expect(locked > 0, "drift.locks");
-    b.plant.drift_per_cycle = -5e3;   // the DCO slows 0.25 MHz a microsecond
-    long railed = b.run_until(8000, [&] { return (b.read(1) & 0x8) != 0; });
+    b.plant.drift_per_cycle = -1e3;   // the DCO slows 0.05 MHz a microsecond
+    long railed = b.run_until(20000, [&] { return (b.read(1) & 0x8) != 0; });
     r.expect(railed > 0 && b.dut->band == band && b.dut->state == kStateTrack, "drift.rail_flag_band_kept",
              "rail at cycle " + std::to_string(railed));
+    // A write of 1 clears the flag for good while the code stays at the rail
+    b.write(1, 0x8);
+    bool rail_again = false;
+    int at_rail = 0;
+    for (int i = 0; i < 20; i++) {
+        b.step();
+        rail_again |= (b.read(1) & 0x8) != 0;
+        at_rail += b.dut->state == kStateTrack && (b.dut->fine == 0 || b.dut->fine == 63);
+    }
+    r.expect(!rail_again && at_rail > 10, "drift.rail_flag_clears_while_at_rail",
+             std::to_string(at_rail) + " of 20 cycles at the rail after the clear");
     long search = b.run_until(2000, [&] { return b.dut->state == kStateSearch; });
     r.expect(search > 0 && (b.read(1) & 0x2), "drift.loss_at_rail_restarts_search");
     b.plant.drift_per_cycle = 0;
@@ -365,12 +476,12 @@ void drift_case(Results& r) {
              "band " + std::to_string(b.dut->band));
 }
 
-// Band and fine search for targets across two bands at N = 10 and 15: the
-// chosen band holds the target inside its fine range, and the search code is
-// within 5 LSB of the exact code. The starting phase of up to a DCO period
-// makes the last fine steps unsure within about 2 LSB of the target.
+// Band search for targets across two bands at N = 10 and 15, from random
+// DCO phases: the target must lie within half a band (plus 2 LSB for the
+// count's resolution) of the start code, fine 32, in the chosen band.
 void search_case(Results& r) {
-    int misses = 0, worst = 0;
+    int misses = 0;
+    double worst = 0;
     for (int ratio : {10, 15})
         for (int position = 0; position < 40; position++) {
             Bench b("/dev/null");
@@ -380,21 +491,25 @@ void search_case(Results& r) {
             b.write(0, ctrl_word(true, true, false, false, ratio, 50));
             long acquire = b.run_until(1000, [&] { return b.dut->state == kStateAcquire; });
             double exact = lock_code(b.plant, b.dut->band);
-            int offset = int(std::lround(std::abs(b.dut->fine + b.dut->trk / 8.0 - exact)));
-            bool ok = acquire > 0 && exact >= 2 && exact <= 61 && offset <= 5;
+            double half_band = 0.5 * b.plant.band_step / b.plant.fine_step;
+            double offset = std::abs(exact - 32);
+            bool ok = acquire > 0 && offset <= half_band + 2;
             if (!ok) {
                 misses++;
-                std::fprintf(stderr, "     search N %d position %d: band %d fine %d, exact code %.2f\n", ratio,
-                             position, b.dut->band, b.dut->fine, exact);
+                std::fprintf(stderr, "     search N %d position %d: band %d, exact code %.2f\n", ratio, position,
+                             b.dut->band, exact);
             }
             worst = std::max(worst, offset);
         }
-    r.expect(misses == 0, "search.targets_across_bands",
-             std::to_string(misses) + " of 80 missed, worst offset " + std::to_string(worst) + " LSB");
+    char detail[96];
+    std::snprintf(detail, sizeof detail, "%d of 80 missed, worst %.1f LSB from fine 32", misses, worst);
+    r.expect(misses == 0, "search.targets_across_bands", detail);
 }
 
-// Cold starts over N and over the spread of the TDC step and the DCO gain:
-// lock, and g within 20% of the value that gives the target loop gain
+// Cold starts over N and over the spread of the TDC step and the DCO gain,
+// with the target 0.1, 0.4 or 0.7 of a band above a band's fine 16: lock
+// within 20 us of the start, and g within 20% of the value that gives the
+// target loop gain
 void spread_case(Results& r) {
     double worst_lock = 0, worst_gain = 1;
     for (double tdc : {7e-12, 12e-12, 21e-12})
@@ -403,13 +518,12 @@ void spread_case(Results& r) {
                 Bench b("/dev/null");
                 b.plant.ratio = ratio;
                 b.plant.tdc_step = tdc;
-                b.plant.fine_step = 0.95e6 * scale;
+                b.plant.fine_step = kFineStep * scale;
                 b.plant.band_step = 47e6 * scale;
-                b.plant.f0 = 370e6 + 0.33 * b.plant.band_step;
+                b.plant.f0 = 370e6 + (0.1 + 0.3 * (ratio % 3)) * b.plant.band_step;
                 b.write(0, ctrl_word(true, true, false, false, ratio, 50));
-                long locked = b.run_until(2000, [&] { return b.dut->lock; });
-                double ideal = 32 * 2.113 * ratio * 2.5e15 * tdc / b.plant.fine_step;
-                double gain = (b.read(4) >> 8) / ideal;
+                long locked = b.run_until(1000, [&] { return b.dut->lock; });
+                double gain = b.gain() / ideal_gain(b.plant);
                 char name[64];
                 std::snprintf(name, sizeof name, "spread.n%d_tdc%.0f_dco%.2f", ratio, tdc * 1e12, scale);
                 char detail[96];
@@ -427,7 +541,7 @@ void survey(int argc, char** argv) {
     for (double tdc : {7e-12, 12e-12, 21e-12})
         for (double fine_scale : {0.7, 1.0, 1.35})
             for (int ratio = 10; ratio <= 15; ratio++)
-                for (double shift : {0.0, 0.33, 0.66}) {
+                for (double shift : {0.1, 0.4, 0.7}) {
                     if (one && (std::abs(tdc * 1e12 - std::atof(argv[3])) > 0.1 ||
                                 std::abs(fine_scale - std::atof(argv[4])) > 0.01 || ratio != std::atoi(argv[5]) ||
                                 std::abs(shift - std::atof(argv[6])) > 0.01))
@@ -435,9 +549,9 @@ void survey(int argc, char** argv) {
                     Bench b(one ? run_dir + "/trace_survey.txt" : "/dev/null");
                     b.plant.ratio = ratio;
                     b.plant.tdc_step = tdc;
-                    b.plant.fine_step = 0.95e6 * fine_scale;
+                    b.plant.fine_step = kFineStep * fine_scale;
                     b.plant.band_step = 47e6 * fine_scale;
-                    b.plant.f0 = 370e6 * fine_scale + shift * b.plant.band_step;
+                    b.plant.f0 = 370e6 + shift * b.plant.band_step;
                     b.write(0, ctrl_word(true, true, false, false, ratio, 50));
                     long t_search = -1, t_acquire = -1, t_calibrate = -1, t_track = -1;
                     long locked = b.run_until(5000, [&] {
@@ -455,7 +569,7 @@ void survey(int argc, char** argv) {
                                 tdc * 1e12, fine_scale, ratio, shift, locked * 0.02,
                                 t_acquire - t_search, t_calibrate - t_acquire, t_track - t_calibrate,
                                 b.dut->band, b.dut->fine, b.read(4) >> 8,
-                                32 * 2.113 * ratio * 2.5e15 * tdc / b.plant.fine_step, status,
+                                32 * ideal_gain(b.plant), status,
                                 (f / (ratio * 50e6) - 1) * 100);
                 }
 }
@@ -475,6 +589,12 @@ int main(int argc, char** argv) {
     int flagged = calibration_fail_case(r);
     int latency = latency_case(r);
     drift_case(r);
+    relock_case(r, "relock_tt_n15", 15, 28e-12, 12e-12, 32);
+    relock_case(r, "relock_ff_n10", 10, 80e-12, 7e-12, 4);
+    relock_case(r, "relock_ss_n15", 15, 28e-12, 21e-12, 36);
+    relock_case(r, "relock_tt_n15_fast13", 15, 28e-12, 12e-12, 32, 13);
+    relock_case(r, "relock_tt_n15_slow13", 15, 28e-12, 12e-12, 32, -13);
+    relock_case(r, "relock_ff_n10_fast8", 10, 80e-12, 7e-12, 4, 8);
     search_case(r);
     spread_case(r);
     std::fprintf(stderr, "%d checks, %zu missed\n", r.checks, r.misses.size());

@@ -6,7 +6,7 @@ The logic closes the loop between the TDC and BB-PFD outputs and the DCO codes, 
 |---|---|
 | zintap_logic | top: reset synchroniser, output multiplexers |
 | zintap_seq | sequencer: RESET, WAIT, BAND_SEARCH, ACQUIRE, CALIBRATE, TRACK, MANUAL |
-| zintap_band_search | binary search of band and fine code by counting feedback edges |
+| zintap_band_search | binary search of the band by counting feedback edges |
 | zintap_pi_filter | TDC decode, PI filter with acquisition gear, tracking sigma-delta |
 | zintap_lms | sign-sign LMS of the gain multiplier g |
 | zintap_lock_detect | lock and loss of lock |
@@ -24,23 +24,27 @@ The logic closes the loop between the TDC and BB-PFD outputs and the DCO codes, 
 | up, dn, lead | in | 1 each | BB-PFD outputs, retimed on ckr |
 | bus_we, bus_addr, bus_wdata | in | 1, 3, 16 | register writes |
 | bus_rdata | out | 16 | register read data |
-| band, fine, trk | out | 4, 6, 3 | DCO codes |
+| band, fine, trk | out | 4, 6, TRK_BITS | DCO codes |
 | div_p, div_rst | out | 3, 1 | divider ratio (N - 8) and restart |
 | bias_en, dco_en, out_en | out | 1 each | block enables |
 | lock | out | 1 | lock flag |
 | state | out | 3 | sequencer state |
 
-zintap_cosim packs these as din[26:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead, bus_we, bus_hi, bus_addr[2:0], bus_byte[7:0]} and dout[23:0] = {band, fine, trk, div_p, div_rst, bias_en, dco_en, out_en, lock, state}. Its byte bus stores the high byte when bus_hi = 1 and writes the word when bus_hi = 0.
+zintap_logic has one parameter, TRK_BITS (3). With 4 the tracking DAC steps 1/16 of a fine LSB and the sigma-delta dithers the fourth bit. zintap_cosim packs the ports for 3 bits as din[26:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead, bus_we, bus_hi, bus_addr[2:0], bus_byte[7:0]} and dout[23:0] = {band, fine, trk, div_p, div_rst, bias_en, dco_en, out_en, lock, state}. Its byte bus stores the high byte when bus_hi = 1 and writes the word when bus_hi = 0.
 
 ## Loop filter
 
-The TDC count c = popcount(q) gives the error e = c - 4 in range (c = 1 to 7). On overflow the count itself gives -4 (c = 0) or +4 (c = 8). Up and dn are sampled 10 ns after the reference edge, so they are seen only for errors beyond half a period, where the count has wrapped, and on overflow up alone gives +4 and dn alone -4. The arbiter output lead is used only by the band search. A positive error means the feedback is late, and the code rises.
+The TDC count c = popcount(q) gives the error e = c - 4 in range (c = 1 to 7, with no more bits set in q[7:4] than in q[3:0]). On overflow the count itself gives -4 (c = 0) or +4 (c = 8). Up and dn are sampled 10 ns after the reference edge, so they are seen only for errors beyond half a period, where the count has wrapped, and on overflow up alone gives +4 and dn alone -4. A count of 1 to 7 with more bits set in q[7:4], the long delays, than in q[3:0] comes from the falling edge of the reference near half a period, and is taken as an overflow with the last sign. Comparing the halves keeps a code with a bubble at one end in range. A positive error means the feedback is late, and the code rises.
 
-The code is c0 + Kp·u + Ki·Σu with u = g·e, in fine LSB with 8 fraction bits (14 bits), saturating at 0 and 63.996. Kp = 2^-kp_shift and Ki = 2^-ki_shift fine LSB per TDC code at g = 1 (reset 2^-4 and 2^-10). The integral is held in code units with 8 more fraction bits, so a change of gain or gear alters only later steps and the code never jumps.
+The code is c0 + Kp·u + Ki·Σu with u = g·e, in fine LSB with 8 fraction bits (14 bits), saturating at 0 and 63.996. Kp = 2^-kp_shift and Ki = 2^-ki_shift fine LSB per TDC code at g = 1 (reset 2^-4 and 2^-10). g reaches the filter with 9 fraction bits. The integral is held in code units with 8 more fraction bits, so a change of gain or gear alters only later steps and the code never jumps.
 
-The acquisition gear raises Kp ×4 and Ki ×16 (gear 2) after 4 overflows in a row and steps down through Kp ×2, Ki ×4 (gear 1) after every 8 cycles in range, counted whether or not they are consecutive. A single overflow therefore neither raises the gear nor restarts the count (see `notes/logic-acquisition-gear.md`).
+The loop is designed for g·K = 1.5 TDC codes per fine LSB and cycle, where K is the plant's gain. With Kp = 1/16 and Ki/Kp = 2^-6 this gives a closed-loop bandwidth of about 1.0 MHz and about 1 dB of peaking for 1.5 to 2.5 cycles of latency.
 
-The code's bits 13:8 drive fine, bits 7:5 drive trk, and a first-order sigma-delta on bits 4:0 adds its carry to the 9-bit {fine, trk} value, saturating at 511. The filter ignores the first two TDC samples after each release of the divider.
+The acquisition gear (gear 2) raises Kp ×4 and Ki ×16 for errors in range. While the TDC overflows in gear 2, the code moves by fixed amounts whatever g is: a proportional step of 1/8 fine LSB and an integral slew of 1/4 LSB a cycle. A reversal of the step therefore moves the phase by at most 20 ps in a cycle (80 ps a fine LSB at 500 MHz on ff), less than 3.5 TDC steps of 7 ps. Between crossings of zero phase the slew takes the frequency about as far past the target as it started before it, so at each reversal the integral goes halfway back to its value at the start of the swing, and the slew halves. A swing that starts at such a jump starts at its turning point, and its reversal moves the integral a quarter of the way back. A slip of a whole period restarts the swing, because the tri-state PFD then reads the phase as small again. The slew returns to 1/4 LSB whenever the phase crosses half a period outwards (see `notes/logic-acquisition-slips.md`).
+
+A reversal counts at once, except right after a sample with up or dn, where two samples of the new sign are needed: as the phase passes half a period the feedback edge moves past the sampling edge, and for one cycle the retimed code is stale while up and dn have gone. Gear 2 is taken at load from the band search and after 8 overflows in a row. It steps down to gear 1 (Kp ×2, Ki ×4) when the sign reverses twice within 10 cycles, after its fourth reversal, or after 8 samples in range. Gear 1 steps down to gear 0 after 8 samples in range. Samples in range are counted whether or not they are consecutive (see `notes/logic-acquisition-limit-cycle.md`).
+
+The code's bits 13:8 drive fine, the next TRK_BITS bits drive trk, and a first-order sigma-delta on the remaining bits adds its carry to the {fine, trk} value, saturating at its top. The filter ignores the first two TDC samples after each release of the divider.
 
 The code is computed from the inputs present at a ckr edge and registered together with the sigma-delta output at that edge. The DAC code therefore changes one ckr cycle after the edge that retimes q, which is 1.5 reference periods after the feedback edge that the TDC sampled. The logic bench measures this latency as 1 cycle.
 
@@ -50,23 +54,33 @@ The code is computed from the inputs present at a ckr edge and registered togeth
 |---|---|---|
 | RESET | everything off, divider held | enable and start |
 | WAIT | bias and DCO on | CTRL.wait cycles have passed |
-| BAND_SEARCH | band and fine search | the search is done |
-| ACQUIRE | loop closed from the search code, high gear | 16 cycles in range and gear 0, or 256 cycles |
+| BAND_SEARCH | four steps of band search | the search is done |
+| ACQUIRE | loop closed from fine 32, high gear | 16 samples in range in a row in gear 0, or 511 cycles |
 | CALIBRATE | LMS of g | converged or failed |
 | TRACK | loop closed, lock detection, output on | loss of lock, ratio change |
 | MANUAL | BAND and FINE drive the DACs, output on | manual override cleared |
 
-From WAIT the sequencer goes to MANUAL under manual override, and to TRACK under start in tracking, where it loads BAND, FINE (as c0 with its fraction) and GAIN, freezes the LMS and marks it converged, and releases the divider. Under start in tracking the DACs already take BAND and FINE in WAIT, so that the DCO has settled on them at the release. A loss of lock in TRACK goes back to ACQUIRE, or to BAND_SEARCH with a new calibration when the integer fine code is at 0 or 63. An accepted change of ratio in BAND_SEARCH to TRACK also restarts the band search and the calibration. The band never moves in tracking. A fine code at a rail in TRACK sets STATUS.fine_rail.
+From WAIT the sequencer goes to MANUAL under manual override, and to TRACK under start in tracking, where it loads BAND, FINE (as c0 with its fraction) and GAIN, freezes the LMS and marks it converged, and releases the divider. Under start in tracking the DACs already take BAND and FINE in WAIT, so that the DCO has settled on them at the release. A loss of lock in TRACK goes back to ACQUIRE, or to BAND_SEARCH with a new calibration when the integer fine code is at 0 or 63. An accepted change of ratio in BAND_SEARCH to TRACK also restarts the band search and the calibration. The band never moves in tracking.
+
+After a failed calibration the sequencer tracks at the last g with STATUS.lms_fail set and the lock flag low. A loss of lock then passes through ACQUIRE back to TRACK without calibrating, and the calibration runs again only after a new start or an accepted ratio change.
 
 ## Band search
 
-Each step holds the divider in restart for 3 cycles, releases it for 33 cycles, and holds it again for 3. With the DCO on target 32 or 33 feedback edges fall in the window, since the last one races the restart. A count below 32 means slow and above 33 means fast, and in between the arbiter's lead, sampled at the end of the window, decides (lead = 1, feedback late, means slow). The four band steps run at fine 32. A fifth step at fine 56 in the chosen band moves to the band above when it is still slow. Four more steps then decide fine bits 5 to 2, and the search ends at the middle of the last interval, about 2 LSB from the target (see `notes/logic-acquisition-pull-in.md`). The nine steps take 351 cycles (7.0 µs).
+The search runs at fine 16, half a band below the middle of the fine range, so that the target lies within about half a band (16 LSB) of fine 32 in the chosen band. Each step holds the divider in restart for 1 cycle, releases it for 33 cycles, and holds it again for 2, 36 cycles in all. The four steps take 144 cycles (2.9 µs). Acquisition then starts from fine 32.
 
-The edge counter runs on fb and is cleared asynchronously by a ckr register. It is cleared and read only while the divider is held in restart, at least two cycles after div_rst rose, so fb is quiet whenever ckr touches it.
+The divider's restart holds its cells in the state that follows the output pulse and releases them on a reference edge, so the first period after release is N, and the PFD is cleared with the divider. With the DCO on target, 32 feedback edges fall in the window, or 33 when the last one beats the restart. A count below 32 means slow and above 33 means fast, and in between the arbiter's lead, sampled at the last cycle of the window, decides (lead = 1, feedback late, means slow). A first period of 8 input edges, as in the first divider, would shift every count by up to one edge and make the search read the starting phase.
+
+The logic needs the following from the BB-PFD. At the ckr edge where div_rst rises, lead must hold the arbiter's decision on the last edges before it (the 32nd reference and feedback edges after the release), so the PFD must not be cleared before the reference edge that follows that ckr edge. While the divider is held, up and dn are ignored by the search and the filter is open, so they may take any value, but the PFD and arbiter must be cleared and released with the divider on the same reference edge, so that the first comparison after release is between the next reference edge and the first feedback edge, N periods later. The filter ignores the first two samples after release in any case.
+
+The edge counter runs on fb and is cleared asynchronously by a ckr register. It is cleared and read only while the divider is held in restart, at least two cycles after div_rst rose, so fb is quiet whenever ckr touches it. The difference between the counts of the first two steps, which are 4 bands apart, is kept for the first gain of the calibration.
 
 ## Calibration
 
-The LMS normalises g·K, where K is the loop gain in TDC codes per fine LSB and cycle, to 2.11, which gives the 1.0 MHz bandwidth at Kp = 1/16. An update waits at least 8 cycles for the error to be 0, then holds the filter's code and adds a code step of g·53/256 fine LSB for 8 cycles, waits 4 cycles, steps back for 8 cycles and waits 4 more. At the target each step moves the phase by 3.5 TDC codes, so the two moves add up to 7. A larger sum, or an overflow, moves g down by a factor 1 - 2^-k, and a smaller sum moves it up by 1 + 2^-k. The order of the two steps alternates between updates. k starts at 3 and grows by one at each change of direction (or a sum of exactly 7), and the LMS has converged at the first change of direction at k = 6. It fails when g reaches 0.125 or 7.97, or after 24 updates, including waits for the centre code that timed out. On failure g returns to GAIN and the lock flag cannot rise (see `notes/logic-lms-measurement.md`).
+The LMS normalises g·K to 1.5. Its first gain comes from the band search: the count difference over 4 bands gives the fine step as a share of the target frequency, taking 31 fine LSB a band, and with a TDC step of 12 ps g = 3.63 / count_step. GAIN scales that estimate (32 = as estimated). After a start in tracking, with no search, the calibration starts from GAIN.
+
+An update waits at least 4 cycles and until the error has been 0 for 4 samples in a row, then holds the filter's code and adds a code step of g·85/256 fine LSB for 6 cycles, waits 3 cycles, steps back for 6 cycles and waits 3 more. At the target each step moves the phase by 3 TDC codes, half a code inside the TDC range, so the two moves add up to 6. A larger sum, or an overflow after the first step, moves g down by a factor 1 - 2^-k, and a smaller sum moves it up by 1 + 2^-k. An overflow only at the end of the step back is a drift, and the update is void. The order of the two steps alternates between updates.
+
+k starts at 3. Until the first change of direction it falls by one (to 2) after two updates the same way, and from then on it only grows by one at each change of direction. At k = 4 each decision takes the sum of two updates, one of each order, against 12. The LMS has converged at the first change of direction at k = 4. It fails when g reaches 1/16 or 7.97, or after 24 updates, including waits for the centre code that timed out, and keeps the last g (see `notes/logic-lms-noise.md`).
 
 ## Lock detection
 
@@ -74,23 +88,26 @@ Lock is set after LOCK.count consecutive samples within LOCK.window codes of 4, 
 
 ## Verification
 
-`bench/logic/run.sh` builds a Verilator testbench (`bench/logic/tb_loop.cpp`) that closes the loop around a discrete-time plant: a DCO linear in band, fine and trk (370 MHz at band 0 and fine 0, 47 MHz a band, 0.95 MHz a fine LSB), a divider restarted on the reference edge after div_rst changes, a TDC with thresholds at (i - 3.5)·12 ps that samples the reference square wave at the feedback edge, and a tri-state PFD whose state and first edge give up, dn and lead. TDC and PFD outputs are retimed at each ckr edge. The script then runs the Icarus reset test (`bench/logic/reset_test.sh`). The figures below come from that run, at RTL with the testbench's plant, not from the transistor blocks.
+`bench/logic/run.sh` builds a Verilator testbench (`bench/logic/tb_loop.cpp`) that closes the loop around a discrete-time plant: a DCO linear in band, fine and trk (370 MHz at band 0 and fine 0, 47 MHz a band, 1.5 MHz a fine LSB, so 40 ps a cycle at 750 MHz), a divider whose first period after release is N, a TDC with thresholds at (i - 3.5)·12 ps that samples the reference square wave at the feedback edge, and a tri-state PFD whose state and first edge give up, dn and lead. TDC and PFD outputs are retimed at each ckr edge. The script then runs the Icarus reset test (`bench/logic/reset_test.sh`), and fails when a case misses, when the calibration-fail figure is not 1 or when an output is unknown after reset. Under signoff it prints the figures and leaves them to the rows. The figures below come from that run, at RTL with the testbench's plant, not from the transistor blocks.
 
 | Case | Result |
 |---|---|
-| start in tracking at N = 15, feedback 50 ps late, lock count 16 | lock 25 cycles after the divider release |
-| same, 50 ps early | lock 29 cycles after the release |
-| cold start at N = 10 | lock at 16.8 µs |
-| N 10 to 15 while locked | band search at once, lock again 13.8 µs later in band 7 |
-| N 15 to 10 | band search, lock 15.0 µs later in band 2, as before |
+| start in tracking at N = 15, feedback 50 ps late, g = 1.0, lock count 16 | lock 23 cycles after the divider release, then every code within ±1 for 200 cycles |
+| same, 50 ps early | lock 23 cycles after the release, codes within ±1 |
+| cold start at N = 10 | lock at 14.7 µs, band 2 |
 | ratio 9 written | refused, STATUS.ratio_error set, loop stays locked |
-| DCO gain /16 and ×16 | lms_fail set, no lock |
+| N 10 to 15 while locked | band search at once, lock again 435 cycles (8.7 µs) later in band 7 |
+| N 15 to 10 | band search, lock 741 cycles (14.8 µs) later in band 2, as before |
+| g needed below 1/16 (TDC step 1.33 ps), start at twice the target | g at 1/16 and lms_fail at 17.9 µs, then 1000 cycles in tracking at that g without lock or calibration, flag cleared for good by a write of 1, set again after a new start |
+| g needed above 7.97 (TDC step 300 ps), start at two thirds of the target | g at 7.97 and lms_fail at 10.7 µs, then as above |
 | latency from the retiming edge to the DAC code | 1 cycle |
-| DCO drifting -0.25 MHz/µs after lock | fine_rail set with the band kept, then loss of lock, band search, lock in band 8 |
-| band and fine search for 80 targets spread over two bands at N = 10 and 15 | target always inside the chosen band's fine range, search code within 4 LSB of the exact code |
-| cold starts at N = 10 to 15, TDC step 7, 12, 21 ps, DCO gain 0.7, 1.0, 1.35 | all 54 lock, the slowest at 26.6 µs, g within 0.87 to 1.11 of its ideal value |
+| DCO drifting -0.05 MHz/µs after lock at fine 56 | fine_rail set with the band kept, cleared by a write of 1 and not set again while the code stays at the rail, then loss of lock, band search, lock in band 8 |
+| loss of lock forced by a 400 ps step from a preset in tracking, g as the loop bench writes it: 28 ps a fine LSB with 12 ps TDC step (tt), 80 and 7 ps (ff, N = 10), 28 and 21 ps (ss) | lock again 118, 278 and 120 cycles after the loss, then codes within ±1 for 100 cycles |
+| same with the DCO jumping 13 LSB up or down (tt) or 8 LSB up (ff) | lock again 213, 273 and 190 cycles after the loss |
+| band search for 80 targets over two bands at N = 10 and 15, random DCO phase | target always within 16.8 LSB of fine 32 in the chosen band |
+| cold starts at N = 10 to 15, TDC step 7, 12, 21 ps, DCO gain ×0.7, 1.0, 1.35 | all 54 lock within 20 µs, from 10.1 to 18.2 µs (median 14.4 µs), g within 0.93 to 1.11 of its ideal value |
 | reset test, random and unknown inputs | no unknown output |
 
-The slowest cold starts are in the plants of highest gain (7 ps TDC step with 1.35 of the nominal DCO gain), where the acquisition at g = 1.0 cannot settle and waits for its 256-cycle limit before the calibration lowers g. A GAIN preset nearer the corner's value, written under manual override before the start, avoids the wait.
+The testbench's survey mode (`tb_loop RUN_DIR survey`) runs the same spread at three target positions, 162 cold starts. In the last run all 162 locked, at a median of 14.5 µs and a 90th percentile of 17.1 µs, and two took more than 20 µs (20.3 and 20.8 µs, both at TDC step 7 ps and DCO ×1.35, N = 13 and 14). Neither case is in the bench's list. On average the search takes 145 cycles, acquisition 196 and calibration 268. The same survey at seven target positions (0 to 0.9 of a band, 378 starts) had 3 calibrations that failed, all at TDC step 21 ps and N = 10 or 11, and 2 starts over 20 µs (see `notes/logic-lms-noise.md`).
 
 The d_cosim shell is built by `bench/logic/build_cosim.sh` and checked by `bench/logic/cosim_check.sh`, which drives it in ngspice through adc_bridge and dac_bridge with all delays set. Under manual override with BAND = 7 and FINE = 32.5 the outputs hold band 7, fine 32 and trk 4, and with FINE = 32.53125 trk takes 5 in one cycle of four. The preset write sequence of `registers.md` (band 11, FINE 33.40625, lock count 16) then gives WAIT at the next edge and TRACK with the divider released five edges later, with the DAC codes unchanged from the FINE write on, and, with the TDC inputs held at the centre code, lock 18 cycles after the release.

@@ -33,13 +33,13 @@ A CTRL write whose ratio field is outside 10 to 15 is refused as a whole and set
 |---|---|---|---|
 | 0 | lock | R | lock flag, as on the `lock` output |
 | 1 | lock_lost | R, W1C | a loss of lock while locked (8 overflows in 16 cycles) |
-| 2 | lms_fail | R, W1C | the calibration ended with g at a rail or without settling in 24 updates |
+| 2 | lms_fail | R, W1C | the calibration ended with g at a rail or without converging in 24 updates |
 | 3 | fine_rail | R, W1C | the integer fine code reached 0 or 63 in TRACK |
 | 4 | ratio_error | R, W1C | a CTRL write with a ratio outside 10 to 15 was refused |
 | 5 | lms_converged | R | g is calibrated (or frozen by start in tracking) |
 | 10:8 | state | R | sequencer state, as on the `state` output |
 
-Sticky bits are cleared by writing 1 to them.
+Sticky bits are set by events and cleared by writing 1 to them. A condition that still holds after the clear does not set the bit again, only a new event does. For lms_fail that is a calibration that fails after a new start or ratio change, and for fine_rail the code reaching a rail again after it has moved 4 LSB away from it, or after tracking has restarted.
 
 | state | Name | Bias, DCO | Output | Divider |
 |---|---|---|---|---|
@@ -58,8 +58,8 @@ Sticky bits are cleared by writing 1 to them.
 | BAND | 3:0 | band | 8 | RW under manual | band for manual override and start in tracking |
 | BAND | 11:8 | band_live | - | R | band on the `band` output |
 | FINE | 13:0 | fine | 0x2000 | RW under manual | fine code, 6 integer and 8 fraction bits (0x2000 = 32.0); c0 for start in tracking |
-| GAIN | 7:0 | gain | 32 | RW under manual | g with 5 fraction bits (32 = 1.0); start value of the calibration and the frozen g of start in tracking |
-| GAIN | 15:8 | gain_live | - | R | g used by the filter |
+| GAIN | 7:0 | gain | 32 | RW under manual | 5 fraction bits (32 = 1.0); the frozen g of start in tracking, and the start of a calibration that follows no band search; after a band search, the factor applied to the search's estimate of g (32 = as estimated) |
+| GAIN | 15:8 | gain_live | - | R | g used by the filter, 5 fraction bits (the filter itself uses 9) |
 
 Under manual override the integer part of FINE drives `fine`, FINE[7:5] drives `trk`, and FINE[4:0] is dithered onto the `trk` LSB by the first-order sigma-delta at 50 MHz.
 
