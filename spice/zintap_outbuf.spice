@@ -1,10 +1,23 @@
 .subckt zintap_outbuf vdd vss en in out
 
+* ENABLE SYNCHRONISER
+* en reaches the gate only while in is low, so a pulse is never cut short. Two flops on the
+* falling edge of in resolve the asynchronous en, and the latch closes as in rises.
+xclk_p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on the DCO
+xclk_n in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small load on the DCO
+xsync1 in_b en vss vss vdd vdd en_sync1 sky130_fd_sc_hd__dfxtp_1 $ smallest flop, en is slow
+xsync2 in_b en_sync1 vss vss vdd vdd en_sync2 sky130_fd_sc_hd__dfxtp_1 $ smallest flop, en is slow
+xhold en_sync2 in_b vss vss vdd vdd en_gate sky130_fd_sc_hd__dlxtp_1 $ smallest latch, drives one gate pair
+cw_in_b in_b vss 2f
+cw_en_sync1 en_sync1 vss 1f
+cw_en_sync2 en_sync2 vss 1f
+cw_en_gate en_gate vss 1f
+
 * GATED INPUT STAGE
 xp1a n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, keeps input near 3 fF
-xp1b n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xp1a
+xp1b n1 en_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xp1a
 xn1a n1 in n1s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, wider than PMOS
-xn1b n1s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xn1a
+xn1b n1s en_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xn1a
 cw_n1 n1 vss 1f
 
 * TAPER

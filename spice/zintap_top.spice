@@ -29,5 +29,13 @@ cw_fb fb vss 15f
 
 * DETECTORS
 xtdc vdd vss ref fb ckr q0 q1 q2 q3 q4 q5 q6 q7 zintap_tdc
-xpfd vdd vss ref fb ckr up dn lead zintap_bbpfd
+xpfd vdd vss ref_pfd fb_pfd ckr up dn lead zintap_bbpfd
+
+* PFD CLEAR
+* While the divider is held, both PFD inputs take the reference, so that every reference edge,
+* the releasing one included, sets and clears both flops. The reference passes a matched mux.
+xpfd_fb fb ref rst_rt vss vss vdd vdd fb_pfd sky130_fd_sc_hd__mux2_1 $ smallest mux
+xpfd_ref ref vss vss vss vss vdd vdd ref_pfd sky130_fd_sc_hd__mux2_1 $ matches the fb mux
+cw_fb_pfd fb_pfd vss 2f
+cw_ref_pfd ref_pfd vss 2f
 .ends zintap_top

@@ -5,10 +5,15 @@ source "$(dirname "$0")/../common/env.sh" dco
 [ -x "$ZMEAS" ] || die "zmeas is not built ($ZMEAS)"
 
 target=750e6
+low_end=500e6
+ref_period=20e-9
 half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
 code_names="band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 trk0 trk1 trk2"
-drift_points=$(awk -v t="$TEMP" 'BEGIN { if (t + 0 != -40) printf "cold "; if (t + 0 != 125) printf "hot" }')
+# The drift points are the two of -40, 27 and 125 C that the corner does not run at
+drift_temps=$(awk -v t="$TEMP" 'BEGIN { n = split("-40 27 125", list, " ")
+    for (i = 1; i <= n; i++) if (list[i] + 0 != t + 0) printf "%s ", list[i] }')
 deck=$RUN_DIR/dco.cir
+codes_deck=$RUN_DIR/dco_codes.cir
 rm -f "$RUN_DIR"/point_*.txt "$RUN_DIR/bands.txt"
 
 level() { if [ "$1" = 1 ]; then echo "$VDD"; else echo 0; fi; }
@@ -28,7 +33,7 @@ set_codes() {
 # ngspice meas only steers the sweep; the figures come from zmeas on the
 # written waveforms.
 transient() {
-    local name=$1 f_step=$2 f_length=$3 cycles=${4:-27}
+    local name=$1 f_step=$2 f_length=$3 cycles=${4:-15}
     cat <<EOF
 let tmax = 1/(50*($f_step))
 let tstop = 2e-9 + $cycles/($f_length)
@@ -38,10 +43,10 @@ wrdata point_$name.txt v(dco_out) v(vdd_dco) i(vdco)
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(dco_out)=$half rise=4
-meas tran t2 when v(dco_out)=$half rise=24
+meas tran t2 when v(dco_out)=$half rise=$(( cycles - 3 ))
 if t1 > 0
   if t2 > t1
-    let fnew = 20/(t2-t1)
+    let fnew = $(( cycles - 7 ))/(t2-t1)
     set f_$name = "\$&fnew"
   end
 end
@@ -51,7 +56,7 @@ EOF
 
 # Fine code relative to the selected one, bit by bit from the vector 'fine'
 fine_point() {
-    local name=$1 offset=$2 trk=$3 f_step=$4 f_length=$5 bit
+    local name=$1 offset=$2 trk=$3 f_step=$4 f_length=$5 cycles=${6:-34} bit
     for bit in 0 1 2 3 4 5; do
         echo "let level = (floor((fine+$offset)/$((1 << bit))) - 2*floor((fine+$offset)/$((2 << bit))))*$VDD"
         echo "alter vfine$bit dc = \$&level"
@@ -59,10 +64,42 @@ fine_point() {
     for bit in 0 1 2; do
         echo "alter vtrk$bit dc=$(level $(( (trk >> bit) & 1 )))"
     done
-    transient "$name" "$f_step" "$f_length" 34
+    transient "$name" "$f_step" "$f_length" "$cycles"
 }
 
-# DECK
+# Blocks and loads shared by both decks. The divider is represented by a kit
+# inverter of about its input size and its clock buffer's gate load, because
+# the whole divider costs three quarters of the simulation time and moves the
+# frequency by under 1e-4.
+circuit() {
+    cat <<EOF
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdco vdd_dco 0 {vdd}
+vhigh high 0 {vdd}
+
+* CONTROL
+* Static controls share one driver each: enables high, restart low.
+xbuf_high high 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
+xbuf_low 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
+
+* OSCILLATOR PATH
+xbias vdd 0 on iref zintap_bias
+xdco vdd_dco 0 on iref $code_names dco_out zintap_dco
+xdiv_in dco_out 0 0 vdd vdd div_clk_b sky130_fd_sc_hd__inv_2
+xout vdd 0 on dco_out clk_out zintap_outbuf
+cw_iref iref 0 20f
+cw_dco_out dco_out 0 8f
+cw_div_clk_b div_clk_b 0 10f
+cw_fabric clk_out 0 0.5p
+
+.save v(dco_out) v(vdd_dco) i(vdco)
+.ic v(xdco.ring1)=0
+.options method=trap klu reltol=2e-3
+EOF
+}
+
+# TUNING DECK
 {
     cat <<EOF
 DCO tuning bench: bands, gain and tracking step near 750 MHz, drift, power
@@ -70,37 +107,14 @@ DCO tuning bench: bands, gain and tracking step near 750 MHz, drift, power
 .include $NETLIST
 .include $STDCELLS
 
-* SUPPLIES
-vsup vdd 0 {vdd}
-vdco vdd_dco 0 {vdd}
-vhigh high 0 {vdd}
-
 * CODES
 EOF
     for name in $code_names; do
         echo "v$name ${name}_level 0 0"
         echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
     done
+    circuit
     cat <<EOF
-
-* CONTROL
-* Static controls share one driver each: enables and divide ratio 15 high, restart low.
-xbuf_high high 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
-xbuf_low 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
-
-* OSCILLATOR PATH
-xbias vdd 0 on iref zintap_bias
-xdco vdd_dco 0 on iref $code_names dco_out zintap_dco
-xdiv vdd 0 dco_out on on on off fb zintap_divider
-xout vdd 0 on dco_out clk_out zintap_outbuf
-cw_iref iref 0 20f
-cw_dco_out dco_out 0 8f
-cw_fb fb 0 15f
-cw_fabric clk_out 0 0.5p
-
-.save v(dco_out) v(vdd_dco) i(vdco)
-.ic v(xdco.ring1)=0
-.options method=trap klu reltol=2e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -144,7 +158,7 @@ EOF
         esac
         set_codes "$band" 63 0
         if [ "$band" = 0 ]; then
-            transient b0_f63 "1.35*\$f_b0_f0" "\$f_b0_f0"
+            transient b0_f63 "1.6*\$f_b0_f0" "\$f_b0_f0"
         else
             transient "b${band}_f63" "1.03*\$f_b${band}_f0*\$f_b${below}_f63/\$f_b${below}_f0" \
                 "0.95*\$f_b${band}_f0*\$f_b${below}_f63/\$f_b${below}_f0"
@@ -197,12 +211,13 @@ EOF
     fine_point lock 0 0 8e8 7e8
     fine_point trk7 0 7 8e8 7e8
     fine_point fine_up 2 0 8e8 7e8
+    echo "echo \"LOCK \$f_lock\""
 
     # DRIFT
-    # The bias current moves with temperature, so the window allows -30% and +30%.
-    for name in $drift_points; do
-        if [ "$name" = cold ]; then echo "option temp=-40"; else echo "option temp=125"; fi
-        fine_point "$name" 0 0 "1.3*\$f_lock" "0.7*\$f_lock"
+    # The window allows -30% and +30% about the frequency at the corner's own temperature.
+    for temp in $drift_temps; do
+        echo "option temp=$temp"
+        fine_point "drift_${temp/-/m}" 0 0 "1.3*\$f_lock" "0.7*\$f_lock" 24
     done
     echo ".endc"
     echo ".end"
@@ -212,6 +227,73 @@ run_ngspice dco.cir dco.log
 selected=$(awk '/^SELECT/ { print $2, $3 }' "$RUN_DIR/dco.log")
 [ -n "$selected" ] || die "no band reaches $target Hz (see $RUN_DIR/dco.log)"
 read -r lock_band lock_fine <<< "$selected"
+f_lock_estimate=$(awk '/^LOCK/ { print $2 }' "$RUN_DIR/dco.log")
+[ -n "$f_lock_estimate" ] || die "no frequency at the code near $target Hz (see $RUN_DIR/dco.log)"
+
+# CODE ACTIVITY DECK
+# At the band near 750 MHz: fine 31 and 32 held and toggled every 10 ns, the
+# tracking LSB held and toggled at fine 31, and a fine step from 16 to 48. One
+# time step for all, so that the integration error cancels in the differences.
+toggle_points="hold31 hold32 hold31_trk1 toggle_fine toggle_trk step"
+step_at=35e-9
+{
+    cat <<EOF
+DCO code activity bench: toggled codes against held codes, settling after a step
+.include $HEADER
+.include $NETLIST
+.include $STDCELLS
+
+* CODES
+EOF
+    for name in $code_names; do
+        echo "v$name ${name}_level 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)"
+        echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+    done
+    circuit
+    cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option reltol=1e-3
+EOF
+    for point in $toggle_points; do
+        case $point in
+            hold31) codes="31 0 31 0" ;;
+            hold32) codes="32 0 32 0" ;;
+            hold31_trk1) codes="31 1 31 1" ;;
+            toggle_fine) codes="31 0 32 0" ;;
+            toggle_trk) codes="31 0 31 1" ;;
+            step) codes="16 0 48 0" ;;
+        esac
+        read -r fine_a trk_a fine_b trk_b <<< "$codes"
+        code_a=$(( lock_band | fine_a << 4 | trk_a << 10 ))
+        code_b=$(( lock_band | fine_b << 4 | trk_b << 10 ))
+        bit=0
+        for name in $code_names; do
+            a=$(level $(( (code_a >> bit) & 1 )))
+            b=$(level $(( (code_b >> bit) & 1 )))
+            if [ "$point" = step ]; then
+                echo "alter @v$name[pulse] = [ $a $b $step_at 50p 50p 1 2 ]"
+            else
+                echo "alter @v$name[pulse] = [ $a $b 10n 50p 50p 9.95n 20n ]"
+            fi
+            bit=$((bit + 1))
+        done
+        stop=92e-9
+        [ "$point" = step ] && stop=72e-9
+        cat <<EOF
+let tmax = 1/(50*1.1*$f_lock_estimate)
+tran \$&tmax $stop 0 \$&tmax
+wrdata point_$point.txt v(dco_out)
+destroy all
+EOF
+    done
+    echo ".endc"
+    echo ".end"
+} > "$codes_deck"
+
+run_ngspice dco_codes.cir dco_codes.log
 
 # MEASUREMENT
 # Band points from the fourth edge on, after start-up of the ring and its bias;
@@ -221,21 +303,64 @@ first_edge() {
 }
 
 frequency() {
-    local file=$RUN_DIR/point_$1.txt skip=${2:-4} start out value
+    local file=$RUN_DIR/point_$1.txt skip=${2:-4} edges=${3:-21} start out value
     [ -s "$file" ] || die "missing waveform $file"
     start=$(first_edge "$file" "$skip") || die "zmeas edges failed on $file"
     [ -n "$start" ] || die "too few edges in $file"
-    out=$("$ZMEAS" period "$file" 'v(dco_out)' --level "$half" --from "$start" --min-edges 21) ||
+    out=$("$ZMEAS" period "$file" 'v(dco_out)' --level "$half" --from "$start" --min-edges "$edges") ||
         die "zmeas period failed on $file"
     value=$(awk '$1 == "freq_hz" { print $3 }' <<< "$out")
     [ -n "$value" ] || die "no frequency in $file"
     echo "$value"
 }
 
+# Mean frequency over three whole toggle periods, 30 to 90 ns: the phase at each
+# end of the window is interpolated between the edges around it.
+window_frequency() {
+    local file=$RUN_DIR/point_$1.txt edges
+    [ -s "$file" ] || die "missing waveform $file"
+    edges=$("$ZMEAS" edges "$file" 'v(dco_out)' --level "$half") || die "zmeas edges failed on $file"
+    awk -v from=30e-9 -v to=90e-9 '
+        { t[NR] = $1 }
+        END {
+            for (i = 1; i < NR; i++) {
+                if (t[i] <= from && t[i + 1] > from) a = i + (from - t[i]) / (t[i + 1] - t[i])
+                if (t[i] <= to && t[i + 1] > to) b = i + (to - t[i]) / (t[i + 1] - t[i])
+            }
+            if (!a || !b) exit 1
+            printf "%.9e\n", (b - a) / (to - from)
+        }' <<< "$edges" || die "edges of $file do not span the window"
+}
+
+# Settling after the step: the last period that is off its final value by more
+# than 2% of the step, counted from the code edge.
+settling() {
+    local file=$RUN_DIR/point_step.txt edges
+    [ -s "$file" ] || die "missing waveform $file"
+    edges=$("$ZMEAS" edges "$file" 'v(dco_out)' --level "$half") || die "zmeas edges failed on $file"
+    awk -v at="$step_at" '
+        NR > 1 { n++; e[n] = $1; p[n] = $1 - last }
+        { last = $1 }
+        END {
+            for (i = 1; i <= n; i++) {
+                if (e[i] > at - 10e-9 && e[i] < at) { before += p[i]; nb++ }
+                if (e[i] > 55e-9) { after += p[i]; na++ }
+            }
+            if (nb < 5 || na < 5) exit 1
+            before /= nb; after /= na
+            tol = 0.02 * (after > before ? after - before : before - after)
+            if (tol < 1e-14) exit 1
+            s = 0
+            for (i = 1; i <= n; i++)
+                if (e[i] > at && (p[i] - after > tol || after - p[i] > tol)) s = e[i] - at
+            printf "%.2f\n", s * 1e9
+        }' <<< "$edges" || die "no step seen in $file"
+}
+
 bands=$RUN_DIR/bands.txt
 for band in $(seq 0 15); do
     for fine in 0 63; do
-        f=$(frequency "b${band}_f${fine}")
+        f=$(frequency "b${band}_f${fine}" 4 9) || exit 1
         echo "$band $fine $f"
     done
 done > "$bands.tmp"
@@ -254,11 +379,43 @@ power=$("$ZMEAS" power "$lock_file" 'v(vdd_dco)' 'i(vdco)' --from "$start" --to 
     die "zmeas power failed"
 
 drift=0
-for name in $drift_points; do
-    f=$(frequency "$name" 10)
+for temp in $drift_temps; do
+    f=$(frequency "drift_${temp/-/m}" 10 12)
     drift=$(awk -v f="$f" -v n="$f_lock" -v d="$drift" 'BEGIN {
         x = 100 * (f - n) / n; if ((x < 0 ? -x : x) > (d < 0 ? -d : d)) d = x; printf "%.3f", d }')
 done
+
+for point in hold31 hold32 hold31_trk1 toggle_fine toggle_trk; do
+    value=$(window_frequency "$point") || exit 1
+    declare "f_$point=$value"
+done
+settle=$(settling) || exit 1
+
+# FINE SPAN
+# Fine span over the step to the next band, least over the bands that meet 500 to 750 MHz
+fine_span=$(awk -v lo="$low_end" -v hi="$target" '
+    $2 == 0 { f0[$1] = $3 } $2 == 63 { f63[$1] = $3 }
+    END {
+        m = -1
+        for (b = 0; b < 15; b++)
+            if (f63[b] >= lo && f0[b] <= hi) {
+                r = (f63[b] - f0[b]) / (f0[b + 1] - f0[b])
+                if (m < 0 || r < m) m = r
+            }
+        if (m < 0) exit 1
+        printf "%.3f\n", m
+    }' "$bands") || die "no band meets the output range"
+
+# Fine step of the band centred nearest 500 MHz, for the tracking step's edge shift there
+fine_step_low=$(awk -v f="$low_end" '
+    $2 == 0 { f0[$1] = $3 } $2 == 63 { f63[$1] = $3 }
+    END {
+        for (b in f0) {
+            d = (f0[b] + f63[b]) / 2 - f; if (d < 0) d = -d
+            if (best == "" || d < best) { best = d; s = (f63[b] - f0[b]) / 63 }
+        }
+        printf "%.6e\n", s
+    }' "$bands")
 
 # FIGURES
 for name in f_low_mhz f_high_mhz overlap_pct band_step_mhz fine_step_mhz; do
@@ -266,8 +423,20 @@ for name in f_low_mhz f_high_mhz overlap_pct band_step_mhz fine_step_mhz; do
     [ -n "$value" ] || die "zmeas bands gave no $name"
     echo "$name = $value"
 done
+echo "fine_span_bands = $fine_span"
 awk -v a="$f_trk7" -v b="$f_lock" 'BEGIN { printf "trk_step_mhz = %.4f\n", (a - b) / 7e6 }'
 awk -v a="$f_up" -v b="$f_lock" 'BEGIN { printf "kdco_mhz_per_lsb = %.4f\n", (a - b) / 2e6 }'
+awk -v t="$f_trk7" -v u="$f_up" -v b="$f_lock" 'BEGIN { printf "trk_ratio = %.4f\n", (t - b) / 7 / ((u - b) / 2) }'
+# Shift of the feedback edge when one tracking step is held for a reference cycle
+awk -v t="$f_trk7" -v b="$f_lock" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * (t - b) / 7 / b * 1e12 }'
+awk -v t="$f_trk7" -v u="$f_up" -v b="$f_lock" -v s="$fine_step_low" -v f="$low_end" -v r="$ref_period" \
+    'BEGIN { printf "trk_shift_500_ps = %.2f\n", r * (t - b) / 7 / ((u - b) / 2) * s / f * 1e12 }'
+# Magnitudes, since the rows hold them to a lone maximum
+awk -v t="$f_toggle_fine" -v a="$f_hold31" -v c="$f_hold32" -v u="$f_up" -v b="$f_lock" \
+    'BEGIN { x = (t - (a + c) / 2) / ((u - b) / 2); printf "toggle_fine_lsb = %.4f\n", x < 0 ? -x : x }'
+awk -v t="$f_toggle_trk" -v a="$f_hold31" -v c="$f_hold31_trk1" -v u="$f_up" -v b="$f_lock" \
+    'BEGIN { x = (t - (a + c) / 2) / ((u - b) / 2); printf "toggle_trk_lsb = %.4f\n", x < 0 ? -x : x }'
+echo "settle_ns = $settle"
 echo "drift_pct = $drift"
 value=$(awk '$1 == "power_mw" { print $3 }' <<< "$power")
 [ -n "$value" ] || die "zmeas power gave no power_mw"
@@ -275,3 +444,10 @@ echo "power_mw = $value"
 
 awk -v b="$lock_band" -v c="$lock_fine" -v f="$f_lock" \
     'BEGIN { printf "code near 750 MHz: band %d fine %d trk 0 gives %.3f MHz\n", b, c, f / 1e6 }' >&2
+
+# RUN TIME
+# CPU of this script and every process that it waited for
+times > "$RUN_DIR/times.txt"
+cpu=$(awk '{ for (i = 1; i <= 2; i++) { split($i, part, "m"); t += part[1] * 60 + part[2] } }
+    END { printf "%.0f", t }' "$RUN_DIR/times.txt")
+echo "cpu_s = $cpu"

@@ -4,138 +4,132 @@ source "$(dirname "$0")/../common/env.sh" divider
 shopt -s inherit_errexit
 
 [ -x "$ZMEAS" ] || die "zmeas not built at $ZMEAS"
+cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 # STIMULUS
-# Three decks: six dividers at 1.07 GHz (N = 10..15), one at 1.3 GHz (N = 15), and one at
-# 750 MHz (N = 15) on its own supply for power. Each reset is released half an input period after an input edge.
+# One divider a deck, each ratio a run of its own in one ngspice session: N = 10..15 at 1.07 GHz,
+# N = 10 and 15 at 1.3 GHz, and N = 15 at 750 MHz on its own supply for power. The reset is
+# released half an input period after the fourth input edge. FREQ moves the first deck.
+f_nominal=${FREQ:-1.07e9}
+f_fast=1.3e9
+f_power=750e6
 t_start=0.2e-9
 
-clock() {   # name frequency
-    echo "v$1 $1_src 0 pulse(0 {vdd} $t_start 30p 30p {0.5/$2-30p} {1/$2})"
-    echo "r$1 $1_src $1_r 100"
-    echo "x$1_drive1 $1_r 0 0 vdd vdd $1_b sky130_fd_sc_hd__inv_2"
-    echo "x$1_drive2 $1_b 0 0 vdd vdd $1 sky130_fd_sc_hd__inv_4"
-    # output buffer input and wire on the DCO output
-    echo "c$1_outbuf $1 0 4f"
+release_time() {    # frequency
+    awk -v f="$1" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + 4.5 / f }'
 }
-reset() {   # name release_time
-    echo "v$1 $1_src 0 pwl(0 {vdd} $2 {vdd} {$2+30p} 0)"
-    echo "r$1 $1_src $1_r 100"
-    echo "x$1_drive $1_r 0 0 vdd vdd $1 sky130_fd_sc_hd__buf_2"
+stop_time() {       # frequency ratio: release, then the first period and one more
+    awk -v f="$1" -v n="$2" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + (4.5 + 2 * n + 1) / f }'
 }
-load() {    # node: a kit buffer to the logic, a PFD flop, the TDC's fb buffer and wire
-    echo "x$1_logic $1 0 0 vdd vdd $1_logic sky130_fd_sc_hd__buf_2"
-    echo "x$1_pfd $1 vdd vdd 0 0 vdd vdd $1_pfd sky130_fd_sc_hd__dfrtp_1"
-    echo "c$1_tdc $1 0 10f"
+bits() {            # ratio -> p2 p1 p0 in volts
+    awk -v n="$1" -v v="$VDD" 'BEGIN { k = n - 8; print (int(k / 4) % 2) * v, (int(k / 2) % 2) * v, (k % 2) * v }'
 }
-divider() { # name supply p2 p1 p0
-    local bit
-    local bits=""
-    for bit in $5 $4 $3; do
-        [ "$bit" = 1 ] && bits="$bits high" || bits="$bits low"
-    done
-    echo "xdiv_$1 $2 0 clk$bits rst out_$1 zintap_divider"
-    load "out_$1"
-}
-release_time() {    # frequency edges
-    awk -v f="$1" -v k="$2" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + (k + 0.5) / f }'
-}
-write_deck() {      # deck frequency release stop columns, dividers from stdin
+
+write_deck() {      # deck frequency ratio...
+    local deck=$1 freq=$2
+    shift 2
+    local release
+    release=$(release_time "$freq")
     {
-        echo "divider bench $1, $CORNER"
+        echo "divider bench $deck, $CORNER"
         echo ".include $HEADER"
         echo ".include $NETLIST"
         echo ".include $STDCELLS"
         echo
         echo "vdd vdd 0 {vdd}"
         echo "vdd_divider vdd_divider 0 {vdd}"
-        echo "vtie_high high 0 {vdd}"
-        echo "vtie_low low 0 0"
-        clock clk "$2"
-        reset rst "$3"
-        while read -r name supply p2 p1 p0; do
-            divider "$name" "$supply" "$p2" "$p1" "$p0"
-        done
+        echo "vp0 p0 0 0"
+        echo "vp1 p1 0 0"
+        echo "vp2 p2 0 0"
+        echo "vclk clk_src 0 pulse(0 {vdd} $t_start 30p 30p {0.5/$freq-30p} {1/$freq})"
+        echo "rclk clk_src clk_r 100"
+        echo "xclk_drive1 clk_r 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2"
+        echo "xclk_drive2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4"
+        echo "* output buffer input and wire on the DCO output"
+        echo "cclk_outbuf clk 0 4f"
+        echo "vrst rst_src 0 pwl(0 {vdd} $release {vdd} {$release+30p} 0)"
+        echo "rrst rst_src rst_r 100"
+        echo "xrst_drive rst_r 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2"
+        echo "xdiv vdd_divider 0 clk p0 p1 p2 rst out zintap_divider"
+        echo "* logic input buffer, PFD flop, TDC feedback buffer and wire"
+        echo "xout_logic out 0 0 vdd vdd out_logic sky130_fd_sc_hd__buf_2"
+        echo "xout_pfd out vdd vdd 0 0 vdd vdd out_pfd sky130_fd_sc_hd__dfrtp_1"
+        echo "cout_tdc out 0 10f"
         echo
         echo ".options method=trap"
-        echo ".tran 5p $4 0 10p"
         echo ".control"
-        echo "run"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "option numdgt=12"
-        echo "wrdata $1.dat v(clk) v(rst) $5"
+        local n p2 p1 p0
+        for n in "$@"; do
+            read -r p2 p1 p0 < <(bits "$n")
+            echo "alter vp0 dc=$p0"
+            echo "alter vp1 dc=$p1"
+            echo "alter vp2 dc=$p2"
+            echo "tran 5p $(stop_time "$freq" "$n") 0 20p"
+            echo "wrdata ${deck}_n$n.dat v(clk) v(rst) v(out) v(vdd_divider) i(vdd_divider)"
+        done
         echo ".endc"
         echo ".end"
-    } > "$RUN_DIR/$1.cir"
+    } > "$RUN_DIR/$deck.cir"
 }
 
-f_nominal=1.07e9
-f_fast=1.3e9
-f_power=750e6
-t_release=$(release_time "$f_nominal" 4)
-
-write_deck nominal "$f_nominal" "$t_release" 55e-9 \
-    "v(out_n10) v(out_n11) v(out_n12) v(out_n13) v(out_n14) v(out_n15)" <<DIVIDERS
-n10 vdd 0 1 0
-n11 vdd 0 1 1
-n12 vdd 1 0 0
-n13 vdd 1 0 1
-n14 vdd 1 1 0
-n15 vdd 1 1 1
-DIVIDERS
-write_deck fast "$f_fast" "$(release_time "$f_fast" 5)" 46e-9 "v(out_fast)" <<DIVIDERS
-fast vdd 1 1 1
-DIVIDERS
-write_deck power "$f_power" "$(release_time "$f_power" 3)" 56e-9 \
-    "v(out_power) v(vdd_divider) i(vdd_divider)" <<DIVIDERS
-power vdd_divider 1 1 1
-DIVIDERS
+write_deck nominal "$f_nominal" 10 11 12 13 14 15
+write_deck fast "$f_fast" 10 15
+write_deck power "$f_power" 15
 
 for deck in nominal fast power; do
     run_ngspice "$deck.cir"
-    [ -s "$RUN_DIR/$deck.dat" ] || die "no waveform file from $deck"
 done
 
 # MEASUREMENT
 level=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
-edges() {   # deck column [options]
-    local deck=$1
+edges() {   # file column [options]
+    local file=$RUN_DIR/$1
     shift
-    "$ZMEAS" edges "$RUN_DIR/$deck.dat" "$@" --level "$level" || die "zmeas edges $deck $*"
+    [ -s "$file" ] || die "no waveform file $file"
+    "$ZMEAS" edges "$file" "$@" --level "$level" || die "zmeas edges $file $*"
 }
 
-# out must stay low while reset is held
-before=$("$ZMEAS" edges "$RUN_DIR/nominal.dat" 'v(out_n15)' --level "$level" --to "$t_release" 2>/dev/null || true)
-[ -z "$before" ] || die "out rose while reset was held"
-
-# input edges between consecutive out edges, from the second out edge on
-ratio() {   # deck out_column
-    local clock_edges out_edges
-    clock_edges=$(edges "$1" 'v(clk)')
-    out_edges=$(edges "$1" "$2")
-    awk -v clock="$clock_edges" -v out="$out_edges" 'BEGIN {
+# Input edges from the release to the first out edge, and from there to the second.
+# out must stay low while reset is held.
+count() {   # file ratio -> first_edges ratio
+    local file=$1 clock_edges out_edges release
+    clock_edges=$(edges "$file" 'v(clk)')
+    out_edges=$(edges "$file" 'v(out)')
+    release=$(edges "$file" 'v(rst)' --falling | head -n 1)
+    [ -n "$release" ] || die "no reset release in $file"
+    awk -v clock="$clock_edges" -v out="$out_edges" -v release="$release" 'BEGIN {
         n = split(out, o, "\n"); m = split(clock, c, "\n")
-        if (n < 4) exit 1
-        count = 0
-        for (i = 1; i <= m; i++) if (c[i] > o[2] && c[i] <= o[n]) count++
-        printf "%.3f\n", count / (n - 2)
-    }' || die "too few out edges in $1 $2"
+        if (n < 2 || o[1] < release) exit 1
+        first = 0; later = 0
+        for (j = 1; j <= m; j++) {
+            if (c[j] > release && c[j] < o[1]) first++
+            if (c[j] > o[1] && c[j] <= o[2]) later++
+        }
+        printf "%d %d\n", first, later
+    }' || die "out rose in reset, or too few out edges, in $file"
 }
 
 for n in 10 11 12 13 14 15; do
-    value=$(ratio nominal "v(out_n$n)")
-    echo "n$n = $value"
+    read -r first ratio < <(count "nominal_n$n.dat")
+    echo "n$n = $ratio"
+    echo "first_edge_count_n$n = $first"
 done
 
-fast=$(ratio fast 'v(out_fast)')
-awk -v r="$fast" 'BEGIN { print "max_freq_ok = " (r == 15 ? 1 : 0) }'
+fast_ok=1
+for n in 10 15; do
+    read -r first ratio < <(count "fast_n$n.dat")
+    echo "fast_first_edge_count_n$n = $first"
+    awk -v r="$ratio" -v f="$first" -v n="$n" 'BEGIN { exit !(r == n && f == n) }' || fast_ok=0
+done
+echo "max_freq_ok = $fast_ok"
 
-# delay from each out edge back to the input edge before it, and the first-edge count
-clock_edges=$(edges nominal 'v(clk)')
-out_edges=$(edges nominal 'v(out_n15)')
-rst_edges=$(edges nominal 'v(rst)' --falling)
-awk -v clock="$clock_edges" -v out="$out_edges" -v release="${rst_edges%%$'\n'*}" 'BEGIN {
+# delay from each out edge back to the input edge before it
+clock_edges=$(edges nominal_n15.dat 'v(clk)')
+out_edges=$(edges nominal_n15.dat 'v(out)')
+awk -v clock="$clock_edges" -v out="$out_edges" 'BEGIN {
     n = split(out, o, "\n"); m = split(clock, c, "\n")
     sum = 0
     for (i = 1; i <= n; i++) {
@@ -144,14 +138,13 @@ awk -v clock="$clock_edges" -v out="$out_edges" -v release="${rst_edges%%$'\n'*}
         if (last == "") exit 1
         sum += o[i] - last
     }
-    count = 0
-    for (j = 1; j <= m; j++) if (c[j] > release && c[j] < o[1]) count++
     printf "delay_ps = %.1f\n", sum / n * 1e12
-    printf "first_edge_count = %d\n", count
 }' || die "delay measurement failed"
 
-# power over one out period at 750 MHz, N = 15, from the second out edge
-power_edges=$(edges power 'v(out_power)')
-read -r from to < <(awk 'NR == 2 { a = $1 } NR == 3 { b = $1 } END { if (b == "") exit 1; print a, b }' <<< "$power_edges") ||
+# power over the second out period at 750 MHz, N = 15
+power_edges=$(edges power_n15.dat 'v(out)')
+read -r from to < <(awk 'NR == 1 { a = $1 } NR == 2 { b = $1 } END { if (b == "") exit 1; print a, b }' <<< "$power_edges") ||
     die "too few out edges at 750 MHz"
-"$ZMEAS" power "$RUN_DIR/power.dat" 'v(vdd_divider)' 'i(vdd_divider)' --from "$from" --to "$to" || die "zmeas power"
+"$ZMEAS" power "$RUN_DIR/power_n15.dat" 'v(vdd_divider)' 'i(vdd_divider)' --from "$from" --to "$to" || die "zmeas power"
+
+awk -v start="$cpu_start" -v hz="$(getconf CLK_TCK)" '{ printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17 - start) / hz }' /proc/$$/stat

@@ -1,11 +1,36 @@
 #!/usr/bin/env bash
 set -euo pipefail
 source "$(dirname "$0")/../common/env.sh" outbuf
+shopt -s inherit_errexit
 
+cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
+# TIMING
+# en is high from the start; the steady figures come from cycles 10 to 30. From cycle 32 en
+# falls and rises again three cycles later, once for each offset from the source's rising edge
+# of in, in 5 ps steps, and at the end it falls for good. The sweep at the source is wider
+# than the +/-100 ps that the edges of each direction must cover, because the en driver's
+# rising and falling delays differ from the in driver's by about +7 and -20 ps.
 FREQ=${FREQ:-750e6}
-read -r period settle stop en_off < <(awk -v f="$FREQ" 'BEGIN {
-    t = 1 / f; printf "%.6e %.6e %.6e %.6e\n", t, 10 * t + 0.2e-9, 30 * t + 0.2e-9, 32 * t + 0.2e-9 }')
-tstop=$(awk -v t="$en_off" -v p="$period" 'BEGIN { printf "%.6e\n", t + 4 * p }')
+SWEEP_PS=${SWEEP_PS:-140}
+read -r period settle stop < <(awk -v f="$FREQ" 'BEGIN {
+    t = 1 / f; printf "%.6e %.6e %.6e\n", t, 10 * t + 0.2e-9, 30 * t + 0.2e-9 }')
+en_points=$(awk -v t="$period" -v w="$SWEEP_PS" 'BEGIN {
+    edge = 50e-12; cycle = 32; level = 1
+    printf "0 {vdd}"
+    for (offset = -w; offset <= w + 0.01; offset += 5) {
+        for (k = 0; k < 2; k++) {
+            at = 0.2e-9 + edge / 2 + cycle * t + (offset + 7) * 1e-12
+            printf " %.6e {%s} %.6e {%s}", at - edge / 2, level ? "vdd" : "0", at + edge / 2, level ? "0" : "vdd"
+            level = !level; cycle += 3
+        }
+    }
+    at = 0.2e-9 + cycle * t + t / 4
+    printf " %.6e {vdd} %.6e 0\n", at, at + edge
+}')
+read -r sweep_from en_off < <(awk -v t="$period" -v w="$SWEEP_PS" 'BEGIN {
+    n = int(2 * w / 5 + 1.01); printf "%.6e %.6e\n", 31 * t + 0.2e-9, (32 + 6 * n) * t + 0.2e-9 + t / 4 }')
+tstop=$(awk -v t="$en_off" -v p="$period" 'BEGIN { printf "%.6e\n", t + 5 * p }')
 
 # DECK
 # Two matched kit drivers: one drives the block, the other only the same wire. The difference
@@ -21,7 +46,9 @@ vsupply vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 vdrive drive 0 {vdd}
 vspare spare 0 {vdd}
-ven en 0 pwl(0 {vdd} $en_off {vdd} {$en_off + 100p} 0)
+ven en_source 0 pwl($en_points)
+ren en_source en_r 100
+xen en_r 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vsource source 0 pulse(0 {vdd} 0.2n 50p 50p {period/2 - 50p} {period})
 rsource source pre 200
 xpre pre 0 0 vdd vdd mid sky130_fd_sc_hd__inv_2
@@ -35,8 +62,8 @@ cw_fabric out 0 0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p $tstop 0 2p
-wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare)
+tran 2p $tstop 0 10p
+wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate)
 .endc
 .end
 DECK
@@ -97,10 +124,56 @@ input_cap=$(awk -v a="$drive_power" -v b="$spare_power" -v v="$VDD" -v t="$out_p
             'BEGIN { printf "%.2f\n", (a - b) * 1e-3 * t / (v * v) * 1e15 }')
 
 # DISABLE
-# en falls after the measured window; out must be low two cycles later.
-awk -v from="$(awk -v t="$en_off" -v p="$period" 'BEGIN { print t + 2 * p }')" -v limit="$low" \
+# en falls after the sweep; out must be low three cycles later.
+awk -v from="$(awk -v t="$en_off" -v p="$period" 'BEGIN { print t + 3 * p }')" -v limit="$low" \
     'NR > 1 && $1 >= from { n++; if ($3 > limit) bad = 1 } END { exit (n < 10 || bad) }' "$wave" ||
     die "out does not stay low with en low"
+
+# ENABLE SWEEP
+# Every edge of out must cross 20, 50 and 80% of the supply; a runt that misses one fails the
+# sweep with min_pulse_pct = 0. Otherwise the shortest high or low time at half supply counts.
+window() {  # column, level, direction flag
+    "$ZMEAS" edges "$wave" "$1" --level "$2" ${3:-} --from "$sweep_from" --to "$tstop" ||
+        die "zmeas edges failed on $1 at $2 in the sweep"
+}
+counts() {  # direction flag: distinct edge counts over the three levels
+    for level in "$low" "$mid" "$high"; do window 'v(out)' "$level" "$@" | wc -l; done | sort -u | wc -l
+}
+rising_counts=$(counts)
+falling_counts=$(counts --falling)
+sweep_edges=$( { window 'v(out)' "$mid"; window 'v(out)' "$mid" --falling; } | sort -g)
+[ "$(wc -l <<< "$sweep_edges")" -ge 100 ] || die "too few out edges in the sweep"
+if [ "$rising_counts" = 1 ] && [ "$falling_counts" = 1 ]; then
+    min_pulse=$(awk -v t="$period" 'NR > 1 { d = $1 - last; if (min == "" || d < min) min = d }
+                { last = $1 } END { printf "%.2f\n", 100 * min / t }' <<< "$sweep_edges")
+else
+    min_pulse=0
+fi
+
+# offsets of the en edges from the nearest rising edge of in, both at half supply, the last
+# en edge left out
+in_edges=$(window 'v(in)' "$mid")
+last_en=$(window 'v(en)' "$mid" --falling | tail -n 1)
+offsets() { # direction flag
+    window 'v(en)' "$mid" "$@" | awk -v ins="$in_edges" -v last="$last_en" 'BEGIN { m = split(ins, c, "\n") }
+        $1 != last { best = ""
+          for (j = 1; j <= m; j++) { d = $1 - c[j]; if (best == "" || d * d < best * best) best = d }
+          if (lo == "" || best < lo) lo = best; if (hi == "" || best > hi) hi = best; n++ }
+        END { if (n < 40) exit 1; printf "%.1f %.1f\n", lo * 1e12, hi * 1e12 }' || die "too few en edges"
+}
+# margin of the gated enable: time from each of its edges to the next rising edge of in
+gate_margin=$( { window 'v(xbuf.en_gate)' "$mid"; window 'v(xbuf.en_gate)' "$mid" --falling; } |
+    awk -v ins="$in_edges" 'BEGIN { m = split(ins, c, "\n") }
+        { for (j = 1; j <= m; j++) if (c[j] > $1) { d = c[j] - $1; if (min == "" || d < min) min = d; break }; n++ }
+        END { if (n < 80) exit 1; printf "%.1f\n", min * 1e12 }') || die "too few edges of the gated enable"
+
+rise_range=$(offsets)
+fall_range=$(offsets --falling)
+read -r rise_min rise_max <<< "$rise_range"
+read -r fall_min fall_max <<< "$fall_range"
+awk -v a="$rise_min" -v b="$rise_max" -v c="$fall_min" -v d="$fall_max" \
+    'BEGIN { exit !(a <= -100 && b >= 100 && c <= -100 && d >= 100) }' ||
+    die "en edges cover $rise_min to $rise_max ps (rising) and $fall_min to $fall_max ps (falling), not +/-100 ps"
 
 echo "delay_ps = $delay"
 echo "rise_ps = $rise"
@@ -108,3 +181,10 @@ echo "fall_ps = $fall"
 echo "duty_pct = $duty"
 echo "power_mw = $(awk -v p="$power" 'BEGIN { printf "%.4f\n", p }')"
 echo "input_cap_ff = $input_cap"
+echo "sweep_rise_from_ps = $rise_min"
+echo "sweep_rise_to_ps = $rise_max"
+echo "sweep_fall_from_ps = $fall_min"
+echo "sweep_fall_to_ps = $fall_max"
+echo "gate_margin_ps = $gate_margin"
+echo "min_pulse_pct = $min_pulse"
+awk -v start="$cpu_start" -v hz="$(getconf CLK_TCK)" '{ printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17 - start) / hz }' /proc/$$/stat

@@ -30,3 +30,15 @@ Figures are from the schematic with the bench scripts, run with `RUN_TAG=slopeA`
 ## ss corner
 
 With an ideal current in place of the bias at ss (band 8, fine 47, the bench's code near 750 MHz) the ring gives 544.5, 560.5 and 575.6 MHz at -40 °C for 18, 20 and 22 uA, and 746.3, 804.1 and 858.9 MHz at 125 °C. At -40 °C the frequency moves by only about 0.27 % per percent of current, because the ring is no longer limited by its starving current there. Holding ±3 % at ss would need the current at 125 °C near 0.6 of that at -40 °C, against about 0.8 at tt and ff. A bias whose slope is the same at every process corner cannot meet all three, so the ss figure is limited by the DCO.
+
+## With the steering DAC
+
+The steering DAC cells took most of the ss drift away (see the note on DCO drift at ss), and the tt cold point then came out 3.08 % low. The PTAT share went down once more (xpa 6/4) and xr2 to 46.5 um, which keeps iref near 20 uA at 27 °C:
+
+| Corner | iref at -40 / 27 / 125 °C (uA) | drift_pct |
+|---|---|---|
+| tt | 21.95 / 20.06 / 17.22 | -2.82 |
+| ss | 19.92 / 18.46 / 15.84 | -4.50 |
+| ff | 24.60 / 22.50 / 19.36 | +2.20 |
+
+The iref figures come from a DC temperature sweep of the block into the DCO, the drift from `CORNER=tt|ss|ff bash bench/dco/run.sh` (schematic).
