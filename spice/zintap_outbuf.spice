@@ -2,19 +2,34 @@
 
 * ENABLE SYNCHRONISER
 * en reaches the gate only while in is low, so a pulse is never cut short. Two flops on the
-* falling edge of in resolve the asynchronous en, and the latch closes as in rises.
-xclk_p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on the DCO
-xclk_n in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small load on the DCO
+* falling edge of in resolve the asynchronous en, and the hold latch closes as in rises.
+xclk_p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26 $ two flop clocks and the latch in 50 ps
+xclk_n in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two flop clocks and the latch in 50 ps
 xsync1 in_b en vss vss vdd vdd en_sync1 sky130_fd_sc_hd__dfxtp_1 $ smallest flop, en is slow
-xsync2 in_b en_sync1 vss vss vdd vdd en_sync2 sky130_fd_sc_hd__dfxtp_1 $ smallest flop, en is slow
-xhold en_sync2 in_b vss vss vdd vdd en_gate sky130_fd_sc_hd__dlxtp_1 $ smallest latch, drives one gate pair
+xsync2 in_b en_sync1 vss vss vdd vdd en_sync2 sky130_fd_sc_hd__dfxtp_4 $ strong output, sets the gate margin
 cw_in_b in_b vss 2f
 cw_en_sync1 en_sync1 vss 1f
 cw_en_sync2 en_sync2 vss 1f
+
+* HOLD LATCH
+* Transistors of our own, because the kit latch took 360 ps from D to Q at ss and -40 C, and
+* with the flop that left en_gate moving as in rose.
+xhold_n en_sync2 in_b hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate, one inverter load
+xhold_p en_sync2 in hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pass gate, one inverter load
+xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the output inverter and keeper
+xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the output inverter and keeper
+xkeep_p1 keep_p hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xkeep_p2 hold in_b keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while in is high
+xkeep_n2 hold in keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while in is high
+xkeep_n1 keep_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xgate_n en_gate hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the gate pair
+xgate_p en_gate hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26 $ drives the gate pair
+cw_hold hold vss 0.5f
+cw_hold_b hold_b vss 0.5f
 cw_en_gate en_gate vss 1f
 
 * GATED INPUT STAGE
-xp1a n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, keeps input near 3 fF
+xp1a n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on the DCO
 xp1b n1 en_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xp1a
 xn1a n1 in n1s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, wider than PMOS
 xn1b n1s en_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xn1a

@@ -9,17 +9,17 @@ cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 # STIMULUS
 # One divider a deck, each ratio a run of its own in one ngspice session: N = 10..15 at 1.07 GHz,
 # N = 10 and 15 at 1.3 GHz, and N = 15 at 750 MHz on its own supply for power. The reset is
-# released half an input period after the fourth input edge. FREQ moves the first deck.
+# released half an input period after the third input edge. FREQ moves the first deck.
 f_nominal=${FREQ:-1.07e9}
 f_fast=1.3e9
 f_power=750e6
 t_start=0.2e-9
 
 release_time() {    # frequency
-    awk -v f="$1" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + 4.5 / f }'
+    awk -v f="$1" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + 2.5 / f }'
 }
 stop_time() {       # frequency ratio: release, then the first period and one more
-    awk -v f="$1" -v n="$2" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + (4.5 + 2 * n + 1) / f }'
+    awk -v f="$1" -v n="$2" -v t0="$t_start" 'BEGIN { printf "%.6e\n", t0 + (2.5 + 2 * n + 1) / f }'
 }
 bits() {            # ratio -> p2 p1 p0 in volts
     awk -v n="$1" -v v="$VDD" 'BEGIN { k = n - 8; print (int(k / 4) % 2) * v, (int(k / 2) % 2) * v, (k % 2) * v }'
@@ -67,7 +67,7 @@ write_deck() {      # deck frequency ratio...
             echo "alter vp0 dc=$p0"
             echo "alter vp1 dc=$p1"
             echo "alter vp2 dc=$p2"
-            echo "tran 5p $(stop_time "$freq" "$n") 0 20p"
+            echo "tran 5p $(stop_time "$freq" "$n") 0 25p"
             echo "wrdata ${deck}_n$n.dat v(clk) v(rst) v(out) v(vdd_divider) i(vdd_divider)"
         done
         echo ".endc"

@@ -10,9 +10,9 @@ cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 # falls and rises again three cycles later, once for each offset from the source's rising edge
 # of in, in 5 ps steps, and at the end it falls for good. The sweep at the source is wider
 # than the +/-100 ps that the edges of each direction must cover, because the en driver's
-# rising and falling delays differ from the in driver's by about +7 and -20 ps.
+# rising and falling delays differ from the in drivers' by up to about 35 ps.
 FREQ=${FREQ:-750e6}
-SWEEP_PS=${SWEEP_PS:-140}
+SWEEP_PS=${SWEEP_PS:-150}
 read -r period settle stop < <(awk -v f="$FREQ" 'BEGIN {
     t = 1 / f; printf "%.6e %.6e %.6e\n", t, 10 * t + 0.2e-9, 30 * t + 0.2e-9 }')
 en_points=$(awk -v t="$period" -v w="$SWEEP_PS" 'BEGIN {
@@ -161,10 +161,18 @@ offsets() { # direction flag
           if (lo == "" || best < lo) lo = best; if (hi == "" || best > hi) hi = best; n++ }
         END { if (n < 40) exit 1; printf "%.1f %.1f\n", lo * 1e12, hi * 1e12 }' || die "too few en edges"
 }
-# margin of the gated enable: time from each of its edges to the next rising edge of in
+
+# margin of the gated enable: for each of its edges, the time left to the next rising edge of
+# in, or minus the time since the last one when the edge lands while in is high
+in_falls=$(window 'v(in)' "$mid" --falling)
 gate_margin=$( { window 'v(xbuf.en_gate)' "$mid"; window 'v(xbuf.en_gate)' "$mid" --falling; } |
-    awk -v ins="$in_edges" 'BEGIN { m = split(ins, c, "\n") }
-        { for (j = 1; j <= m; j++) if (c[j] > $1) { d = c[j] - $1; if (min == "" || d < min) min = d; break }; n++ }
+    awk -v rises="$in_edges" -v falls="$in_falls" 'BEGIN { m = split(rises, r, "\n"); q = split(falls, f, "\n") }
+        { last_rise = ""; last_fall = ""; next_rise = ""
+          for (j = 1; j <= m; j++) { if (r[j] <= $1) last_rise = r[j]; else if (next_rise == "") next_rise = r[j] }
+          for (j = 1; j <= q; j++) if (f[j] <= $1) last_fall = f[j]
+          if (last_rise == "" || last_fall == "" || next_rise == "") next
+          d = last_fall > last_rise ? next_rise - $1 : last_rise - $1
+          if (min == "" || d < min) min = d; n++ }
         END { if (n < 80) exit 1; printf "%.1f\n", min * 1e12 }') || die "too few edges of the gated enable"
 
 rise_range=$(offsets)

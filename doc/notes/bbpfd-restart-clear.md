@@ -29,4 +29,6 @@ While rst_rt is high both PFD inputs take the reference, so every reference edge
 | fast | -668, -868, -1067, -1268, -1468, -1667, -1868 | 0 0 0 0 0 0 0 |
 | slow | -334, -135, 65, 266, 466, 665, 865 | 0 0 1 1 1 1 1 |
 
-lead follows the sign of the error from the first cycle in both cases. The check is run by hand and is not a signoff bench. The slow case took about 9.5 min of CPU and the fast one about 1.5 min.
+lead follows the sign of the error from the first cycle in both cases. With the first cut's top level and divider (`TOP=` and `SPICE=` pointing at copies of them, fast case only) the first feedback edge came 8 DCO periods after the release, about 9.9 ns before its reference edge, and lead read 1 (reference first) at all seven cycles, with up still high at the first.
+
+The check is run by hand and is not a signoff bench. The slow case took about 9.5 min of CPU and each fast case 1.5 to 4 min on a loaded host.

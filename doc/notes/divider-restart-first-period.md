@@ -30,4 +30,4 @@ The crossings are in the crossings note. The first cut gave 0.272 mW at tt in th
 
 ## Bench
 
-The first bench took 7 min 10 s of CPU at tt, most of it in one deck of six dividers on one clock. Each deck now holds one divider, the ratios are runs of one ngspice session that change the ratio sources with `alter`, a run stops one period after the first output edge, and the time step is at most 20 ps. The edge counts do not depend on that step. The bench prints `first_edge_count_nN` for every ratio, with rows on N = 10 and 15, and its own CPU time as `cpu_s`.
+The first bench took 7 min 10 s of CPU at tt, most of it in one deck of six dividers on one clock. Each deck now holds one divider, the ratios are runs of one ngspice session that change the ratio sources with `alter`, the reset is released after the third input edge, a run stops one period after the first output edge, and the time step is at most 25 ps. The table above was made with a 20 ps step and the release after the fourth edge. With the final bench the counts are the same, and `signoff sim signoff/zintap.toml divider --corner tt` gives delay_ps 246.6, power_mw 0.287 and cpu_s 119 with both rows met. At ff the final bench gives 194.6 ps, 0.313 mW and cpu_s 139. A loaded host adds up to about 50% to cpu_s (173 s at tt with the 20 ps step). The bench prints `first_edge_count_nN` for every ratio, with rows on N = 10 and 15.
