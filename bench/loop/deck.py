@@ -8,6 +8,7 @@ REF_R = 50                  # source impedance of the reference
 BUS_SETUP = 2e-9            # bus changes this long after a reference rising edge
 BRIDGE_DELAY = "10p"        # every bridge and the co-simulation, set explicitly
 DAC_EDGE = "60p"
+HELD_SETTLE = 40e-9         # after the FINE write has reached the DACs
 
 COSIM_IN = (["rst_n", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)]
             + ["up", "dn", "lead", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"]
@@ -32,8 +33,10 @@ def pwl_line(name, node, points):
     return f"v{name} {node} 0 pwl({body})"
 
 
-def bus_points(writes, start, first_cycle):
-    """Byte-wide bus: high byte then low byte, one reference cycle each."""
+def bus_points(writes, start, first_cycle, hold=0):
+    """Byte-wide bus: high byte then low byte, one reference cycle each, with `hold` idle cycles
+    before the last write. Returns the levels, the cycle after the last write and the cycle in
+    which the hold starts."""
     levels = {name: [(0.0, 0)] for name in BENCH_DRIVEN if name != "rst_n"}
 
     def put(name, time, value):
@@ -42,7 +45,11 @@ def bus_points(writes, start, first_cycle):
             levels[name] += [(time, last), (time + 100e-12, value)]
 
     cycle = first_cycle
-    for address, value in writes:
+    hold_from = None
+    for index, (address, value) in enumerate(writes):
+        if index == len(writes) - 1:
+            hold_from = cycle
+            cycle += hold
         for high in (1, 0):
             time = start + cycle * REF_PERIOD + BUS_SETUP
             byte = (value >> 8) & 0xFF if high else value & 0xFF
@@ -54,7 +61,7 @@ def bus_points(writes, start, first_cycle):
                 put(f"bus_b{bit}", time, (byte >> bit) & 1)
             cycle += 1
     put("bus_we", start + cycle * REF_PERIOD + BUS_SETUP, 0)
-    return levels, cycle
+    return levels, cycle, hold_from
 
 
 def header_lines(args, title):
@@ -65,7 +72,16 @@ def loop_deck(args):
     """Closed loop. The run stops at the first feedback edge after the divider's release and moves
     the reference so that its next edge comes `late` before the feedback edge after that one."""
     writes = [(int(a, 0), int(v, 0)) for a, v in (w.split(":") for w in args.writes.split(","))]
-    levels, last_cycle = bus_points(writes, args.ref_start, args.first_write_cycle)
+    levels, last_cycle, hold_from = bus_points(writes, args.ref_start, args.first_write_cycle,
+                                               args.hold_cycles)
+    # The codes sit at the preset from the FINE write until the last write leaves manual
+    # override. The DCO is timed there, with the divider and the output buffer running.
+    fine_cycle = args.first_write_cycle + 2 * [a for a, _ in writes].index(3) + 1
+    held_from = args.ref_start + (fine_cycle + 1) * REF_PERIOD + HELD_SETTLE
+    held_to = args.ref_start + (last_cycle - 1) * REF_PERIOD
+    held_periods = int((held_to - held_from) * args.target * 0.9)
+    if held_periods < 100:
+        raise SystemExit(f"the held codes last {held_to - held_from:.3e} s, too short for 100 periods")
     # divider held in restart from two cycles after the last write until the release
     guard = args.ref_start + (last_cycle + 2) * REF_PERIOD
     limit = guard + (args.wait_cycles + 10 + args.cycles + 2) * REF_PERIOD
@@ -147,7 +163,18 @@ def loop_deck(args):
         "stop when time > $&finish",
         "resume",
         "",
-        f"print edge delay finish > {args.meta}",
+        "* DCO AT THE HELD PRESET CODES",
+        "let held_a = -1",
+        "let held_b = -1",
+        f"meas tran held_a when v(xtop.dco_out)={half} rise=1 from={held_from:.6e}",
+        f"meas tran held_b when v(xtop.dco_out)={half} rise={held_periods + 1} from={held_from:.6e}",
+        "let held_ok = 1",
+        "if held_a < 0", "  let held_ok = 0", "end",
+        f"if held_b > {held_to:.6e}", "  let held_ok = 0", "end",
+        "if held_b <= held_a", "  let held_ok = 0", "  let held_b = held_a + 1", "end",
+        f"let held_hz = {held_periods} / (held_b - held_a)",
+        "",
+        f"print edge delay finish held_ok held_hz held_a held_b > {args.meta}",
         f"wrdata {args.wrdata} " + " ".join(probes),
         "quit",
         ".endc",
@@ -157,9 +184,39 @@ def loop_deck(args):
     return "\n".join(lines) + "\n"
 
 
+def dco_lines(args, title, sources):
+    """The DCO with the loop's loads. Bias and DCO run from their operating point with the ring
+    kicked, as they do in the loop; the codes reach the DCO through kit buffers."""
+    lines = header_lines(args, title) + [
+        "",
+        "* SUPPLIES",
+        "vip vdd_ip 0 {vdd}",
+        "vdig vdd_dig 0 {vdd}",
+        "",
+        "* CODES AND ENABLES THROUGH LOGIC-LIKE DRIVERS",
+        "xon vdd_dig 0 0 vdd_dig vdd_dig on sky130_fd_sc_hd__buf_2",
+    ]
+    for name in CODES:
+        lines.append(sources[name])
+        lines.append(f"x{name} {name}_s 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
+    return lines + [
+        "",
+        "* DCO AND ITS LOADS",
+        "xbias vdd_ip 0 on iref zintap_bias",
+        "xdco vdd_ip 0 on iref " + " ".join(CODES) + " dco_out zintap_dco",
+        "xdiv vdd_ip 0 dco_out vdd_ip vdd_ip vdd_ip 0 fb zintap_divider",
+        "xout vdd_ip 0 on dco_out clk_out zintap_outbuf",
+        "cw_iref iref 0 20f",
+        "cw_dco_out dco_out 0 8f",
+        "cw_fb fb 0 15f",
+        "cfabric clk_out 0 0.5p",
+        ".ic v(xdco.ring1)=0",
+        "",
+    ]
+
+
 def dco_deck(args):
-    """The DCO with the loop's loads, its codes stepped through segments by kit buffers. Bias and
-    DCO run from their operating point, with the ring kicked, as they do in the loop."""
+    """The DCO at fixed segments of codes, for checks by hand."""
     segments = [tuple(float(x) for x in seg.split(":")) for seg in args.segments.split(",")]
     bits = {name: [] for name in CODES}
     time = args.start
@@ -173,31 +230,8 @@ def dco_deck(args):
                 elif points[-1][1] != level:
                     points += [(time, points[-1][1]), (time + 100e-12, level)]
         time += length
-    lines = header_lines(args, "* Zintap DCO at preset codes, with the loop's loads") + [
-        "",
-        "* SUPPLIES",
-        "vip vdd_ip 0 {vdd}",
-        "vdig vdd_dig 0 {vdd}",
-        "",
-        "* CODES AND ENABLES THROUGH LOGIC-LIKE DRIVERS",
-        "xon vdd_dig 0 0 vdd_dig vdd_dig on sky130_fd_sc_hd__buf_2",
-    ]
-    for name, points in bits.items():
-        lines.append(pwl_line(name, f"{name}_s", points))
-        lines.append(f"x{name} {name}_s 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "",
-        "* DCO AND ITS LOADS",
-        "xbias vdd_ip 0 on iref zintap_bias",
-        "xdco vdd_ip 0 on iref " + " ".join(CODES) + " dco_out zintap_dco",
-        "xdiv vdd_ip 0 dco_out vdd_ip vdd_ip vdd_ip 0 fb zintap_divider",
-        "xout vdd_ip 0 on dco_out clk_out zintap_outbuf",
-        "cw_iref iref 0 20f",
-        "cw_dco_out dco_out 0 8f",
-        "cw_fb fb 0 15f",
-        "cfabric clk_out 0 0.5p",
-        ".ic v(xdco.ring1)=0",
-        "",
+    sources = {name: pwl_line(name, f"{name}_s", points) for name, points in bits.items()}
+    lines = dco_lines(args, "* Zintap DCO at preset codes, with the loop's loads", sources) + [
         *CONTROL_START,
         f"tran {args.tmax} {time:.6e} 0 {args.tmax}",
         f"wrdata {args.wrdata} v(dco_out)",
@@ -208,9 +242,161 @@ def dco_deck(args):
     return "\n".join(lines) + "\n"
 
 
+# PRESET SEARCH
+# One transient. Each segment sets the codes through the DC sources behind the buffers, runs,
+# and times the DCO over whole periods with meas. A failed meas keeps its old value, so every
+# result starts at -1 and a negative one stops the search. The fraction is interpolated only
+# inside a measured pair, because a carry of the fine DAC can step by several mean codes.
+SCAN_BANDS = (15, 10, 5, 0)
+SCAN = (70e-9, 25e-9, 8)          # segment length, settling, periods timed
+SLOPE = (60e-9, 25e-9, 20)
+PAIR = (180e-9, 40e-9, 100)       # at least 100 periods at the preset codes
+PAIR_TRIES = 4
+FIRST_SETTLE = 80e-9              # from the operating point, ring kicked
+
+
+class Preset:
+    def __init__(self, args):
+        self.args = args
+        self.lines = []
+        self.started = False
+        self.longest = FIRST_SETTLE
+
+    def put(self, *lines):
+        self.lines += lines
+
+    def codes(self, band, fine):
+        """band and fine are control-language expressions."""
+        self.put(f"let code_band = {band}", f"let code_fine = {fine}")
+        for name, count in (("band", 4), ("fine", 6)):
+            for bit in range(count):
+                self.put(f"let level = (floor(code_{name} / {2 ** bit}) - 2 * floor(code_{name} / {2 ** (bit + 1)}))"
+                         f" * {self.args.vdd}",
+                         f"alter v{name}{bit} dc = $&level")
+
+    def segment(self, name, band, fine, timing):
+        length, settle, periods = timing
+        if self.started:
+            self.codes(band, fine)
+        else:
+            length += FIRST_SETTLE
+            settle += FIRST_SETTLE
+        self.put("let t_start = t_end", f"let t_end = t_end + {length:.6e}", "delete all",
+                 "stop when time > $&t_end")
+        self.put("resume" if self.started else f"tran {self.args.tmax} $&t_stop 0 {self.args.tmax}")
+        self.started = True
+        half = self.args.vdd / 2
+        self.put(f"let t_from = t_start + {settle:.6e}", f"let {name}_a = -1", f"let {name}_b = -1",
+                 f"meas tran {name}_a when v(dco_out)={half} rise=1 from=$&t_from",
+                 f"meas tran {name}_b when v(dco_out)={half} rise={periods + 1} from=$&t_from",
+                 f"if {name}_a < 0", "  let failed = 1", "end",
+                 f"if {name}_b <= {name}_a", "  let failed = 1", "  let {name}_b = {name}_a + 1".format(name=name),
+                 "end",
+                 f"let {name} = {periods} / ({name}_b - {name}_a)")
+        return length
+
+
+def preset_deck(args):
+    """Band scan at fine 32, fine slope at the band found (and at the next band if the code
+    there would lie within 8 of a rail), then the two integer codes around the target, moved
+    by the measured slope up to three times if the target is not between them."""
+    sources = {name: f"v{name} {name}_s 0 dc 0" for name in CODES}
+    first_band = SCAN_BANDS[0]
+    for bit in range(4):
+        if (first_band >> bit) & 1:
+            sources[f"band{bit}"] = f"vband{bit} band{bit}_s 0 dc {args.vdd}"
+    sources["fine5"] = f"vfine5 fine5_s 0 dc {args.vdd}"
+    search = Preset(args)
+    lines = dco_lines(args, "* Zintap DCO preset search, with the loop's loads", sources) + [
+        *CONTROL_START]
+    total = sum(SCAN[0] for _ in SCAN_BANDS) + 4 * SLOPE[0] + 2 * PAIR_TRIES * PAIR[0] + FIRST_SETTLE
+    search.put(f"let target = {args.target}", "let failed = 0", "let t_end = 0",
+               f"let t_stop = {total + 10e-9:.6e}")
+
+    search.put("", "* BAND SCAN AT FINE 32")
+    for band in SCAN_BANDS:
+        search.segment(f"f_band{band}", band, 32, SCAN)
+    search.put("let x = 0",
+               "if target > f_band15", "  let x = 15", "end")
+    for low, high in ((0, 5), (5, 10), (10, 15)):
+        search.put(f"if target >= f_band{low}", f"  if target <= f_band{high}",
+                   f"    let x = {low} + 5 * (target - f_band{low}) / (f_band{high} - f_band{low})",
+                   "  end", "end")
+    search.put("let band_slope = (f_band15 - f_band0) / 15",
+               "let guess = floor(x + 0.5)")
+    # the local slope, where the target lies inside the scan
+    for low, high in ((0, 5), (5, 10), (10, 15)):
+        search.put(f"if target >= f_band{low}", f"  if target <= f_band{high}",
+                   f"    let band_slope = (f_band{high} - f_band{low}) / 5", "  end", "end")
+
+    search.put("", "* FINE SLOPE AT THE BAND FOUND")
+    search.segment("f_fine16", "guess", 16, SLOPE)
+    search.segment("f_fine48", "guess", 48, SLOPE)
+    search.put("let fine_slope = (f_fine48 - f_fine16) / 32",
+               "if fine_slope <= 0", "  let failed = 1", "  let fine_slope = 1", "end",
+               "let x = 16 + (target - f_fine16) / fine_slope",
+               "let band = guess",
+               "let moved = 0",
+               "if x < 8", "  if guess > 0", "    let band = guess - 1",
+               "    let moved = 1", "  end", "end",
+               "if x > 56", "  if guess < 15", "    let band = guess + 1",
+               "    let moved = 1", "  end", "end",
+               "if moved > 0")
+    again = Preset(args)
+    again.started = True
+    again.segment("f_fine16", "band", 16, SLOPE)
+    again.segment("f_fine48", "band", 48, SLOPE)
+    search.put(*("  " + line for line in again.lines))
+    search.put("  let fine_slope = (f_fine48 - f_fine16) / 32",
+               "  if fine_slope <= 0", "    let failed = 1", "    let fine_slope = 1", "  end",
+               "  let x = 16 + (target - f_fine16) / fine_slope",
+               "end",
+               "let low = floor(x)",
+               "if low < 0", "  let low = 0", "end",
+               "if low > 62", "  let low = 62", "end")
+
+    search.put("", "* THE TWO CODES AROUND THE TARGET",
+               "* A pair that misses the target moves by the slope between the last two pairs, or the",
+               "* mean slope at first, since one code step can be far from either.",
+               "let settled = 0", "let pairs = 0", "let f_previous = 0", "let low_previous = 0",
+               f"while pairs < {PAIR_TRIES}")
+    inner = Preset(args)
+    inner.started = True
+    inner.segment("f_low", "band", "low", PAIR)
+    inner.segment("f_high", "band", "low + 1", PAIR)
+    search.put(*("  " + line for line in inner.lines))
+    search.put("  let pairs = pairs + 1",
+               "  let fraction = low + (target - f_low) / (f_high - f_low)",
+               "  let settled = 1",
+               "  if fraction < low - 0.02", "    let settled = 0", "  end",
+               "  if fraction > low + 1.02", "    let settled = 0", "  end",
+               "  if f_high <= f_low", "    let settled = 0", "  end",
+               "  if settled > 0", "    let pairs = 99", "  else",
+               "    let slope = fine_slope",
+               "    if pairs > 1",
+               "      if (f_low - f_previous) * (low - low_previous) > 0",
+               "        let slope = (f_low - f_previous) / (low - low_previous)",
+               "      end",
+               "    end",
+               "    let f_previous = f_low",
+               "    let low_previous = low",
+               "    let step = floor((target - f_low) / slope + 0.5)",
+               "    if step = 0", "      let step = 1", "      if target < f_low", "        let step = -1", "      end", "    end",
+               "    let low = low + step",
+               "    if low < 0", "      let low = 0", "    end",
+               "    if low > 62", "      let low = 62", "    end",
+               "  end",
+               "end")
+
+    names = (["failed", "settled", "pairs", "band", "fraction", "low", "f_low", "f_high", "fine_slope", "guess"]
+             + [f"f_band{band}" for band in SCAN_BANDS] + ["f_fine16", "f_fine48", "t_end"])
+    lines += search.lines + ["", f"print {' '.join(names)} > {args.result}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["loop", "dco"])
+    parser.add_argument("mode", choices=["loop", "dco", "preset"])
     parser.add_argument("--header", required=True)
     parser.add_argument("--stdcells", required=True)
     parser.add_argument("--netlist", required=True)
@@ -220,6 +406,9 @@ def main():
     # dco mode
     parser.add_argument("--segments", help="band:fine:trk:seconds,... for the dco mode")
     parser.add_argument("--start", type=float, default=10e-9, help="dco mode: settling time before the first segment")
+    # preset mode
+    parser.add_argument("--target", type=float, default=750e6)
+    parser.add_argument("--result", default="preset.result")
     # loop mode
     parser.add_argument("--top")
     parser.add_argument("--cosim")
@@ -230,12 +419,14 @@ def main():
     parser.add_argument("--cycles", type=int, default=50)
     parser.add_argument("--late", type=float, default=50e-12)
     parser.add_argument("--meta", default="loop.meta")
+    parser.add_argument("--hold-cycles", type=int, default=5, help="idle cycles before the last write")
     args = parser.parse_args()
-    needed = ["segments"] if args.mode == "dco" else ["top", "cosim", "writes"]
+    needed = {"dco": ["segments"], "preset": [], "loop": ["top", "cosim", "writes"]}[args.mode]
     missing = [name for name in needed if getattr(args, name) is None]
     if missing:
         parser.error("the %s mode needs --%s" % (args.mode, ", --".join(missing)))
-    sys.stdout.write(dco_deck(args) if args.mode == "dco" else loop_deck(args))
+    decks = {"dco": dco_deck, "preset": preset_deck, "loop": loop_deck}
+    sys.stdout.write(decks[args.mode](args))
 
 
 if __name__ == "__main__":

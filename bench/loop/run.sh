@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 source "$(dirname "$0")/../common/env.sh" loop
+wall_start=$(date +%s)
 
 RATIO=15
 FREF=50e6
@@ -8,9 +9,13 @@ TARGET_HZ=$(awk -v n=$RATIO -v f=$FREF 'BEGIN { printf "%.6e", n * f }')
 LATE=50e-12
 CYCLES=50
 WINDOW=10
-WAIT_CYCLES=10
+WAIT_CYCLES=4
+HOLD_CYCLES=5
 FIRST_WRITE_CYCLE=4
-TMAX=13.3p
+LOCK_COUNT=16
+GAIN_TARGET=1.5         # g*K in TDC codes per fine LSB a cycle, as the LMS aims
+# One step limit for the preset and the whole loop, 50 points a 750 MHz cycle (see the run-time note)
+TMAX=${TMAX:-26.7p}
 LEVEL=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
 COSIM=$ROOT/build/cosim/zintap_cosim.so
 
@@ -37,91 +42,89 @@ fi
 deck() { python3 "$ROOT/bench/loop/deck.py" "$@" --header "$HEADER" --stdcells "$STDCELLS" \
     --netlist "$NETLIST" --tmax "$TMAX" --vdd "$VDD"; }
 
-# frequency of the DCO over one segment: file, segment start, segment end
-segment_hz() {
-    local from to
-    from=$(awk -v s="$2" 'BEGIN { printf "%.6e", s + 25e-9 }')
-    to=$(awk -v e="$3" 'BEGIN { printf "%.6e", e - 1e-9 }')
-    "$ZMEAS" period "$1" 'v(dco_out)' --level "$LEVEL" --from "$from" --to "$to" --min-edges 6 |
-        awk -F' = ' '$1 == "freq_hz" { print $2 }'
-}
-
-# run the DCO through segments "band:fine:trk:seconds,..." and print one frequency a segment
-dco_run() {
-    local name=$1 segments=$2 start=80e-9 t=80e-9 seg length hz
-    deck dco --segments "$segments" --start $start --wrdata "$name.txt" > "$RUN_DIR/$name.cir"
-    run_ngspice "$name.cir"
-    for seg in ${segments//,/ }; do
-        length=${seg##*:}
-        end=$(awk -v t="$t" -v l="$length" 'BEGIN { printf "%.6e", t + l }')
-        hz=$(segment_hz "$RUN_DIR/$name.txt" "$t" "$end") || die "no oscillation at ${seg%:*} in $name"
-        echo "$hz"
-        t=$end
-    done
-}
+# value of NAME in an ngspice print file (lines "plot.name = value")
+printed() { awk -v name="$2" '{ sub(/^[a-z0-9]*\./, "", $1) } $1 == name { print $3 }' "$1"; }
 
 mhz() { awk -v f="$1" 'BEGIN { printf "%.3f", f / 1e6 }'; }
 
-# PRESET BAND
-# Four bands at fine 32 locate the target; the band then chosen keeps the fine code near mid-range.
-# The scan runs downwards, because the ring's bias lines slew fastest at high current.
-mapfile -t scan < <(dco_run preset_bands "15:32:0:60e-9,10:32:0:60e-9,5:32:0:60e-9,0:32:0:60e-9")
-(( ${#scan[@]} == 4 )) || die "the band scan gave ${#scan[@]} of 4 frequencies"
-echo "fine 32: band 0 $(mhz "${scan[3]}"), 5 $(mhz "${scan[2]}"), 10 $(mhz "${scan[1]}"), 15 $(mhz "${scan[0]}") MHz" >&2
-guess=$(awk -v a="${scan[3]}" -v b="${scan[2]}" -v c="${scan[1]}" -v d="${scan[0]}" -v t="$TARGET_HZ" 'BEGIN {
-    f[0] = a; f[1] = b; f[2] = c; f[3] = d; x = (t < a) ? 0 : 15
-    for (i = 0; i < 3; i++) if (t >= f[i] && t <= f[i + 1]) x = 5 * (i + (t - f[i]) / (f[i + 1] - f[i]))
-    printf "%d", x + 0.5 }')
-low_band=$(( guess > 0 ? guess - 1 : 0 ))
-high_band=$(( guess < 15 ? guess + 1 : 15 ))
-mapfile -t near < <(dco_run preset_near "$high_band:16:0:60e-9,$guess:48:0:60e-9,$guess:16:0:60e-9,$low_band:48:0:60e-9")
-(( ${#near[@]} == 4 )) || die "the fine slope run gave ${#near[@]} of 4 frequencies"
-read -r BAND estimate < <(awk -v g=$guess -v lo=$low_band -v hi=$high_band -v t="$TARGET_HZ" \
-    -v fhi="${near[0]}" -v f48="${near[1]}" -v f16="${near[2]}" -v flo="${near[3]}" 'BEGIN {
-    slope = (f48 - f16) / 32
-    best = g; x = 16 + (t - f16) / slope
-    if (lo != g) { y = 48 + (t - flo) / slope; if ((y - 32) ^ 2 < (x - 32) ^ 2) { best = lo; x = y } }
-    if (hi != g) { y = 16 + (t - fhi) / slope; if ((y - 32) ^ 2 < (x - 32) ^ 2) { best = hi; x = y } }
-    printf "%d %.3f\n", best, x }')
-echo "band $BAND, fine code near $estimate" >&2
-
-# PRESET FINE CODE
-# 150 periods at the two integer codes around the target, with the loop's loads and time step.
-# The pair moves until the target lies between its codes, so that the fraction is interpolated.
-low=$(awk -v x="$estimate" 'BEGIN { x = int(x); if (x < 0) x = 0; if (x > 62) x = 62; print x }')
-for attempt in 1 2 3; do
-    high=$((low + 1))
-    mapfile -t fine < <(dco_run preset_fine_$attempt "$BAND:$low:0:230e-9,$BAND:$high:0:230e-9")
-    (( ${#fine[@]} == 2 )) || die "the fine code run gave ${#fine[@]} of 2 frequencies"
-    read -r FINE_CODE PRESET_FRACTION < <(awk -v a="${fine[0]}" -v b="${fine[1]}" -v t="$TARGET_HZ" -v c=$low 'BEGIN {
-        x = c + (t - a) / (b - a); printf "%d %.4f\n", int(x * 256 + 0.5), x }')
-    echo "fine $PRESET_FRACTION from $(mhz "${fine[0]}") MHz at $low and $(mhz "${fine[1]}") MHz at $high" >&2
-    next=$(awk -v x="$PRESET_FRACTION" 'BEGIN { x = int(x); if (x < 0) x = 0; if (x > 62) x = 62; print x }')
-    [ "$next" = "$low" ] && break
-    low=$next
+# PRESET CODES
+# One transient of the DCO with the loop's loads: band scan, fine slope, then the two integer
+# codes around the target, each timed over at least 100 periods.
+deck preset --target "$TARGET_HZ" --result preset.result --wrdata unused.txt > "$RUN_DIR/preset.cir"
+run_ngspice preset.cir
+result=$RUN_DIR/preset.result
+[ -s "$result" ] || die "the preset search wrote no result"
+for name in failed settled band fraction f_low f_high fine_slope; do
+    [ -n "$(printed "$result" $name)" ] || die "the preset search gave no $name (see $result)"
 done
-[ "$next" = "$low" ] || die "the preset fine code did not settle between two measured codes"
-echo "preset: band $BAND fine $PRESET_FRACTION" >&2
+is_one() { awk -v x="$1" 'BEGIN { exit !(x == 1) }'; }
+is_one "$(printed "$result" failed)" && die "a DCO timing failed in the preset search (see $RUN_DIR/preset.log)"
+# A DCO whose frequency depends on its recent codes can give pairs that never enclose the target.
+# The last pair's estimate is then used, and the held timing in the loop deck shows its error.
+settled=0
+is_one "$(printed "$result" settled)" && settled=1
+[ $settled = 1 ] || echo "the target does not lie between two measured fine codes (see $result)" >&2
+BAND=$(awk -v b="$(printed "$result" band)" 'BEGIN { printf "%d", b + 0.5 }')
+PRESET_FRACTION=$(awk -v x="$(printed "$result" fraction)" 'BEGIN { printf "%.4f", x }')
+FINE_CODE=$(awk -v x="$PRESET_FRACTION" 'BEGIN { printf "%d", x * 256 + 0.5 }')
+FINE_STEP_HZ=$(awk -v s="$(printed "$result" fine_slope)" 'BEGIN { printf "%.6e", s }')
+echo "fine 32: band 0 $(mhz "$(printed "$result" f_band0)"), 5 $(mhz "$(printed "$result" f_band5)")," \
+    "10 $(mhz "$(printed "$result" f_band10)"), 15 $(mhz "$(printed "$result" f_band15)") MHz" >&2
+echo "preset: band $BAND fine $PRESET_FRACTION, $(mhz "$(printed "$result" f_low)") and" \
+    "$(mhz "$(printed "$result" f_high)") MHz at the codes either side" >&2
 (( FINE_CODE > 0 && FINE_CODE < 64 * 256 )) || die "preset fine code $PRESET_FRACTION is outside the fine range"
+
+# PRESET GAIN
+# What the LMS would reach: g = GAIN_TARGET / K with K = K_TDC K_DCO / N in TDC codes per fine
+# LSB a cycle, g in the GAIN register with 5 fraction bits. K_DCO is the mean step from fine 16
+# to 48 at the preset band, since a carry inside the pair can step by several mean codes. The
+# TDC step comes from the TDC bench's own threshold search on this corner's TDC, since benches
+# share no results.
+tdc_figures=$(RUN_TAG="loop${RUN_TAG:+_$RUN_TAG}" bash "$ROOT/bench/tdc/run.sh") || die "the TDC step search failed"
+TDC_STEP_PS=$(awk -F' = ' '$1 == "step_ps" { print $2 }' <<< "$tdc_figures")
+[ -n "$TDC_STEP_PS" ] || die "the TDC step search printed no step_ps"
+read -r LOOP_K GAIN < <(awk -v s="$TDC_STEP_PS" -v d="$FINE_STEP_HZ" -v n=$RATIO -v f=$FREF -v t=$GAIN_TARGET 'BEGIN {
+    k = d / (n * f * f * s * 1e-12); g = int(32 * t / k + 0.5)
+    if (g < 4) g = 4; if (g > 255) g = 255
+    printf "%.4f %d\n", k, g }')
+echo "K = $LOOP_K codes a fine LSB a cycle from a $(mhz "$FINE_STEP_HZ") MHz fine step and a $TDC_STEP_PS ps TDC step; gain $GAIN" >&2
 
 # REGISTER WRITES
 # Manual override with enable first, so that bias and DCO settle at the preset codes while the
-# rest is written; then LOCK (count 16, window 1), BAND, FINE, GAIN, and CTRL with start in
-# tracking, which leaves manual override and releases the divider after WAIT_CYCLES.
+# rest is written; then BAND, FINE, GAIN, LOCK (count 16, window 1). The codes are held for
+# HOLD_CYCLES more, long enough to time the DCO over 100 periods in this deck, and CTRL with
+# start in tracking leaves manual override and releases the divider after WAIT_CYCLES.
 ctrl_manual=$(( (WAIT_CYCLES << 8) | (RATIO << 4) | 0x7 ))
 ctrl_track=$(( (WAIT_CYCLES << 8) | (RATIO << 4) | 0xB ))
-WRITES="0:$ctrl_manual,6:$(( (16 << 8) | 1 )),2:$BAND,3:$FINE_CODE,4:32,0:$ctrl_track"
+WRITES="0:$ctrl_manual,2:$BAND,3:$FINE_CODE,4:$GAIN,6:$(( (LOCK_COUNT << 8) | 1 )),0:$ctrl_track"
 
 # CLOSED LOOP
 deck loop --top "$ROOT/spice/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" \
-    --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES --cycles $CYCLES --late $LATE \
-    --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
+    --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES --hold-cycles $HOLD_CYCLES \
+    --cycles $CYCLES --late $LATE --target "$TARGET_HZ" --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
 run_ngspice loop.cir
-[ -s "$RUN_DIR/loop.meta" ] || die "the loop run stopped before the reference step"
+meta=$RUN_DIR/loop.meta
+[ -s "$meta" ] || die "the loop run stopped before the reference step"
+
+# PRESET AGAINST THE LOOP DECK
+# A DCO more than 10% off at the held codes is not timed, and the preset figures are left out.
+preset_offset=
+preset_error=
+if is_one "$(printed "$meta" held_ok)"; then
+    held_hz=$(printed "$meta" held_hz)
+    read -r preset_offset preset_error < <(awk -v f="$held_hz" -v t="$TARGET_HZ" 'BEGIN {
+        e = (f / t - 1) * 100; printf "%.4f %.4f\n", e, e < 0 ? -e : e }')
+    echo "held preset codes in the loop deck: $(mhz "$held_hz") MHz, $preset_offset % from the target" >&2
+else
+    echo "the DCO was not timed at the held preset codes (see $meta)" >&2
+fi
 
 # MEASUREMENTS
-edge=$(awk -F' = ' '$1 ~ /^edge *$/ { print $2 }' "$RUN_DIR/loop.meta")
-[ -n "$edge" ] || die "no first feedback edge in loop.meta"
+edge=$(printed "$meta" edge)
+finish=$(printed "$meta" finish)
+[ -n "$edge" ] && [ -n "$finish" ] || die "no first feedback edge in loop.meta"
+last_time=$(tail -n 1 "$RUN_DIR/loop.txt" | awk '{ print $1 }')
+awk -v a="$last_time" -v b="$finish" 'BEGIN { exit !(a >= b) }' || die "the loop run ended at $last_time s, before $finish s"
 start=$("$ZMEAS" edges "$RUN_DIR/loop.txt" 'v(ref)' --level "$LEVEL" --from "$edge" | head -1)
 window_from=$(awk -v t="$start" -v n=$CYCLES -v w=$WINDOW 'BEGIN { printf "%.6e", t + (n - w) * 20e-9 - 1e-9 }')
 window_to=$(awk -v t="$start" -v n=$CYCLES 'BEGIN { printf "%.6e", t + n * 20e-9 - 1e-9 }')
@@ -129,17 +132,38 @@ q_columns=$(printf "v(q%d)," 0 1 2 3 4 5 6 7)
 "$ZMEAS" loop "$RUN_DIR/loop.txt" --ref 'v(ref)' --fb 'v(fb)' --ckr 'v(ckr)' --out 'v(clk_out)' \
     --flag 'v(lock_l)' --q "${q_columns%,}" --level "$LEVEL" --ratio $RATIO --fref $FREF \
     --window $WINDOW --from "$(awk -v t="$start" 'BEGIN { printf "%.6e", t - 1e-9 }')" > "$RUN_DIR/loop.figures"
+# A stopped output clock has no TIE: the run is reported as not locked, without the TIE figure.
 "$ZMEAS" tie "$RUN_DIR/loop.txt" 'v(clk_out)' --level "$LEVEL" --from "$window_from" --to "$window_to" \
-    --period "$(awk -v t="$TARGET_HZ" 'BEGIN { printf "%.9e", 1 / t }')" > "$RUN_DIR/tie.figures"
+    --period "$(awk -v t="$TARGET_HZ" 'BEGIN { printf "%.9e", 1 / t }')" > "$RUN_DIR/tie.figures" ||
+    : > "$RUN_DIR/tie.figures"
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_ip)' 'i(vip)' --from "$window_from" --to "$window_to" > "$RUN_DIR/power.figures"
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_dig)' 'i(vdig)' --from "$window_from" --to "$window_to" > "$RUN_DIR/interface.figures"
+codes=$(awk -F, -v w=$WINDOW 'NR > 1 { code[n++] = $4 } END { for (k = n - w; k < n; k++) s = s " " code[k]; print s }' \
+    "$RUN_DIR/loop.txt.cycles.csv")
+echo "TDC codes of the last $WINDOW cycles:$codes" >&2
 
 # FIGURES
 # The loop's power row needs the logic's share from OpenSTA, and its TIE row the extracted TDC,
 # so this schematic run prints both under names of their own.
-awk -F' = ' '$1 ~ /^(locked|lock_cycle|period_error_pct|code_min|code_max)$/' "$RUN_DIR/loop.figures"
+awk -F' = ' '$1 ~ /^(locked|lock_cycle|period_error_pct|code_min|code_max|out_edges)$/' "$RUN_DIR/loop.figures"
 awk -F' = ' '$1 == "tie_pp_ps" { print "tie_schematic_pp_ps = " $2 }' "$RUN_DIR/tie.figures"
 awk -F' = ' '$1 == "power_mw" { print "analog_power_mw = " $2 }' "$RUN_DIR/power.figures"
 awk -F' = ' '$1 == "power_mw" { print "interface_power_mw = " $2 }' "$RUN_DIR/interface.figures"
+if [ -n "$preset_error" ]; then
+    echo "preset_error_pct = $preset_error"
+    echo "preset_offset_pct = $preset_offset"
+fi
+echo "preset_settled = $settled"
 echo "preset_fine = $PRESET_FRACTION"
 echo "preset_band = $BAND"
+echo "preset_gain = $GAIN"
+echo "tdc_step_ps = $TDC_STEP_PS"
+echo "fine_step_mhz = $(mhz "$FINE_STEP_HZ")"
+
+# RUN TIME
+# CPU of this script and every process that it waited for (ngspice, zmeas, the TDC search)
+times > "$RUN_DIR/times.txt"
+cpu=$(awk '{ for (i = 1; i <= 2; i++) { split($i, part, "m"); t += part[1] * 60 + part[2] } }
+    END { printf "%.0f", t }' "$RUN_DIR/times.txt")
+echo "cpu_s = $cpu"
+echo "wall_s = $(( $(date +%s) - wall_start ))"

@@ -1,5 +1,6 @@
 #include "cli.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -95,20 +96,40 @@ void figure(std::ostream& out, const char* name, long value)
     out << name << " = " << value << '\n';
 }
 
-std::vector<double> window_edges(const Command& command, bool rising)
+struct Window {
+    double from;
+    double to;
+    std::vector<double> edges;
+};
+
+// Rising or falling edges of the first column named, between --from and --to. The window
+// defaults to the whole table and may not end after it, since a run that stopped early must
+// not pass for a clock that stopped.
+Window window_edges(const Command& command, bool rising)
 {
     const std::string& path = command.positional[0];
     const std::string& name = command.positional[1];
     Table table = read_waveforms(path, {name});
-    return crossings(table.time(), table.column(name), command.number("--level"), rising,
-                     command.number("--from", -no_limit), command.number("--to", no_limit));
+    const auto& time = table.time();
+    if (time.empty())
+        throw Error(path + ": no data");
+    Window window{std::max(command.number("--from", time.front()), time.front()),
+                  command.number("--to", time.back()), {}};
+    if (window.to > time.back() * (1 + 1e-12))
+        throw Error("the window ends at " + std::to_string(window.to) + " s, after the data (" +
+                    std::to_string(time.back()) + " s)");
+    if (!(window.to > window.from))
+        throw Error("the window is empty (--to must exceed --from)");
+    window.edges = crossings(time, table.column(name), command.number("--level"), rising,
+                             window.from, window.to);
+    return window;
 }
 
 // COMMANDS
-void edges(const std::vector<std::string>& arguments, std::ostream& out)
+void edges(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 2, {"--level", "--from", "--to"}, {"--falling"});
-    auto found = window_edges(command, command.flags.count("--falling") == 0);
+    auto found = window_edges(command, command.flags.count("--falling") == 0).edges;
     if (found.empty())
         throw Error("no crossing of " + command.positional[1] + " in the window");
     for (double t : found) {
@@ -118,23 +139,25 @@ void edges(const std::vector<std::string>& arguments, std::ostream& out)
     }
 }
 
-void period(const std::vector<std::string>& arguments, std::ostream& out)
+void period(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 2, {"--level", "--from", "--to", "--min-edges"}, {});
     int minimum = command.has("--min-edges") ? command.integer("--min-edges", 2) : 3;
-    auto edges = window_edges(command, true);
+    auto window = window_edges(command, true);
+    const auto& edges = window.edges;
     if (edges.size() < static_cast<std::size_t>(minimum))
         throw Error("too few rising edges on " + command.positional[1] + " (" +
                     std::to_string(edges.size()) + ", need " + std::to_string(minimum) + ")");
     double value = fit_period(edges);
     if (!(value > 0))
         throw Error("edge times do not increase");
+    require_clock(edges, window.from, window.to, value, command.positional[1]);
     figure(out, "period_s", value);
     figure(out, "freq_hz", 1 / value);
     figure(out, "edges", static_cast<long>(edges.size()));
 }
 
-void bands(const std::vector<std::string>& arguments, std::ostream& out)
+void bands(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 1, {}, {});
     const std::string& path = command.positional[0];
@@ -157,7 +180,7 @@ void bands(const std::vector<std::string>& arguments, std::ostream& out)
     figure(out, "fine_step_mhz", summary.fine_step_mhz);
 }
 
-void tdc(const std::vector<std::string>& arguments, std::ostream& out)
+void tdc(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 1, {}, {});
     const std::string& path = command.positional[0];
@@ -180,7 +203,7 @@ void tdc(const std::vector<std::string>& arguments, std::ostream& out)
     figure(out, "offset_ps", summary.offset_ps);
 }
 
-void tie(const std::vector<std::string>& arguments, std::ostream& out)
+void tie(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 2, {"--level", "--from", "--to", "--period"}, {});
     command.text("--from");
@@ -188,17 +211,19 @@ void tie(const std::vector<std::string>& arguments, std::ostream& out)
     double nominal = command.number("--period");
     if (!(nominal > 0))
         throw Error("--period must be positive");
-    auto edges = window_edges(command, true);
+    auto window = window_edges(command, true);
+    const auto& edges = window.edges;
     if (edges.size() < 3)
         throw Error("too few rising edges on " + command.positional[1] + " (" +
                     std::to_string(edges.size()) + ", need 3)");
+    require_clock(edges, window.from, window.to, nominal, command.positional[1]);
     TieSummary summary = analyse_tie(edges, nominal);
     figure(out, "tie_pp_ps", summary.pp_ps);
     figure(out, "tie_rms_ps", summary.rms_ps);
     figure(out, "edges", static_cast<long>(summary.edges));
 }
 
-void power(const std::vector<std::string>& arguments, std::ostream& out)
+void power(const std::vector<std::string>& arguments, std::ostream& out, std::ostream&)
 {
     Command command = parse(arguments, 3, {"--from", "--to"}, {});
     const std::string& path = command.positional[0];
@@ -213,7 +238,7 @@ void power(const std::vector<std::string>& arguments, std::ostream& out)
     figure(out, "power_mw", watts * 1e3);
 }
 
-void loop(const std::vector<std::string>& arguments, std::ostream& out)
+void loop(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& notes)
 {
     Command command = parse(arguments, 1,
                             {"--ref", "--fb", "--ckr", "--out", "--flag", "--q", "--level",
@@ -271,16 +296,20 @@ void loop(const std::vector<std::string>& arguments, std::ostream& out)
 
     figure(out, "locked", static_cast<long>(summary.locked ? 1 : 0));
     figure(out, "lock_cycle", static_cast<long>(summary.lock_cycle));
-    figure(out, "period_error_pct", summary.period_error_pct);
+    if (summary.out_running)
+        figure(out, "period_error_pct", summary.period_error_pct);
+    else
+        notes << "zmeas loop: not locked, " << summary.out_problem << "; no period error\n";
     figure(out, "code_min", static_cast<long>(summary.code_min));
     figure(out, "code_max", static_cast<long>(summary.code_max));
+    figure(out, "out_edges", summary.out_edges);
 }
 
 }  // namespace
 
 int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    using Handler = void (*)(const std::vector<std::string>&, std::ostream&);
+    using Handler = void (*)(const std::vector<std::string>&, std::ostream&, std::ostream&);
     const std::map<std::string, Handler> commands = {
         {"edges", edges}, {"period", period}, {"bands", bands}, {"tdc", tdc},
         {"tie", tie},     {"power", power},   {"loop", loop}};
@@ -295,12 +324,14 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     // Figures are held back until the command has succeeded, so a failure
     // never leaves part of a result on stdout.
     std::ostringstream figures;
+    std::ostringstream notes;
     try {
-        commands.at(arguments.front())(arguments, figures);
+        commands.at(arguments.front())(arguments, figures, notes);
     } catch (const std::exception& error) {
         err << "zmeas " << arguments.front() << ": " << error.what() << '\n';
         return 2;
     }
+    err << notes.str();
     out << figures.str();
     out.flush();
     return out ? 0 : 2;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <string>
 
@@ -63,6 +64,49 @@ double sample(const std::vector<double>& time, const std::vector<double>& value,
     if (span <= 0)
         return value[i];
     return value[i - 1] + (value[i] - value[i - 1]) * (at - time[i - 1]) / span;
+}
+
+namespace {
+
+std::string text(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
+
+}  // namespace
+
+void require_clock(const std::vector<double>& edges, double from, double to, double period,
+                   const std::string& name)
+{
+    if (!(period > 0) || !(to > from))
+        throw Error(name + ": no window or period to check the edges against");
+    if (edges.empty())
+        throw Error(name + ": no rising edge from " + text(from) + " to " + text(to) + " s");
+    double limit = clock_tolerance * period;
+
+    double lead = edges.front() - from;
+    if (lead > limit)
+        throw Error(name + ": first rising edge at " + text(edges.front()) + " s, " +
+                    text(lead / period) + " periods after the window opens at " + text(from) +
+                    " s (the clock starts late)");
+    double tail = to - edges.back();
+    if (tail > limit)
+        throw Error(name + ": last rising edge at " + text(edges.back()) + " s, " +
+                    text(tail / period) + " periods before the window closes at " + text(to) +
+                    " s (the clock stops)");
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        if (edges[k] - edges[k - 1] > limit)
+            throw Error(name + ": no rising edge for " + text((edges[k] - edges[k - 1]) / period) +
+                        " periods after " + text(edges[k - 1]) + " s (the clock stops)");
+
+    double implied = (to - from) / period;
+    auto count = static_cast<double>(edges.size());
+    if (count < std::floor(implied) - 1 || count > std::ceil(implied) + 1)
+        throw Error(name + ": " + std::to_string(edges.size()) + " rising edges where the window of " +
+                    text(to - from) + " s implies " + text(implied) + " at a period of " +
+                    text(period) + " s");
 }
 
 // BANDS
@@ -239,9 +283,10 @@ LoopSummary analyse_loop(const LoopSignals& signals, double level, int ratio, do
     auto fb = crossings(time, *signals.fb, level, true);
     auto ckr = crossings(time, *signals.ckr, level, true);
     auto out = crossings(time, *signals.out, level, true);
-    if (fb.empty())
-        throw Error("no rising edge on the feedback column");
 
+    // A feedback edge more than half a cycle away belongs to no cycle: the DCO or the divider
+    // has stopped, which is a result of the run and not a fault of the file.
+    double tref = 1 / fref;
     LoopSummary summary{};
     for (std::size_t k = 0; k + 1 < ref.size(); ++k) {
         auto clock = std::upper_bound(ckr.begin(), ckr.end(), ref[k]);
@@ -253,11 +298,15 @@ LoopSummary analyse_loop(const LoopSignals& signals, double level, int ratio, do
 
         Cycle cycle{};
         cycle.t_ref = ref[k];
+        cycle.error = NAN;
         auto next = std::lower_bound(fb.begin(), fb.end(), ref[k]);
-        double nearest = next == fb.end() ? fb.back() : *next;
+        double nearest = NAN;
+        if (next != fb.end())
+            nearest = *next;
         if (next != fb.begin() && (next == fb.end() || ref[k] - *(next - 1) < *next - ref[k]))
             nearest = *(next - 1);
-        cycle.error = nearest - ref[k];
+        if (std::fabs(nearest - ref[k]) <= tref / 2)
+            cycle.error = nearest - ref[k];
         for (const auto* bit : signals.q)
             cycle.code += sample(time, *bit, at) > level ? 1 : 0;
         cycle.flag = sample(time, *signals.flag, at) > level;
@@ -283,18 +332,31 @@ LoopSummary analyse_loop(const LoopSignals& signals, double level, int ratio, do
         summary.code_max = std::max(summary.code_max, cycles[k].code);
     }
 
-    // Mean output period across the whole window, from its first ref edge to the next after it
+    // Mean output period across the whole window, from its first ref edge to the next after it.
+    // The logic turns the output off on loss of lock, so a stopped clock is a result: the loop
+    // is then not locked and has no period error.
     double start = ref[first];
     double stop = ref[count];
     auto begin = std::lower_bound(out.begin(), out.end(), start);
     auto end = std::lower_bound(out.begin(), out.end(), stop);
-    if (end - begin < 2)
-        throw Error("too few output edges in the lock window");
-    double period = (*(end - 1) - *begin) / static_cast<double>(end - begin - 1);
-    summary.period_error_pct = (period * ratio * fref - 1) * 100;
+    std::vector<double> window_out(begin, end);
+    summary.out_edges = static_cast<long>(window_out.size());
+    summary.out_running = true;
+    try {
+        require_clock(window_out, start, stop, tref / ratio, "output clock");
+    } catch (const Error& error) {
+        summary.out_running = false;
+        summary.out_problem = error.what();
+    }
+    summary.period_error_pct = NAN;
+    if (summary.out_running) {
+        double period = (window_out.back() - window_out.front()) /
+                        static_cast<double>(window_out.size() - 1);
+        summary.period_error_pct = (period * ratio * fref - 1) * 100;
+    }
 
-    summary.locked = cycles.back().flag && summary.code_min >= 3 && summary.code_max <= 5 &&
-                     std::fabs(summary.period_error_pct) <= 0.1;
+    summary.locked = summary.out_running && cycles.back().flag && summary.code_min >= 3 &&
+                     summary.code_max <= 5 && std::fabs(summary.period_error_pct) <= 0.1;
     return summary;
 }
 

@@ -2,6 +2,7 @@
 
 #include <cstddef>
 #include <limits>
+#include <string>
 #include <vector>
 
 namespace zmeas {
@@ -17,6 +18,14 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 double fit_period(const std::vector<double>& edges);
 
 double sample(const std::vector<double>& time, const std::vector<double>& value, double at);
+
+// Throws unless the edges are those of a clock of about `period` running through the whole
+// window: the first and the last within clock_tolerance periods of the window's ends, no
+// interval longer than that, and the count the window implies, within one.
+constexpr double clock_tolerance = 1.5;
+
+void require_clock(const std::vector<double>& edges, double from, double to, double period,
+                   const std::string& name);
 
 // BANDS
 struct BandPoint {
@@ -72,7 +81,7 @@ struct LoopSignals {
 
 struct Cycle {
     double t_ref;
-    double error;   // t(fb) - t(ref), s
+    double error;   // t(fb) - t(ref), s; NaN without a fb edge within half a cycle
     int code;
     bool flag;
 };
@@ -80,7 +89,10 @@ struct Cycle {
 struct LoopSummary {
     bool locked;
     int lock_cycle;
-    double period_error_pct;
+    bool out_running;          // the output clock passes require_clock over the window
+    std::string out_problem;   // why it does not
+    long out_edges;
+    double period_error_pct;   // NaN unless out_running
     int code_min;
     int code_max;
     std::vector<Cycle> cycles;

@@ -256,6 +256,37 @@ void period_dense_sine()
     near(figure(result, "edges"), 20, 0, "one rising crossing a cycle");
 }
 
+void period_stopped_clock()
+{
+    // Four edges of a 750 MHz clock in a 200 ns window: the fit alone would give 750 MHz
+    std::string stopped = cases_dir + "/clock_stopped.txt";
+    expect_failure({"period", stopped, "v(out)", "--level", "0.9", "--from", "0", "--to", "200e-9"},
+                   "the clock stops");
+    expect_failure({"period", stopped, "v(out)", "--level", "0.9"}, "the clock stops");
+    Result start = zmeas({"period", stopped, "v(out)", "--level", "0.9", "--to", "5.5e-9"});
+    check(start.status == 0, "period over the running part exits 0: " + start.err);
+    near(figure(start, "freq_hz"), 750e6, 1, "frequency over the running part");
+
+    // A clock that pauses for 30 ns, and one that starts 20 ns into the window
+    double period = 1 / 750e6;
+    std::vector<double> paused;
+    std::vector<double> late;
+    for (double t = 1e-9; t < 99e-9; t += period) {
+        if (t < 40e-9 || t > 70e-9)
+            paused.push_back(t);
+        if (t > 20e-9)
+            late.push_back(t);
+    }
+    write_table("period_paused.txt", {"v(out)"}, {clock(paused, period / 2, 100e-9)});
+    expect_failure({"period", "period_paused.txt", "v(out)", "--level", "0.9"}, "no rising edge for");
+    write_table("period_late.txt", {"v(out)"}, {clock(late, period / 2, 100e-9)});
+    expect_failure({"period", "period_late.txt", "v(out)", "--level", "0.9", "--from", "0"},
+                   "the clock starts late");
+    expect_failure({"period", "period_late.txt", "v(out)", "--level", "0.9", "--from", "20e-9", "--to",
+                    "101e-9"},
+                   "after the data");
+}
+
 void table_ngspice_format()
 {
     std::string path = cases_dir + "/wrdata_pulse.txt";
@@ -468,6 +499,23 @@ void tie_period_mismatch()
                    "--from is required");
 }
 
+void tie_stopped_clock()
+{
+    std::string stopped = cases_dir + "/clock_stopped.txt";
+    expect_failure({"tie", stopped, "v(out)", "--level", "0.9", "--from", "0", "--to", "200e-9",
+                    "--period", number(1 / 750e6)},
+                   "the clock stops");
+
+    // Twice the nominal frequency passes the gap checks but not the edge count
+    std::vector<double> rising;
+    for (int k = 0; k < 60; ++k)
+        rising.push_back(1e-9 + k * 1e-9);
+    write_table("tie_double.txt", {"v(out)"}, {clock(rising, 0.5e-9, 62e-9)});
+    expect_failure({"tie", "tie_double.txt", "v(out)", "--level", "0.9", "--from", "0", "--to", "60e-9",
+                    "--period", "2e-9"},
+                   "implies 30");
+}
+
 // POWER
 void power_mean()
 {
@@ -499,6 +547,8 @@ struct LoopCase {
     int lock_at = 20;        // flag rises in this cycle
     int flag_drop_at = -1;   // flag falls in this cycle
     int odd_code_at = -1;    // code 6 in this cycle
+    int out_stop_at = -1;    // output clock held low from this cycle
+    int fb_stop_at = -1;     // no feedback edge from this cycle
 };
 
 double loop_error(int k) { return (k % 5 - 2) * 7e-12 + (k < 10 ? 150e-12 : 0); }
@@ -517,7 +567,8 @@ void write_loop(const std::string& path, const LoopCase& loop)
     for (int k = 0; k < loop.cycles; ++k) {
         double t = start + k * tref;
         ref.push_back(t);
-        fb.push_back(t + loop_error(k));
+        if (loop.fb_stop_at < 0 || k < loop.fb_stop_at)
+            fb.push_back(t + loop_error(k));
         double update = t + tref / 2 + 1e-9;   // 1 ns after ckr rises
         if (k == loop.lock_at)
             flag.push_back({update, true});
@@ -531,7 +582,8 @@ void write_loop(const std::string& path, const LoopCase& loop)
 
     std::vector<double> out;
     double out_period = tref / loop.ratio * loop.out_scale;
-    for (double t = start + 0.2e-9; t < stop - out_period; t += out_period)
+    double out_stop = loop.out_stop_at < 0 ? stop - out_period : start + loop.out_stop_at * tref;
+    for (double t = start + 0.2e-9; t < out_stop; t += out_period)
         out.push_back(t);
 
     std::vector<Wave> waves = {clock(ref, tref / 2, stop), clock(fb, 4e-9, stop),
@@ -663,6 +715,51 @@ void loop_not_locked()
     expect_failure(seven, "--q needs 8 columns");
 }
 
+void loop_output_stopped()
+{
+    // The logic turns the output off on loss of lock: a result, printed as not locked
+    LoopCase stopped;
+    stopped.out_stop_at = 35;
+    write_loop("loop_stopped.txt", stopped);
+    Result result = zmeas(loop_command("loop_stopped.txt"));
+    check(result.status == 0, "loop with a stopped output exits 0: " + result.err);
+    near(figure(result, "locked"), 0, 0, "locked with a stopped output");
+    near(figure(result, "lock_cycle"), 20, 0, "lock_cycle with a stopped output");
+    near(figure(result, "out_edges"), 5 * 12, 0, "out_edges up to the stop");
+    check(result.figures.count("period_error_pct") == 0, "no period error from a stopped output");
+    check(result.err.find("the clock stops") != std::string::npos,
+          "stderr says the output clock stops, got: " + result.err);
+
+    LoopCase dead;
+    dead.out_stop_at = 0;
+    dead.fb_stop_at = 25;
+    write_loop("loop_dead.txt", dead);
+    Result none = zmeas(loop_command("loop_dead.txt"));
+    check(none.status == 0, "loop without output and feedback exits 0: " + none.err);
+    near(figure(none, "locked"), 0, 0, "locked without an output clock");
+    near(figure(none, "out_edges"), 0, 0, "out_edges without an output clock");
+
+    std::ifstream csv("loop_dead.txt.cycles.csv");
+    std::string line;
+    std::getline(csv, line);
+    std::vector<std::string> rows;
+    while (std::getline(csv, line))
+        rows.push_back(line);
+    check(rows.size() == 40, "one row a cycle without feedback, got " + std::to_string(rows.size()));
+    if (rows.size() == 40) {
+        check(rows[24].find(",nan,") == std::string::npos, "cycle 24 has its error: " + rows[24]);
+        check(rows[30].find(",nan,") != std::string::npos, "cycle 30 has no error: " + rows[30]);
+    }
+
+    // Running, but at 10% off: the edge count fails the output check
+    LoopCase slow;
+    slow.out_scale = 1.1;
+    write_loop("loop_slow_out.txt", slow);
+    Result off = zmeas(loop_command("loop_slow_out.txt"));
+    near(figure(off, "locked"), 0, 0, "locked with the output 10% slow");
+    check(off.err.find("implies 120") != std::string::npos, "stderr gives the implied count: " + off.err);
+}
+
 // INPUT ERRORS
 void input_errors()
 {
@@ -699,6 +796,7 @@ int main(int argc, char** argv)
         {"period_least_squares", period_least_squares},
         {"period_window_and_min_edges", period_window_and_min_edges},
         {"period_dense_sine", period_dense_sine},
+        {"period_stopped_clock", period_stopped_clock},
         {"table_ngspice_format", table_ngspice_format},
         {"bands_nominal", bands_nominal},
         {"bands_least_overlap_both_orders", bands_least_overlap_both_orders},
@@ -711,10 +809,12 @@ int main(int argc, char** argv)
         {"tdc_errors", tdc_errors},
         {"tie_known_pattern", tie_known_pattern},
         {"tie_period_mismatch", tie_period_mismatch},
+        {"tie_stopped_clock", tie_stopped_clock},
         {"power_mean", power_mean},
         {"loop_locked", loop_locked},
         {"loop_from", loop_from},
         {"loop_not_locked", loop_not_locked},
+        {"loop_output_stopped", loop_output_stopped},
         {"input_errors", input_errors},
     };
 
