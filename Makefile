@@ -10,7 +10,7 @@ $(error unknown corner '$(CORNER)': use one of $(CORNERS))
 endif
 
 .PHONY: all meas cosim cosim-check test loop loop-behavioural dco tdc model logic reset-test plots flow fit datasheet \
-        tdc-layout divider bbpfd bias outbuf signoff clean
+        tdc-layout divider bbpfd bias outbuf noise signoff clean
 
 all: meas cosim
 
@@ -32,6 +32,9 @@ test: meas cosim
 	ctest --test-dir $(BUILD)/meas --output-on-failure
 	bash bench/logic/reset_test.sh
 	bash bench/logic/run.sh
+	python3 bench/noise/test_estimate.py
+	bash model/build.sh
+	$(BUILD)/model/model_tests tests/cases/model
 
 reset-test:
 	bash bench/logic/reset_test.sh
@@ -62,13 +65,25 @@ endif
 divider bias outbuf bbpfd: meas
 	CORNER=$(CORNER) bash bench/$@/run.sh
 
+# Phase noise and TDC noise estimate into $(BUILD)/fit/$(CORNER)/noise.json
+noise:
+	CORNER=$(CORNER) bash bench/noise/run.sh
+
 # Tuning lines and lock transient from the last dco and loop runs at the corner
 plots:
 	bash bench/dco/plot.sh $(BUILD)/run/dco/$(CORNER) doc/plots/dco_tuning_$(CORNER).png
 	bash bench/loop/plot.sh $(BUILD)/run/loop/$(CORNER) doc/plots/loop_lock_$(CORNER).png
+	bash bench/model/plot.sh $(BUILD)/run/model/$(CORNER)/phase_noise.txt doc/plots/phase_noise_$(CORNER).png
+
+# Loop model on the fit of the corner
+fit: meas
+	CORNER=$(CORNER) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/fit.sh
+
+model: meas
+	CORNER=$(CORNER) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/run.sh
 
 # Listed in signoff/pending until they exist
-model fit flow tdc-layout datasheet:
+flow tdc-layout datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
 # SIGN-OFF

@@ -16,13 +16,13 @@ cw_pg pg vss 2f
 xn5 y x vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ low density, falling Vgs
 xn6 z y x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ follower, lvt and wide for headroom
 xcy vss y vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gate capacitor, dominant pole at y
-xr2 x vss vss sky130_fd_pr__res_high_po_0p35 l=46.5 $ Vgs over R, 11.5 uA
+xr2 x vss vss sky130_fd_pr__res_high_po_0p35 l=49.5 $ Vgs over R, 11.5 uA
 xp5 z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ same unit as xp1
 xp6 y z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matches xp5
 cw_z z vss 2f
 
 * SUM AND CASCODED OUTPUT
-xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ PTAT share sets the slope
+xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=2 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ PTAT share sets the slope
 xpb ns z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ falling share sets the slope
 xno1 nb ns vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ low Vdsat for output swing
 xnc1 ns nc nb vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ cascode, matches xnc2

@@ -7,15 +7,15 @@ xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 
 * CURRENT REFERENCE
 * The bias sinks 20 uA from iref; band and fine cells mirror this diode.
-xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, eight units of 2.5 uA
+xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, ten units of 2 uA
 cw_iref iref vss 5f
 
 * TRACKING REFERENCE
 * Two fine units feed a diode of sixteen, so a tracking unit carries an eighth of a fine unit.
-xtref_src tref_n iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine units, same drain voltage as the cells
+xtref_src tref_n iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=2 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ fine units, same drain voltage as the cells
 xtref_nd tref_n tref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, sub-uA mirror
 xtref_nm iref_trk tref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xtref_nd
-xtref_p iref_trk iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight times the source units
+xtref_p iref_trk iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=16 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ eight times the source units
 xtref_off tref_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ releases the mirror when disabled
 cw_iref_trk iref_trk vss 3f
 
@@ -38,34 +38,34 @@ xband3_on sum band3_b band_d3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xband3_off dump band3_t band_d3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steers to the dump, same size
 
 * FINE DAC
-xfine0 fine_d0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine0 fine_d0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine0_on sum fine0_b fine_d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine0_off dump fine0_t fine_d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xfine1 fine_d1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine1 fine_d1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=2 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine1_on sum fine1_b fine_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine1_off dump fine1_t fine_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xfine2 fine_d2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine2 fine_d2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=4 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine2_on sum fine2_b fine_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine2_off dump fine2_t fine_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xfine3 fine_d3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine3 fine_d3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=8 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine3_on sum fine3_b fine_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine3_off dump fine3_t fine_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xfine4 fine_d4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine4 fine_d4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=16 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine4_on sum fine4_b fine_d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine4_off dump fine4_t fine_d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xfine5 fine_d5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, binary weighted
+xfine5 fine_d5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=32 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ long unit, binary weighted
 xfine5_on sum fine5_b fine_d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xfine5_off dump fine5_t fine_d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
 
 * TRACKING DAC
 * Fine units on the tracking reference
-xtrk0 trk_d0 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, binary weighted
+xtrk0 trk_d0 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ fine unit, binary weighted
 xtrk0_on sum trk0_b trk_d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xtrk0_off dump trk0_t trk_d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xtrk1 trk_d1 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, binary weighted
+xtrk1 trk_d1 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=2 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ fine unit, binary weighted
 xtrk1_on sum trk1_b trk_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xtrk1_off dump trk1_t trk_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
-xtrk2 trk_d2 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, binary weighted
+xtrk2 trk_d2 iref_trk vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=6 m=4 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ fine unit, binary weighted
 xtrk2_on sum trk2_b trk_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, saturated so its channel charge stays on the cell side
 xtrk2_off dump trk2_t trk_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers to the dump, same size
 
@@ -76,104 +76,104 @@ xband0_i1n band0_n1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xband0_i1p band0_n1 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xband0_i2n band0_t band0_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband0_i2p band0_t band0_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xband0_pgn band0_n2 vdd band0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xband0_pgp band0_n2 vss band0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xband0_pgn band0_n2 vdd band0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xband0_pgp band0_n2 vss band0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xband0_i3n band0_b band0_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband0_i3p band0_b band0_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband1_i1n band1_n1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband1_i1p band1_n1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xband1_i2n band1_t band1_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband1_i2p band1_t band1_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xband1_pgn band1_n2 vdd band1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xband1_pgp band1_n2 vss band1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xband1_pgn band1_n2 vdd band1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xband1_pgp band1_n2 vss band1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xband1_i3n band1_b band1_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband1_i3p band1_b band1_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband2_i1n band2_n1 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband2_i1p band2_n1 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xband2_i2n band2_t band2_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband2_i2p band2_t band2_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xband2_pgn band2_n2 vdd band2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xband2_pgp band2_n2 vss band2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xband2_pgn band2_n2 vdd band2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xband2_pgp band2_n2 vss band2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xband2_i3n band2_b band2_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband2_i3p band2_b band2_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband3_i1n band3_n1 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband3_i1p band3_n1 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xband3_i2n band3_t band3_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xband3_i2p band3_t band3_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xband3_pgn band3_n2 vdd band3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xband3_pgp band3_n2 vss band3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xband3_pgn band3_n2 vdd band3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xband3_pgp band3_n2 vss band3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xband3_i3n band3_b band3_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xband3_i3p band3_b band3_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine0_i1n fine0_n1 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine0_i1p fine0_n1 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine0_i2n fine0_t fine0_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine0_i2p fine0_t fine0_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine0_pgn fine0_n2 vdd fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine0_pgp fine0_n2 vss fine0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine0_pgn fine0_n2 vdd fine0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine0_pgp fine0_n2 vss fine0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine0_i3n fine0_b fine0_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine0_i3p fine0_b fine0_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine1_i1n fine1_n1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine1_i1p fine1_n1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine1_i2n fine1_t fine1_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine1_i2p fine1_t fine1_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine1_pgn fine1_n2 vdd fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine1_pgp fine1_n2 vss fine1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine1_pgn fine1_n2 vdd fine1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine1_pgp fine1_n2 vss fine1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine1_i3n fine1_b fine1_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine1_i3p fine1_b fine1_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine2_i1n fine2_n1 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine2_i1p fine2_n1 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine2_i2n fine2_t fine2_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine2_i2p fine2_t fine2_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine2_pgn fine2_n2 vdd fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine2_pgp fine2_n2 vss fine2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine2_pgn fine2_n2 vdd fine2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine2_pgp fine2_n2 vss fine2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine2_i3n fine2_b fine2_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine2_i3p fine2_b fine2_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine3_i1n fine3_n1 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine3_i1p fine3_n1 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine3_i2n fine3_t fine3_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine3_i2p fine3_t fine3_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine3_pgn fine3_n2 vdd fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine3_pgp fine3_n2 vss fine3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine3_pgn fine3_n2 vdd fine3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine3_pgp fine3_n2 vss fine3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine3_i3n fine3_b fine3_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine3_i3p fine3_b fine3_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine4_i1n fine4_n1 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine4_i1p fine4_n1 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine4_i2n fine4_t fine4_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine4_i2p fine4_t fine4_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine4_pgn fine4_n2 vdd fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine4_pgp fine4_n2 vss fine4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine4_pgn fine4_n2 vdd fine4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine4_pgp fine4_n2 vss fine4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine4_i3n fine4_b fine4_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine4_i3p fine4_b fine4_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine5_i1n fine5_n1 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine5_i1p fine5_n1 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xfine5_i2n fine5_t fine5_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xfine5_i2p fine5_t fine5_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xfine5_pgn fine5_n2 vdd fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xfine5_pgp fine5_n2 vss fine5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xfine5_pgn fine5_n2 vdd fine5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xfine5_pgp fine5_n2 vss fine5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xfine5_i3n fine5_b fine5_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xfine5_i3p fine5_b fine5_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk0_i1n trk0_n1 trk0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk0_i1p trk0_n1 trk0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xtrk0_i2n trk0_t trk0_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk0_i2p trk0_t trk0_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xtrk0_pgn trk0_n2 vdd trk0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xtrk0_pgp trk0_n2 vss trk0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xtrk0_pgn trk0_n2 vdd trk0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xtrk0_pgp trk0_n2 vss trk0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xtrk0_i3n trk0_b trk0_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk0_i3p trk0_b trk0_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk1_i1n trk1_n1 trk1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk1_i1p trk1_n1 trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xtrk1_i2n trk1_t trk1_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk1_i2p trk1_t trk1_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xtrk1_pgn trk1_n2 vdd trk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xtrk1_pgp trk1_n2 vss trk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xtrk1_pgn trk1_n2 vdd trk1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xtrk1_pgp trk1_n2 vss trk1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xtrk1_i3n trk1_b trk1_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk1_i3p trk1_b trk1_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk2_i1n trk2_n1 trk2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk2_i1p trk2_n1 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal rise and fall
 xtrk2_i2n trk2_t trk2_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xtrk2_i2p trk2_t trk2_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, both switches on at the crossing
-xtrk2_pgn trk2_n2 vdd trk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
-xtrk2_pgp trk2_n2 vss trk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay of one inverter
+xtrk2_pgn trk2_n2 vdd trk2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
+xtrk2_pgp trk2_n2 vss trk2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, so this path is as fast as the inverter path
 xtrk2_i3n trk2_b trk2_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 xtrk2_i3p trk2_b trk2_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches i2
 
@@ -198,29 +198,29 @@ cw_dump dump vss 5f
 * The wide starving devices keep charge on their drains, so a stage draws its
 * bias current through the whole cycle and f stays close to linear in the code.
 xs1_ps top1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide, drain is the reservoir
-xs1_p ring1 ring5 top1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ minimum length for speed
-xs1_n ring1 ring5 bot1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice minimum length
+xs1_p ring1 ring5 top1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length for speed
+xs1_n ring1 ring5 bot1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice minimum length
 xs1_ns bot1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, drain is the reservoir
 xs1_hold ring1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds ring1 low while disabled, so the ring starts on enable
 cw_ring1 ring1 vss 1f
 xs2_ps top2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide, drain is the reservoir
-xs2_p ring2 ring1 top2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ minimum length for speed
-xs2_n ring2 ring1 bot2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice minimum length
+xs2_p ring2 ring1 top2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length for speed
+xs2_n ring2 ring1 bot2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice minimum length
 xs2_ns bot2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, drain is the reservoir
 cw_ring2 ring2 vss 1f
 xs3_ps top3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide, drain is the reservoir
-xs3_p ring3 ring2 top3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ minimum length for speed
-xs3_n ring3 ring2 bot3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice minimum length
+xs3_p ring3 ring2 top3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length for speed
+xs3_n ring3 ring2 bot3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice minimum length
 xs3_ns bot3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, drain is the reservoir
 cw_ring3 ring3 vss 1f
 xs4_ps top4 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide, drain is the reservoir
-xs4_p ring4 ring3 top4 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ minimum length for speed
-xs4_n ring4 ring3 bot4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice minimum length
+xs4_p ring4 ring3 top4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length for speed
+xs4_n ring4 ring3 bot4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice minimum length
 xs4_ns bot4 bias_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, drain is the reservoir
 cw_ring4 ring4 vss 1f
 xs5_ps top5 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide, drain is the reservoir
-xs5_p ring5 ring4 top5 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ minimum length for speed
-xs5_n ring5 ring4 bot5 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice minimum length
+xs5_p ring5 ring4 top5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length for speed
+xs5_n ring5 ring4 bot5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice minimum length
 xs5_ns bot5 bias_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, drain is the reservoir
 cw_ring5 ring5 vss 1f
 

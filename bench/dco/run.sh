@@ -426,16 +426,20 @@ done
 echo "fine_span_bands = $fine_span"
 awk -v a="$f_trk7" -v b="$f_lock" 'BEGIN { printf "trk_step_mhz = %.4f\n", (a - b) / 7e6 }'
 awk -v a="$f_up" -v b="$f_lock" 'BEGIN { printf "kdco_mhz_per_lsb = %.4f\n", (a - b) / 2e6 }'
-awk -v t="$f_trk7" -v u="$f_up" -v b="$f_lock" 'BEGIN { printf "trk_ratio = %.4f\n", (t - b) / 7 / ((u - b) / 2) }'
+# Ratio, edge shifts and toggle shifts from the held points of the code-activity deck, which
+# are read after the bias lines have settled. The points of the tuning deck are read from
+# 13 ns after their start, too early for differences of one tracking step.
+fine_lsb=$(awk -v a="$f_hold31" -v c="$f_hold32" 'BEGIN { printf "%.6e", c - a }')
+awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v l="$fine_lsb" 'BEGIN { printf "trk_ratio = %.4f\n", (t - a) / l }'
 # Shift of the feedback edge when one tracking step is held for a reference cycle
-awk -v t="$f_trk7" -v b="$f_lock" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * (t - b) / 7 / b * 1e12 }'
-awk -v t="$f_trk7" -v u="$f_up" -v b="$f_lock" -v s="$fine_step_low" -v f="$low_end" -v r="$ref_period" \
-    'BEGIN { printf "trk_shift_500_ps = %.2f\n", r * (t - b) / 7 / ((u - b) / 2) * s / f * 1e12 }'
+awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * (t - a) / a * 1e12 }'
+awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v l="$fine_lsb" -v s="$fine_step_low" -v f="$low_end" -v r="$ref_period" \
+    'BEGIN { printf "trk_shift_500_ps = %.2f\n", r * (t - a) / l * s / f * 1e12 }'
 # Magnitudes, since the rows hold them to a lone maximum
-awk -v t="$f_toggle_fine" -v a="$f_hold31" -v c="$f_hold32" -v u="$f_up" -v b="$f_lock" \
-    'BEGIN { x = (t - (a + c) / 2) / ((u - b) / 2); printf "toggle_fine_lsb = %.4f\n", x < 0 ? -x : x }'
-awk -v t="$f_toggle_trk" -v a="$f_hold31" -v c="$f_hold31_trk1" -v u="$f_up" -v b="$f_lock" \
-    'BEGIN { x = (t - (a + c) / 2) / ((u - b) / 2); printf "toggle_trk_lsb = %.4f\n", x < 0 ? -x : x }'
+awk -v t="$f_toggle_fine" -v a="$f_hold31" -v c="$f_hold32" -v l="$fine_lsb" \
+    'BEGIN { x = (t - (a + c) / 2) / l; printf "toggle_fine_lsb = %.4f\n", x < 0 ? -x : x }'
+awk -v t="$f_toggle_trk" -v a="$f_hold31" -v c="$f_hold31_trk1" -v l="$fine_lsb" \
+    'BEGIN { x = (t - (a + c) / 2) / l; printf "toggle_trk_lsb = %.4f\n", x < 0 ? -x : x }'
 echo "settle_ns = $settle"
 echo "drift_pct = $drift"
 value=$(awk '$1 == "power_mw" { print $3 }' <<< "$power")

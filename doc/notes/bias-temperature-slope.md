@@ -42,3 +42,13 @@ The steering DAC cells took most of the ss drift away (see the note on DCO drift
 | ff | 24.60 / 22.50 / 19.36 | +2.20 |
 
 The iref figures come from a DC temperature sweep of the block into the DCO, the drift from `CORNER=tt|ss|ff bash bench/dco/run.sh` (schematic).
+
+With the narrower ring of the note on DCO drift at ss, the PTAT share went back up (xpa 9/4) and xr2 to 49.5 um:
+
+| Corner | iref at -40 / 27 / 125 °C (uA) | drift_pct |
+|---|---|---|
+| tt | 21.54 / 19.95 / 17.53 | -2.44 |
+| ss | 19.69 / 18.32 / 16.08 | -2.03 |
+| ff | 24.19 / 22.43 / 19.76 | +2.10 |
+
+Same sources as above.
