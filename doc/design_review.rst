@@ -31,21 +31,22 @@ row is listed in ``signoff/pending``.
      - high
      - Acquisition gear (Kp x4, Ki x16) while the TDC overflows, stepped down in two steps after 8
        cycles in range. The integral is kept in code units, so a gear change does not move the code.
-     - ``zintap_pi_filter``. The model's cold start at every corner and N = 10 and 15 is not yet
-       built.
+     - ``zintap_pi_filter``. Model (``zintap_model cold --target-code``): cold start with the target
+       half a band off at N = 10 and 15, every case locked in 11.0 to 16.5 us at tt.
    * - R3
      - One fine LSB held for a cycle moves the feedback edge by 20 to 54 ps, wider than the lock
        window, so a sigma-delta on the fine LSB restarts the lock count.
      - high
      - A 3-bit tracking DAC of 1/8 fine-LSB cells. The sigma-delta dithers the tracking LSB.
-     - ``make dco`` prints ``trk_step_mhz`` at each corner. The model's code histogram at ff over
-       5000 cycles is not yet built.
+     - ``make dco`` prints ``trk_ratio`` and the tracking step as an edge shift at each corner. Model
+       (``zintap_model histogram``): at ff over 5000 locked cycles the codes stay at 3 to 5 with no
+       loss of lock.
    * - R4
      - Ki/Kp = 2^-5 gives 1.9 to 2.4 dB of peaking with two or three cycles of latency.
      - high
      - Ki/Kp = 2^-6 (FILTER reset value: kp_shift 4, ki_shift 10).
-     - The logic bench prints ``latency_cycles``. Bandwidth and peaking from the model are not yet
-       built.
+     - The logic bench prints ``latency_cycles`` (1). Model bench in CI: peaking 1.09, 1.36 and
+       1.27 dB at tt, ss and ff over N = 10 to 15.
    * - R5
      - A preset half a fine LSB off drifts the edge 13 ps a cycle and leaves the run outside the
        TDC range.
@@ -53,15 +54,16 @@ row is listed in ``signoff/pending``.
      - The preset carries 8 fractional bits, taken from the loop bench's own DCO measurement at the
        preset band with the loop's loads and time step, over 150 periods at the two codes around
        750 MHz.
-     - ``make loop`` prints ``preset_fine``. The runs with the preset moved by +/-0.25 LSB are not
-       yet built.
+     - ``make loop`` prints ``preset_fine`` and ``preset_error_pct``. Model with the preset moved
+       by +/-0.25 LSB: no lock in 50 cycles; the window is about -0.1 to +0.05 LSB (listed).
    * - R6
      - A 20% agreement on a 50 ps step is less than one TDC code, and one sigma-delta carry a cycle
        apart is 40 to 50% of the step.
      - high
      - Phase errors are compared after an 8-cycle moving average, each loop from its own locked
        code.
-     - Not yet built (the model).
+     - Model (``zintap_model agreement``) with one TDC threshold moved by 1 ps: worst 6.6% of the
+       step at tt. The loop bench's comparison with the transistors is not yet built (listed).
    * - R7
      - Up and dn sampled 10 ns after the reference edge see only errors above half a period, so the
        band search can read the starting phase and choose a band 1.4 steps off.
@@ -69,28 +71,27 @@ row is listed in ``signoff/pending``.
      - Each search step restarts the divider and the PFD on a reference edge, counts feedback edges
        over 32 cycles and takes the arbiter's sign at the last edge. The divider has a restart
        input, retimed to the reference in the top level.
-     - ``zintap_band_search`` and ``zintap_top``. The search from eight phases and both PFD states
-       is not yet built.
+     - ``zintap_band_search`` and ``zintap_top``. Model (``zintap_model search``): targets 0.4 to 2%
+       either side of a band centre from eight phases and both PFD states, 0 of 320 missed at tt.
+       The logic bench's 80 targets, 0 missed.
    * - R8
      - A plain beta-multiplier current rises by about 1.9 from -40 to 125 C, so a die that warms
        after lock rails the fine code.
      - high
      - The band never moves in tracking, the bias mixes in a complementary term, and a fine code at
        a rail sets a status bit.
-     - ``make dco`` prints ``drift_pct`` at fixed codes from -40 to 125 C at each corner. The
-       ring speeds up by about 0.1% a kelvin at a fixed current, so the bias current now falls with
-       temperature (1.09 times its 27 C value at -40 C, 0.87 times at 125 C). The schematic gives
-       -2.67% at tt and -0.93% at ff, but -20.2% at ss, where the cold ring no longer follows its
-       current. The ss case is listed in ``signoff/pending``.
+     - ``make dco``: row dco_drift, at fixed codes from -40 to 125 C at each corner. The ring speeds
+       up by about 0.1% a kelvin at a fixed current, so the bias current falls with temperature.
+       With the steering cells and the resized ring (L15) the schematic gives -2.44, -2.03 and
+       +2.10% at tt, ss and ff.
    * - S1
      - Drift after lock can exceed the fine range left, because lock may land up to half a band off
        centre. The band never moves, so the clock leaves its frequency.
      - high
      - Loss of lock with the fine code at a rail restarts from the band search. The bias now falls
-       with temperature against the ring's own drift (see R8). The ss corner and a fine span with
-       room for the drift are still open.
-     - ``make dco`` prints ``drift_pct`` (see R8; at ss the drift is several times the fine range left).
-       The model case that ramps temperature after lock is not yet built.
+       with temperature against the ring's own drift (see R8). The fine span is 2.1 band steps (L14).
+     - ``make dco`` (see R8). Model (``zintap_model ramp``): a ramp from -40 to 125 C after lock
+       holds every ratio at ff and five of six at ss, where N = 14 reaches the fine rail (listed).
    * - S2
      - An arbiter offset beyond the TDC range makes the loop settle outside it, because the sign on
        overflow came from a separate flop.
@@ -105,3 +106,226 @@ row is listed in ``signoff/pending``.
      - An accepted ratio change, or loss of lock with the fine code at a rail, restarts from the
        band search and repeats the LMS.
      - The logic bench runs 10 to 15 to 10.
+
+Review of the first loop
+------------------------
+
+The first landing was reviewed by reading its netlists, benches, logic and notes, and by
+measuring the blocks and the loop at tt, ss, ff and the crossings. Each row gives the failing
+case, its severity, the fix, and the test or run that covers it now. Figures are from the
+schematic unless a row says the model. The model bench's figures come from the CI run, on its own
+fit at each corner. The other model figures (review cases) come from fits of the steering-DAC DCO
+made before its ring was resized for drift (L15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At tt, band 7, a fine code toggled between 31 and 32 every 20 ns ran 13.6 fine LSB fast
+       against the mean of the held codes. Switched-off DAC cells dumped their drain charge into
+       the starve node when they turned on.
+     - high
+     - Every band, fine and tracking cell steers its current between the starve node and a dump
+       node held by a copy of the starve diode, through PMOS switches in saturation driven from
+       paths of equal delay.
+     - ``make dco``: rows dco_toggle_fine and dco_toggle_trk (at most 0.1 fine LSB). 0.026,
+       0.016 and 0.003 LSB for the fine toggle and 0.006, 0.002 and 0.002 for the tracking
+       toggle at tt, ss and ff.
+   * - L2
+     - The tracking LSB was 0.108 to 0.116 of a fine LSB, not 0.125.
+     - medium
+     - Tracking cells are fine units fed from a reference scaled by eight.
+     - ``make dco``: row dco_trk_ratio (0.1125 to 0.1375). 0.1262, 0.1300 and 0.1318 at tt, ss
+       and ff.
+   * - L3
+     - In the first loop the DCO ran 3.5% slow at ss and 0.8% slow at ff against its preset.
+     - high
+     - The two decks agree within 0.012% at held codes, and the code-activity effect of L1
+       accounts for up to 0.33%. The 3.5% was not reproduced. The loop bench now times the DCO at
+       the held preset codes, with the divider, output buffer and sigma-delta running, before the
+       loop closes.
+     - ``make loop``: row loop_preset (at most 0.05%) at every corner. Met on the stand-in loop
+       (0.0009%); the transistor figure comes from the CI run (listed in ``signoff/pending`` until
+       met).
+   * - L4
+     - A loop that did not lock printed no figure, and zmeas measured a stopped clock.
+     - high
+     - The loop bench prints loop.locked = 0 with its figures when the output stops. zmeas needs
+       edges within 1.5 periods of both window ends, no gap over 1.5 periods and the edge count
+       the window implies.
+     - ``make test``: five ctest cases with a stopped clock, two of them command lines that must
+       exit non-zero.
+   * - L5
+     - The LMS aimed at g·K = 2.11, which puts the closed-loop bandwidth past 1.8 MHz with the
+       LMS's own spread.
+     - high
+     - The LMS aims at g·K = 1.5.
+     - Model bench in CI: 1.01 to 1.26 MHz at tt and 1.03 to 1.13 MHz at ss over N = 10 to 15.
+       At ff the model bench fails its check against the linear transfer at N = 14 (N1, listed).
+   * - L6
+     - Cold start took 20.8 to 26.6 us on the logic bench's plant.
+     - high
+     - Four band-search steps of 36 cycles at fine 16, the first g from the search's counts, a
+       shorter calibration, and a fixed integrator slew of 1/4 fine LSB a cycle while the TDC
+       overflows.
+     - ``make logic``: 54 spread cases, 10.1 to 18.2 us, each failing over 20 us. Model bench in CI: 14.5 us
+       at tt, 16.7 us at ss and 17.7 us at ff (worst ratio). A wider survey on the bench plant has two starts
+       over 20 us (listed).
+   * - L7
+     - The case that cannot calibrate never ran the LMS.
+     - medium
+     - Two cases that need g below 1/16 and above 7.97, from a loop that settles at the start.
+     - ``make logic``: g at its rail when the flag rises, then tracking at that g.
+   * - L8
+     - ``make logic`` passed when the bench counted a miss.
+     - medium
+     - The bench's script exits 1 on any miss outside sign-off.
+     - ``make test``. A copy that accepts ratio 9 gave failures = 1 and exit 1.
+   * - L9
+     - The divider's first output after restart came 8 input edges after release for every N, and
+       the PFD kept its state through the restart.
+     - high
+     - The restart holds the cells in the state that follows the output pulse. Two matched muxes
+       in the top level feed the reference to both PFD inputs while the divider is held.
+     - Divider bench: rows divider_first_edge_n10 and divider_first_edge_n15 at every corner, and
+       N = 10 to 15 at the crossings. ``bench/bbpfd/restart.sh`` (run once at tt): lead follows
+       the error's sign from the first cycle. Model: band search from eight starting phases, 0 of
+       320 missed at tt.
+   * - L10
+     - The retiming flops change q 105 to 205 ps after ckr, and the logic samples on the same
+       edge.
+     - medium
+     - Input delays from the blocks' measured clock-to-output against a propagated ckr in the
+       flow's constraints.
+     - Not yet built (the flow).
+   * - L11
+     - The output buffer's enable was a NAND on the DCO clock, so the fabric clock got runt
+       pulses.
+     - medium
+     - Two flops clocked on the input's falling edge, then a latch of its own, transparent while
+       the input is low. The kit latch took 360 ps at ss and -40 C and cut a pulse to 44.4%.
+     - Output buffer bench: row outbuf_min_pulse (at least 45%). 49.70, 49.86 and 49.80% at tt,
+       ss and ff, and at least 49.72% at the crossings.
+   * - L12
+     - Status flags set again at once after a clear, and a failed calibration retried without
+       end.
+     - medium
+     - Flags set on events and clear on a write of 1. After a failed calibration the loop tracks
+       at the last g with the flag set, and calibrates again only on a new start.
+     - ``make logic``: clear, stay clear while the condition holds, retry after a new start.
+   * - L13
+     - The loop bench spent 18 minutes on its preset and 59 on the closed loop at tt.
+     - high
+     - The preset comes from one DCO transient, and one step of 26.7 ps (50 points a cycle) serves
+       the preset and the loop. The bench prints cpu_s.
+     - ``make loop``. The preset still takes about 14 CPU minutes and the deck over 55 at tt on a
+       loaded machine (listed), and the 200-point rerun that decides the step needs a locked run.
+   * - L14
+     - The fine code could sit 7 LSB from its rail after the band search, so drift after lock
+       railed it.
+     - high
+     - A fine span of 2.1 band steps. The fourth tracking bit is due at ff near 500 MHz, where one
+       tracking step moves the edge 12.0 ps against a 9.88 ps TDC step.
+     - ``make dco``: row dco_fine_span (at least 2), 2.111, 2.174 and 2.046 at tt, ss and ff.
+       Model: temperature ramp after lock holds every ratio at ff and five of six at ss (listed).
+       The fourth tracking bit is not yet built (listed).
+   * - L15
+     - At fixed codes the DCO drifted -20.2% from -40 to 125 C at ss.
+     - high
+     - Steering cells, a smaller ring (PMOS 8 um, NMOS 4 um) on a larger reference diode, and the
+       bias's rising share set again.
+     - ``make dco``: row dco_drift (within 3%), -2.44, -2.03 and +2.10% at tt, ss and ff.
+   * - L16
+     - The high gear's kick of about 2 fine LSB a cycle held a limit cycle of about 250 ps.
+     - high
+     - While the TDC overflows the proportional step is a fixed 1/8 fine LSB, the integral slews
+       1/4 LSB a cycle and halves at each reversal, and the gear steps down on alternating signs.
+     - ``make logic``: relock after a 400 ps step with a DCO jump of up to 13 fine LSB, 118 to 278
+       cycles. The transistor loop from a forced loss of lock is not yet run.
+
+Review of the repairs
+---------------------
+
+The repairs above were reviewed by a reviewer who had no part in them, by reading the netlists,
+logic and benches and by running the logic bench and the loop model (no circuit simulation). The
+model runs used fits made before the DCO's last change, with the tracking step of the committed
+DCO put in by hand. None of these findings is fixed yet, and each is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The tracking step is 0.1262, 0.1300 and 0.1318 of a fine LSB at tt, ss and ff, so a carry
+       from tracking code 7 into the next fine code moves only 0.59 to 0.92 of a tracking step.
+       The model's loop sits on such a carry at N = 14 and runs 18% (ss) and 30% (ff) away from
+       the linear transfer, which fails the model bench there. The check passes within about
+       1.5% of 1/8, where the row dco_trk_ratio accepts 10%. The tracking reference's source
+       sits near 1.2 V below vdd while the cells' sources sit 0.3 to 0.5 V below it.
+     - high
+     - Make the carry exact: one fine unit split into eight equal slices for the tracking bits, or
+       the tracking reference's drains held at the cells' voltage by a replica switch.
+     - Not yet built. DCO bench trk_ratio at every corner, then the model bench's linear check
+       over six seeds.
+   * - N2
+     - After a divider release the lock detector counts the first sample, whose phase comes from
+       the release (-0.8 to +0.55 ns at 750 MHz) and overflows. At ff with the bench's preset
+       gain, four of eight DCO phases then reach 8 overflows in 16 cycles after the 50 ps step,
+       so loss of lock fires and the flag never rises in 50 cycles (model).
+     - high
+     - The lock detector ignores the first three samples after a release, with the filter's
+       blanking kept at two. On a copy of the logic all eight phases lock by cycle 32 and the
+       logic bench passes.
+     - Not yet built. Model step at ff with the bench's gain over eight DCO phases, and a logic
+       bench case that starts one DCO period early, then steps 50 ps.
+   * - N3
+     - The loop bench interpolates the preset's fraction as if a tracking step were exactly 1/8,
+       so the preset is fast by up to 0.047 fine LSB at ff. The model at ff with the bench's gain
+       locks in 50 cycles only within about -0.01 to +0.03 LSB, and the row loop_preset (0.05%,
+       about 0.2 LSB) cannot see the error.
+     - high
+     - Time the tracking DAC in the preset run and interpolate within one tracking step; hold
+       loop_preset nearer 0.0025%; give the model's step mode the bench's gain.
+     - Not yet built. Loop bench at ff, and the model's step over a preset shift of +/-0.05 LSB
+       at every corner.
+   * - N4
+     - bias_en, dco_en and out_en fall on the same ckr edge, and the DCO's output stage forces its
+       output low at once, so a high pulse in progress is cut short at clk_out. The enable's
+       flops are then never clocked, and at the next enable one or two DCO cycles pass to clk_out
+       while out_en is low.
+     - medium
+     - Keep the DCO and bias on for two ckr cycles after out_en falls, and clear the enable's
+       flops from the DCO's enable.
+     - Not yet built. A top-level deck with bias, DCO and output buffer, disabled and enabled at
+       eight DCO phases.
+   * - N5
+     - The loop bench moves the reference at the first feedback edge after release. With the new
+       divider that edge can come while the reference is still high, so the reference's high
+       time shrinks to about 3.3 ns and ckr gets an early edge (seen in the stand-in loop at tt).
+     - medium
+     - Alter the reference only after its source has fallen.
+     - Not yet built. The loop bench prints the reference's high time and ckr period around the
+       step.
+   * - N6
+     - The converged g·K spreads from 1.15 to 1.93 at ff and 1.26 to 1.63 at ss over seeds and
+       ratios (model), against the plan's 15%. No limit is missed, but the bandwidth reaches
+       1.60 MHz.
+     - low
+     - Converge on two successive reversals at the last step size, and the fourth tracking bit at
+       ff.
+     - Not yet built. The model's sign-off mode over twelve seeds at each corner.
+
+The divider's restart state and the PFD's clearing muxes were worked through step by step against
+the kit cells' pin orders, and no fault was found in them.
