@@ -16,4 +16,4 @@ Second attempt: on the fit of the DCO with steering DAC cells (`build/fit/tt_fas
 
 The fix belongs to the DCO: less flicker noise in the ring (longer devices, lighter starving, as the plan's oscillator notes say) and a loop bandwidth at its design value. No change is made here.
 
-Runs: `make model CORNER=tt` with `build/fit/tt/noise.json` from the noise estimate; `build/model/zintap_model signoff --fit build/fit/tt_fast.json --noise build/fit/tt/noise.json --psd build/run/model/tt/phase_noise.txt` and `bash bench/model/plot.sh build/run/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png` for the plot of the second attempt; `flock /tmp/zintap-signoff.lock signoff sim signoff/zintap.toml model --corner tt`.
+Runs: `make model CORNER=tt` with `build/fit/tt/noise.json` from the noise estimate; `build/model/zintap_model signoff --fit build/fit/tt_fast.json --noise build/fit/tt/noise.json --psd build/run/model/tt/phase_noise.txt` and `bash bench/model/plot.sh build/run/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png` for the plot of the second attempt; `signoff sim signoff/zintap.toml model --corner tt`.
