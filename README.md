@@ -54,7 +54,7 @@ built, are listed in `signoff/pending`.
 | Peaking over N = 10 to 15 | ≤ 2 dB | 1.09 (ss 1.36, ff 1.27) | model | signoff bench `model` in CI |
 | Cold-start lock, worst ratio | ≤ 20 µs | 14.5 (ss 16.7, ff 17.7) | model | signoff bench `model` in CI |
 | Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 69.5, DCO noise ruling it | model | signoff bench `model` in CI |
-| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | not measured: the bench does not finish within its 80-minute limit (about 95 CPU minutes for the deck at tt) | schematic | signoff bench `loop` in CI |
+| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | not measured: the bench does not finish within its 60-minute limit (about 95 CPU minutes for the deck at tt) | schematic | signoff bench `loop` in CI |
 | Stand-in loop locked (all six blocks behavioural) | 1 | 1, flag at cycle 25, preset 0.0009% from target, TIE 7.9 ps | stand-ins | `make loop-behavioural` |
 
 The model's figures come from the model bench's own fit of the schematic at each corner. The flow
