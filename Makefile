@@ -9,8 +9,8 @@ ifneq ($(filter $(CORNER),$(CORNERS)),$(CORNER))
 $(error unknown corner '$(CORNER)': use one of $(CORNERS))
 endif
 
-.PHONY: all meas cosim cosim-check test loop loop-behavioural dco tdc model logic reset-test plots flow fit datasheet \
-        tdc-layout divider bbpfd bias outbuf noise signoff clean
+.PHONY: all meas cosim cosim-check test loop loop-behavioural loop-early dco tdc model logic reset-test plots flow fit datasheet \
+        tdc-layout tdc-layout-plot divider bbpfd bias outbuf noise signoff clean
 
 all: meas cosim
 
@@ -24,7 +24,7 @@ $(BUILD)/bin/zmeas: $(MEAS_SOURCES)
 
 cosim: $(BUILD)/cosim/zintap_cosim.so
 
-$(BUILD)/cosim/zintap_cosim.so: $(RTL) bench/logic/build_cosim.sh
+$(BUILD)/cosim/zintap_cosim.so: $(RTL) bench/logic/build_cosim.sh bench/logic/trk_bits.sh
 	bash bench/logic/build_cosim.sh
 
 # TESTS
@@ -35,6 +35,8 @@ test: meas cosim
 	python3 bench/noise/test_estimate.py
 	bash model/build.sh
 	$(BUILD)/model/model_tests tests/cases/model
+	bash tests/cases/model/agreement_test.sh
+	python3 tools/test_datasheet.py
 
 reset-test:
 	bash bench/logic/reset_test.sh
@@ -51,6 +53,10 @@ loop: meas cosim
 
 loop-behavioural: meas cosim
 	CORNER=$(CORNER) RUN_TAG=behavioural BEHAVIOURAL="$(STAND_INS)" bash bench/loop/run.sh
+
+# The feedback 50 ps early after the step (review case S2), outside CI
+loop-early: meas cosim
+	CORNER=$(CORNER) RUN_TAG=early LOOP_LATE=-50e-12 bash bench/loop/run.sh
 
 dco: meas
 	CORNER=$(CORNER) bash bench/dco/run.sh
@@ -82,9 +88,28 @@ fit: meas
 model: meas
 	CORNER=$(CORNER) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/run.sh
 
-# Listed in signoff/pending until they exist
-flow tdc-layout datasheet:
-	@echo "make $@: not built yet" >&2; exit 1
+# TDC layout into $(BUILD)/layout, and its picture
+# Magic exits 0 after a Tcl error, so the log's DRC line and the GDS are checked.
+tdc-layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/zintap_tdc.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zintap_tdc.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	grep -q "^zintap_tdc drc_count 0$$" $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/zintap_tdc.gds || \
+	    { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	grep "^zintap_tdc bbox_um" $(BUILD)/layout/magic.log
+
+tdc-layout-plot: tdc-layout
+	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/layout/zintap_tdc.gds doc/plots/tdc_layout.png
+
+# Stock OpenROAD flow on the logic into $(BUILD)/flow/base, slow and fast corners
+flow:
+	bash bench/flow/run.sh
+
+# doc/datasheet.md from the last sign-off run's report
+datasheet:
+	python3 tools/datasheet.py --report $(BUILD)/signoff/zintap/report.json --tdc-report $(BUILD)/signoff/tdc/report.json \
+		--out doc/datasheet.md
 
 # SIGN-OFF
 signoff: meas cosim

@@ -203,7 +203,10 @@ made before its ring was resized for drift (L15).
      - medium
      - Input delays from the blocks' measured clock-to-output against a propagated ckr in the
        flow's constraints.
-     - Not yet built (the flow).
+     - ``bench/flow/clock_to_q.sh`` (schematic) gives TDC q 0.119 to 0.284 ns and BB-PFD
+       0.167 to 0.376 ns after ckr from ff to ss, and the flow's constraints use the least at ff
+       and the greatest at ss against a propagated ckr. Flow run by hand: hold slack on these
+       inputs +0.233 ns after the flow's padding, with a tree latency of 0.45 ns at ff.
    * - L11
      - The output buffer's enable was a NAND on the DCO clock, so the fabric clock got runt
        pulses.
@@ -255,8 +258,8 @@ Review of the repairs
 The repairs above were reviewed by a reviewer who had no part in them, by reading the netlists,
 logic and benches and by running the logic bench and the loop model (no circuit simulation). The
 model runs used fits made before the DCO's last change, with the tracking step of the committed
-DCO put in by hand. None of these findings is fixed yet, and each is listed in
-``signoff/pending``.
+DCO put in by hand. The test column says which are now built and by which run; what is still
+open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +280,10 @@ DCO put in by hand. None of these findings is fixed yet, and each is listed in
      - high
      - Make the carry exact: one fine unit split into eight equal slices for the tracking bits, or
        the tracking reference's drains held at the cells' voltage by a replica switch.
-     - Not yet built. DCO bench trk_ratio at every corner, then the model bench's linear check
-       over six seeds.
+     - Built: the tracking DAC is one fine unit split into 16 equal slices (four bits, 1/16 fine
+       LSB), and every fine unit has one switch finger, so all unit drains sit at one voltage.
+       DCO bench (signoff, schematic): trk_ratio 0.0624, 0.0625 and 0.0626 at tt, ss and ff
+       against 1/16 within 1.5%. The model bench's linear check is rerun in CI.
    * - N2
      - After a divider release the lock detector counts the first sample, whose phase comes from
        the release (-0.8 to +0.55 ns at 750 MHz) and overflows. At ff with the bench's preset
@@ -288,8 +293,9 @@ DCO put in by hand. None of these findings is fixed yet, and each is listed in
      - The lock detector ignores the first three samples after a release, with the filter's
        blanking kept at two. On a copy of the logic all eight phases lock by cycle 32 and the
        logic bench passes.
-     - Not yet built. Model step at ff with the bench's gain over eight DCO phases, and a logic
-       bench case that starts one DCO period early, then steps 50 ps.
+     - Built, with a longer wait in tracking before the first lock (the high gear after 12
+       overflows in a row and a loss at 12 of 16), since 7 to 8 overflowing samples pull a 50 ps
+       step in. Logic bench cases release_early_* at tt, ss and ff lock in 26 to 37 cycles.
    * - N3
      - The loop bench interpolates the preset's fraction as if a tracking step were exactly 1/8,
        so the preset is fast by up to 0.047 fine LSB at ff. The model at ff with the bench's gain
@@ -298,8 +304,9 @@ DCO put in by hand. None of these findings is fixed yet, and each is listed in
      - high
      - Time the tracking DAC in the preset run and interpolate within one tracking step; hold
        loop_preset nearer 0.0025%; give the model's step mode the bench's gain.
-     - Not yet built. Loop bench at ff, and the model's step over a preset shift of +/-0.05 LSB
-       at every corner.
+     - Built in the loop bench: the preset run times the tracking DAC at the low fine code and
+       places the target within one tracking step. ``CORNER=tt RUN_TAG=x2 bash bench/loop/run.sh``
+       gave a held-code offset of -0.0051%. The model's step over a preset shift is not yet run.
    * - N4
      - bias_en, dco_en and out_en fall on the same ckr edge, and the DCO's output stage forces its
        output low at once, so a high pulse in progress is cut short at clk_out. The enable's
@@ -308,16 +315,21 @@ DCO put in by hand. None of these findings is fixed yet, and each is listed in
      - medium
      - Keep the DCO and bias on for two ckr cycles after out_en falls, and clear the enable's
        flops from the DCO's enable.
-     - Not yet built. A top-level deck with bias, DCO and output buffer, disabled and enabled at
-       eight DCO phases.
+     - Built in two parts. The logic drops out_en two ckr cycles before bias_en and dco_en
+       (logic bench enable_order.*). The output buffer has no DCO enable among its ports, so it
+       clears its enable flops when its input has stayed low for 3 to 8 ns; its bench stops and
+       restarts a second copy's input at four phases with en low and counts 0 restart pulses at
+       tt, ss, ff and both crossings (8 before). The top-level deck at eight DCO phases is not
+       yet run.
    * - N5
      - The loop bench moves the reference at the first feedback edge after release. With the new
        divider that edge can come while the reference is still high, so the reference's high
        time shrinks to about 3.3 ns and ckr gets an early edge (seen in the stand-in loop at tt).
      - medium
      - Alter the reference only after its source has fallen.
-     - Not yet built. The loop bench prints the reference's high time and ckr period around the
-       step.
+     - Built: the bench moves the reference pulse at the end of the first source fall after the
+       feedback edge, and prints ref_high_min_ns and ckr_period_min_ns. ``CORNER=tt RUN_TAG=x2``
+       gave 10.014 ns and 19.999 ns.
    * - N6
      - The converged g·K spreads from 1.15 to 1.93 at ff and 1.26 to 1.63 at ss over seeds and
        ratios (model), against the plan's 15%. No limit is missed, but the bandwidth reaches

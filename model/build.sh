@@ -27,7 +27,7 @@ else
     [ $((port_bits + 1)) = "$trk_bits" ] || die "the logic has $((port_bits + 1)) tracking bits and the DCO $trk_bits"
 fi
 rm -rf "$out/obj"
-verilator --cc --build -j 2 -O2 -CFLAGS -O2 -Wno-fatal --top-module zintap_logic -Mdir "$out/obj" "${verilator_params[@]}" \
+verilator --cc --trace --build -j 2 -O2 -CFLAGS -O2 -Wno-fatal --top-module zintap_logic -Mdir "$out/obj" "${verilator_params[@]}" \
     "$root/rtl/"zintap_*.sv > "$out/verilator.log" 2>&1 || die "verilator failed (see $out/verilator.log)"
 
 # FULL GAIN

@@ -3,7 +3,7 @@
 
 module zintap_cosim (
     input  logic [26:0] din,
-    output logic [23:0] dout
+    output logic [24:0] dout
 );
 
     logic       rst_n, ckr, fb, up, dn, lead;
@@ -25,7 +25,8 @@ module zintap_cosim (
 
     logic [3:0]  band;
     logic [5:0]  fine;
-    logic [2:0]  trk, div_p, state;
+    logic [3:0]  trk;
+    logic [2:0]  div_p, state;
     logic        div_rst, bias_en, dco_en, out_en, lock;
     logic [15:0] bus_rdata;
 

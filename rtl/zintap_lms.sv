@@ -5,7 +5,8 @@ module zintap_lms (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,         // begin a calibration
-    input  logic               estimate,      // with start: first g from the band search
+    input  logic               estimate,      // a band search has run: start keeps the preset g
+    input  logic               preset,        // g from the band search, as acquisition starts
     input  logic               run,           // calibration state
     input  logic               freeze,        // take gain_init, mark converged
     input  logic               clear,         // forget convergence
@@ -40,6 +41,7 @@ module zintap_lms (
     localparam logic [2:0]  K_LAST      = 3'd4;
     localparam logic [15:0] GAIN_MAX    = 16'hFF00;   // 7.97
     localparam logic [15:0] GAIN_MIN    = 16'h0200;   // 1/16
+    localparam int          GAIN_FRACTION = 13;       // fraction bits of gain_acc
 
     // The count step over 4 bands gives the fine step as a share of the
     // target frequency, taking 31 fine LSB a band and a 32.5-cycle window.
@@ -65,7 +67,7 @@ module zintap_lms (
     logic [15:0] reciprocal [64];
     logic [15:0] estimated;
     logic [23:0] scaled;
-    logic [15:0] gain_start;
+    logic [15:0] gain_estimate, gain_preset;
 
     for (genvar n = 0; n < 64; n++) begin : g_reciprocal
         assign reciprocal[n] = (n == 0) ? GAIN_MAX : 16'(ESTIMATE / 16'(n));
@@ -73,9 +75,14 @@ module zintap_lms (
 
     assign estimated  = reciprocal[count_step];
     assign scaled     = ({8'd0, estimated} * {16'd0, gain_init}) >> 5;
-    assign gain_start = !estimate             ? {gain_init, 8'd0} :
-                        (scaled > 24'(GAIN_MAX)) ? GAIN_MAX :
-                        (scaled < 24'(GAIN_MIN)) ? GAIN_MIN : scaled[15:0];
+    assign gain_estimate = (scaled > 24'(GAIN_MAX)) ? GAIN_MAX :
+                           (scaled < 24'(GAIN_MIN)) ? GAIN_MIN : scaled[15:0];
+
+    // Acquisition and the calibration start from 1.5 times the estimate.
+    // At a TDC step of 21 ps the estimate is as low as half the target, and
+    // a loop at that g settles too slowly to leave acquisition, while a
+    // start above the target costs the calibration little.
+    assign gain_preset = (gain_estimate > 16'hAA00) ? GAIN_MAX : gain_estimate + (gain_estimate >> 1);
 
     // A step starts after four samples in a row at the centre code, so that
     // the loop is not still crossing it with a frequency error that would
@@ -181,11 +188,13 @@ module zintap_lms (
             end else if (clear) begin
                 phase     <= IDLE;
                 converged <= 1'b0;
+            end else if (preset) begin
+                gain_acc <= gain_preset;
             end else if (start) begin
                 phase     <= SETTLING;
                 timer     <= '0;
                 up_first  <= 1'b1;
-                gain_acc  <= gain_start;
+                if (!estimate) gain_acc <= {gain_init, 8'd0};
                 k         <= K_FIRST;
                 have_dir  <= 1'b0;
                 turned    <= 1'b0;
@@ -282,5 +291,11 @@ module zintap_lms (
     end
 
     assign gain = gain_acc[15:4];
+
+    // The loop model and the logic bench scale gain_acc by this, so that
+    // they follow the RTL without parsing it.
+    logic [4:0] gain_fraction /*verilator public_flat_rd*/;
+
+    assign gain_fraction = 5'(GAIN_FRACTION);
 
 endmodule

@@ -12,7 +12,7 @@ module zintap_lock_detect (
     input  logic [2:0] window,
     input  logic [7:0] count,
     output logic       lock,          // cleared as tracking ends
-    output logic       loss           // 8 overflows in the last 16 samples
+    output logic       loss           // overflows in the last 16 samples: 8 when locked, else 12
 );
 
     logic [7:0]  good_run;
@@ -30,7 +30,9 @@ module zintap_lock_detect (
         for (int i = 0; i < 16; i++) overflows = overflows + {4'd0, history[i]};
     end
 
-    assign loss = run && valid && (overflows >= 5'd8);
+    // Before the first lock the loop may still be pulling in a preset's
+    // phase error from just past the TDC range, so it is given 12.
+    assign loss = run && valid && (overflows >= (locked ? 5'd8 : 5'd12));
     assign lock = locked && run;
 
     always_ff @(posedge clk or negedge rst_n) begin

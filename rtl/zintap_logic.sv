@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module zintap_logic #(
-    parameter int TRK_BITS = 3                 // tracking DAC bits, 4 for a 1/16 fine LSB step
+    parameter int TRK_BITS = 4                 // tracking DAC bits, a 1/16 fine LSB step
 ) (
     input  logic        clk,           // ckr
     input  logic        rst_n,
@@ -87,7 +87,7 @@ module zintap_logic #(
     // SEQUENCER
     logic        search_done, lms_done, loss, at_rail, off_rail;
     logic        seq_div_rst, search, search_start, band_preset;
-    logic        filter_active, filter_load, load_acq, blank;
+    logic        filter_active, filter_load, load_acq, blank, lock_blank;
     logic        lms_start, lms_estimate, lms_retry, lms_run, lms_freeze, lms_clear, lock_run;
     logic        lms_failed;
     logic [1:0]  gear;
@@ -124,6 +124,7 @@ module zintap_logic #(
         .filter_load   (filter_load),
         .load_acq      (load_acq),
         .blank         (blank),
+        .lock_blank    (lock_blank),
         .lms_start     (lms_start),
         .lms_estimate  (lms_estimate),
         .lms_retry     (lms_retry),
@@ -166,6 +167,7 @@ module zintap_logic #(
         .rst_n     (rst_local_n),
         .start     (lms_start),
         .estimate  (lms_estimate),
+        .preset    (load_acq),
         .run       (lms_run),
         .freeze    (lms_freeze),
         .clear     (lms_clear),
@@ -204,6 +206,7 @@ module zintap_logic #(
         .rst_n      (rst_local_n),
         .active     (filter_active && !manual),
         .blank      (blank),
+        .gear_wait  (lock_run && !lock),
         .hold       (hold),
         .load       (filter_load),
         .load_acq   (load_acq),
@@ -235,7 +238,7 @@ module zintap_logic #(
         .clk       (clk),
         .rst_n     (rst_local_n),
         .run       (lock_run),
-        .valid     (!blank),
+        .valid     (!lock_blank),
         .tdc_count (tdc_count),
         .overflow  (overflow),
         .converged (lms_converged),

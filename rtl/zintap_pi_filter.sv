@@ -8,6 +8,7 @@ module zintap_pi_filter #(
     input  logic                rst_n,
     input  logic                active,        // loop closed
     input  logic                blank,         // stale TDC sample after a divider restart
+    input  logic                gear_wait,     // high gear after 12 overflows in a row, not 8
     input  logic                hold,          // calibration step, code held
     input  logic                load,          // integral and code from c0
     input  logic                load_acq,      // with load: start in the high gear
@@ -222,8 +223,12 @@ module zintap_pi_filter #(
     // sign reverses twice within 10 cycles, as in a limit cycle about zero
     // phase. Each gear also steps down after 8 samples in range, counted
     // whether or not they are consecutive.
+    // In tracking before the first lock the high gear waits for 12
+    // overflows. A loop preset with a phase error just past the TDC range
+    // (50 ps at ff) needs about 8 samples in the low gear to come back into
+    // range, and the high gear taken then throws it past the other end.
     logic [2:0] in_range;
-    logic [2:0] overflow_run;
+    logic [3:0] overflow_run;
     logic [3:0] settle_run;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -231,23 +236,23 @@ module zintap_pi_filter #(
             gear         <= 2'd0;
             slew_level   <= 2'd0;
             in_range     <= 3'd0;
-            overflow_run <= 3'd0;
+            overflow_run <= 4'd0;
             settle_run   <= 4'd0;
             settled      <= 1'b0;
         end else if (load) begin
             gear         <= load_acq ? 2'd2 : 2'd0;
             slew_level   <= 2'd0;
             in_range     <= 3'd0;
-            overflow_run <= 3'd0;
+            overflow_run <= 4'd0;
             settle_run   <= 4'd0;
             settled      <= 1'b0;
         end else if (fresh) begin
             if (overflow) begin
                 settle_run <= 4'd0;
                 settled    <= 1'b0;
-                if (overflow_run != 3'd7) overflow_run <= overflow_run + 3'd1;
+                if (overflow_run != 4'd15) overflow_run <= overflow_run + 4'd1;
             end else begin
-                overflow_run <= 3'd0;
+                overflow_run <= 4'd0;
                 if (gear != 2'd0) begin
                     settle_run <= 4'd0;
                     settled    <= 1'b0;
@@ -258,14 +263,14 @@ module zintap_pi_filter #(
                 end
             end
 
-            if (overflow && overflow_run == 3'd7 && gear != 2'd2 && !alternating) begin
+            if (overflow && overflow_run == (gear_wait ? 4'd11 : 4'd7) && gear != 2'd2 && !alternating) begin
                 if (gear == 2'd0) slew_level <= 2'd0;
                 gear     <= 2'd2;
                 in_range <= 3'd0;
             end else if ((alternating || (halve && slew_level == 2'd3)) && gear == 2'd2) begin
                 gear         <= gear - 2'd1;
                 in_range     <= 3'd0;
-                overflow_run <= 3'd0;
+                overflow_run <= 4'd0;
             end else if (halve) begin
                 slew_level <= slew_level + 2'd1;
             end else if (outward) begin

@@ -33,6 +33,7 @@ module zintap_seq (
     output logic       filter_load,
     output logic       load_acq,
     output logic       blank,
+    output logic       lock_blank,     // one sample longer than blank
     output logic       lms_start,
     output logic       lms_estimate,   // first g from the band search
     output logic       lms_retry,
@@ -50,6 +51,7 @@ module zintap_seq (
     logic [2:0] next;
     logic [8:0] timer;
     logic [1:0] blank_left;
+    logic [1:0] power_left;         // cycles that bias and DCO outlast out_en
     logic       release_div;
     logic       running;
     logic       searched;
@@ -149,6 +151,7 @@ module zintap_seq (
             state      <= S_RESET;
             timer      <= '0;
             blank_left <= '0;
+            power_left <= '0;
             bias_en    <= 1'b0;
             dco_en     <= 1'b0;
             out_en     <= 1'b0;
@@ -158,9 +161,13 @@ module zintap_seq (
         end else begin
             state   <= next;
             timer   <= (next != state || start) ? 9'd0 : (timer == 9'h1FF ? timer : timer + 9'd1);
-            bias_en <= next != S_RESET;
-            dco_en  <= next != S_RESET;
-            out_en  <= next == S_TRACK || next == S_MANUAL;
+            // On a disable out_en falls first, and the bias and DCO stay on
+            // for two more cycles, so that the output buffer can finish a
+            // pulse in progress and its own flops see DCO edges as it closes.
+            power_left <= (next != S_RESET) ? 2'd2 : (power_left != 2'd0 ? power_left - 2'd1 : 2'd0);
+            bias_en    <= next != S_RESET || power_left != 2'd0;
+            dco_en     <= next != S_RESET || power_left != 2'd0;
+            out_en     <= next == S_TRACK || next == S_MANUAL;
 
             div_rst <= next == S_RESET || next == S_WAIT || next == S_SEARCH;
 
@@ -173,13 +180,16 @@ module zintap_seq (
             if (band_preset)      searched <= 1'b0;
             else if (search_done) searched <= 1'b1;
 
-            // The first two samples after a restart are stale.
-            if (release_div)             blank_left <= 2'd2;
+            // The first two samples after a restart are stale. The lock
+            // detector also skips the third, which still holds the phase
+            // left by the release and would count as an overflow.
+            if (release_div)             blank_left <= 2'd3;
             else if (blank_left != 2'd0) blank_left <= blank_left - 2'd1;
         end
     end
 
-    assign blank         = blank_left != 2'd0;
+    assign blank         = blank_left >= 2'd2;
+    assign lock_blank    = blank_left != 2'd0;
     assign search        = state == S_SEARCH;
     assign filter_active = (state == S_ACQUIRE) || (state == S_CALIBRATE) || (state == S_TRACK);
     assign lms_run       = state == S_CALIBRATE;

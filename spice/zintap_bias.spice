@@ -22,8 +22,8 @@ xp6 y z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2
 cw_z z vss 2f
 
 * SUM AND CASCODED OUTPUT
-xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=2 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ PTAT share sets the slope
-xpb ns z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ falling share sets the slope
+xpa ns pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=4 nf=2 ad=1.91 as=1.91 pd=13.8 ps=13.8 $ PTAT share sets the slope
+xpb ns z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=4 nf=3 ad=3.77 as=3.77 pd=26.6 ps=26.6 $ falling share sets the slope
 xno1 nb ns vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ low Vdsat for output swing
 xnc1 ns nc nb vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ cascode, matches xnc2
 xno2 no ns vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ matches xno1, 1:1

@@ -5,11 +5,25 @@
 * falling edge of in resolve the asynchronous en, and the hold latch closes as in rises.
 xclk_p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26 $ two flop clocks and the latch in 50 ps
 xclk_n in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two flop clocks and the latch in 50 ps
-xsync1 in_b en vss vss vdd vdd en_sync1 sky130_fd_sc_hd__dfxtp_1 $ smallest flop, en is slow
-xsync2 in_b en_sync1 vss vss vdd vdd en_sync2 sky130_fd_sc_hd__dfxtp_4 $ strong output, sets the gate margin
+xsync1 in_b en clear_b vss vss vdd vdd en_sync1 sky130_fd_sc_hd__dfrtp_1 $ smallest flop, en is slow
+xsync2 in_b en_sync1 clear_b vss vss vdd vdd en_sync2 sky130_fd_sc_hd__dfrtp_2 $ fastest clearable flop into the latch, sets the gate margin
 cw_in_b in_b vss 2f
 cw_en_sync1 en_sync1 vss 1f
 cw_en_sync2 en_sync2 vss 1f
+
+* STOP DETECTOR
+* The flops see no clock while the DCO is stopped, so they would keep a stale enable and pass the
+* first cycles after a restart. When in has stayed low for 3 to 8 ns (ff to ss), idle crosses the
+* inverter's threshold and clears both flops. The DCO's lowest band keeps in low for under 1.3 ns a
+* cycle, and the DCO stops for at least one reference cycle (20 ns).
+xidle_n idle in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ empties idle within a high phase
+xidle_p idle in idle_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges only while in is low
+xidle_src idle_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.4 uA at tt, sets the clear time
+xidle_cap vss idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MOS capacitor, about 8 fF
+xclear_n clear_b idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two reset pins
+xclear_p clear_b idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two reset pins
+cw_idle idle vss 0.5f
+cw_clear_b clear_b vss 1f
 
 * HOLD LATCH
 * Transistors of our own, because the kit latch took 360 ps from D to Q at ss and -40 C, and

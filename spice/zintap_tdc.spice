@@ -9,15 +9,13 @@ xe1n fbn fb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xe1p fbn fb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the reference side
 xe2n fbb fbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the reference side
 xe2p fbb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the reference side
-cw_rb rb vss 6f
-cw_fbb fbb vss 6f
 
 * FEEDBACK LOAD DUMMIES
-xfbdn vss fbb vss vss sky130_fd_pr__nfet_01v8 w=65.14 l=0.3 ad=18.89 as=18.89 pd=130.9 ps=130.9 $ rest of the reference-side gate load
+xfbdn vss fbb vss vss sky130_fd_pr__nfet_01v8 w=83.09 l=0.3 ad=24.0961 as=24.0961 pd=166.76 ps=166.76 $ rest of the reference-side gate load
 xfbdp vdd fbb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven reset pull-up gates
 
 * PATH 0
-xa0n s0 rb vss vss sky130_fd_pr__nfet_01v8 w=19.26 l=0.3 ad=5.585 as=5.585 pd=39.1 ps=39.1 $ strongest drive, shortest delay
+xa0n s0 rb vss vss sky130_fd_pr__nfet_01v8 w=16.12 l=0.3 ad=4.6748 as=4.6748 pd=32.82 ps=32.82 $ strongest drive, shortest delay
 xa0p s0 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc0 vss s0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb0n d0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -58,7 +56,7 @@ xr0p6 nj0 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr0p7 n0 q0 nj0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 1
-xa1n s1 rb vss vss sky130_fd_pr__nfet_01v8 w=15.89 l=0.3 ad=4.608 as=4.608 pd=32.36 ps=32.36 $ sets this path's delay
+xa1n s1 rb vss vss sky130_fd_pr__nfet_01v8 w=14.22 l=0.3 ad=4.1238 as=4.1238 pd=29.02 ps=29.02 $ sets this path's delay
 xa1p s1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc1 vss s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb1n d1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -99,7 +97,7 @@ xr1p6 nj1 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr1p7 n1 q1 nj1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 2
-xa2n s2 rb vss vss sky130_fd_pr__nfet_01v8 w=13.47 l=0.3 ad=3.906 as=3.906 pd=27.52 ps=27.52 $ sets this path's delay
+xa2n s2 rb vss vss sky130_fd_pr__nfet_01v8 w=12.68 l=0.3 ad=3.6772 as=3.6772 pd=25.94 ps=25.94 $ sets this path's delay
 xa2p s2 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc2 vss s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb2n d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -140,7 +138,7 @@ xr2p6 nj2 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr2p7 n2 q2 nj2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 3
-xa3n s3 rb vss vss sky130_fd_pr__nfet_01v8 w=11.65 l=0.3 ad=3.378 as=3.378 pd=23.88 ps=23.88 $ sets this path's delay
+xa3n s3 rb vss vss sky130_fd_pr__nfet_01v8 w=11.42 l=0.3 ad=3.3118 as=3.3118 pd=23.42 ps=23.42 $ sets this path's delay
 xa3p s3 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc3 vss s3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb3n d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -181,7 +179,7 @@ xr3p6 nj3 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr3p7 n3 q3 nj3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 4
-xa4n s4 rb vss vss sky130_fd_pr__nfet_01v8 w=10.23 l=0.3 ad=2.967 as=2.967 pd=21.04 ps=21.04 $ sets this path's delay
+xa4n s4 rb vss vss sky130_fd_pr__nfet_01v8 w=10.36 l=0.3 ad=3.0044 as=3.0044 pd=21.3 ps=21.3 $ sets this path's delay
 xa4p s4 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc4 vss s4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb4n d4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -222,7 +220,7 @@ xr4p6 nj4 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr4p7 n4 q4 nj4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 5
-xa5n s5 rb vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.3 ad=2.639 as=2.639 pd=18.78 ps=18.78 $ sets this path's delay
+xa5n s5 rb vss vss sky130_fd_pr__nfet_01v8 w=9.52 l=0.3 ad=2.7608 as=2.7608 pd=19.62 ps=19.62 $ sets this path's delay
 xa5p s5 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc5 vss s5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb5n d5 s5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -263,7 +261,7 @@ xr5p6 nj5 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr5p7 n5 q5 nj5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 6
-xa6n s6 rb vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.3 ad=2.366 as=2.366 pd=16.9 ps=16.9 $ sets this path's delay
+xa6n s6 rb vss vss sky130_fd_pr__nfet_01v8 w=8.72 l=0.3 ad=2.5288 as=2.5288 pd=18.02 ps=18.02 $ sets this path's delay
 xa6p s6 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc6 vss s6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb6n d6 s6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -304,7 +302,7 @@ xr6p6 nj6 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr6p7 n6 q6 nj6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * PATH 7
-xa7n s7 rb vss vss sky130_fd_pr__nfet_01v8 w=7.38 l=0.3 ad=2.14 as=2.14 pd=15.34 ps=15.34 $ sets this path's delay
+xa7n s7 rb vss vss sky130_fd_pr__nfet_01v8 w=8.02 l=0.3 ad=2.3258 as=2.3258 pd=16.62 ps=16.62 $ sets this path's delay
 xa7p s7 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc7 vss s7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb7n d7 s7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
@@ -345,20 +343,17 @@ xr7p6 nj7 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr7p7 n7 q7 nj7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * FEEDBACK PATH
-xafn sf fbb vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ stronger, pays for the clock drivers
+xafn sf fbb vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.3 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ sets the feedback delay against the drawn clock wiring
 xafp sf fbb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the delay paths
 xcf vss sf vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same load as the delay paths
-xbfn fr sf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the delay paths
-xbfp fr sf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the delay paths
-xck1n clkb fr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the complementary gates
-xck1p clkb fr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the complementary gates
-xck2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives gates and slave latches
-xck2p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives gates and slave latches
+xbfn fr sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the delay paths, drives the larger clock inverter
+xbfp fr sf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the delay paths, drives the larger clock inverter
+xck1n clkb fr vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the drawn clkb tree, about 95 fF
+xck1p clkb fr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the drawn clkb tree, about 95 fF
+xck2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the drawn clk tree, about 95 fF
+xck2p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the drawn clk tree, about 95 fF
 
 * LOGIC CLOCK
-xckrn ckrb ckr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight retiming gate pairs
-xckrp ckrb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight retiming gate pairs
-cw_ckrb ckrb vss 6f
-cw_clk clk vss 8f
-cw_clkb clkb vss 8f
+xckrn ckrb ckr vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the drawn ckrb bus, about 100 fF
+xckrp ckrb ckr vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the drawn ckrb bus, about 100 fF
 .ends

@@ -1,6 +1,6 @@
 * Zintap top level: leaf blocks, reference buffer and restart retiming
 .subckt zintap_top vdd vss ref_in clk_out
-+ band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 trk0 trk1 trk2
++ band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 trk0 trk1 trk2 trk3
 + p0 p1 p2 div_rst bias_en dco_en out_en
 + ref ckr fb q0 q1 q2 q3 q4 q5 q6 q7 up dn lead
 
@@ -20,7 +20,7 @@ cw_rst_rt rst_rt vss 4f
 * OSCILLATOR PATH
 xbias vdd vss bias_en iref zintap_bias
 xdco vdd vss dco_en iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5
-+ trk0 trk1 trk2 dco_out zintap_dco
++ trk0 trk1 trk2 trk3 dco_out zintap_dco
 xdiv vdd vss dco_out p0 p1 p2 rst_rt fb zintap_divider
 xout vdd vss out_en dco_out clk_out zintap_outbuf
 cw_iref iref vss 20f

@@ -40,7 +40,7 @@ while read -r name dco_period; do
         echo ".include $TOP"
         echo
         echo ".subckt zintap_dco vdd vss en iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5"
-        echo "+ trk0 trk1 trk2 out"
+        echo "+ trk0 trk1 trk2 trk3 out"
         echo "vclock clock_src vss pulse(0 {vdd} 1n 30p 30p {$dco_period/2-30p} $dco_period)"
         echo "rload vdd iref 10k"
         echo "rclock clock_src clock_r 100"
@@ -56,7 +56,7 @@ while read -r name dco_period; do
         echo "vrst rst_src 0 pwl(0 {vdd} $release {vdd} {$release+50p} 0)"
         echo "rrst rst_src rst_r 100"
         echo "xrst rst_r 0 0 vdd vdd div_rst sky130_fd_sc_hd__buf_2"
-        echo "xtop vdd 0 ref_in clk_out low low low low low low low low low low low low low" \
+        echo "xtop vdd 0 ref_in clk_out low low low low low low low low low low low low low low" \
              "high high high div_rst high high low ref ckr fb q0 q1 q2 q3 q4 q5 q6 q7 up dn lead zintap_top"
         echo "cout clk_out 0 0.5p"
         for out in up dn lead; do

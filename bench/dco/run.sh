@@ -8,7 +8,7 @@ target=750e6
 low_end=500e6
 ref_period=20e-9
 half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
-code_names="band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 trk0 trk1 trk2"
+code_names="band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 trk0 trk1 trk2 trk3"
 # The drift points are the two of -40, 27 and 125 C that the corner does not run at
 drift_temps=$(awk -v t="$TEMP" 'BEGIN { n = split("-40 27 125", list, " ")
     for (i = 1; i <= n; i++) if (list[i] + 0 != t + 0) printf "%s ", list[i] }')
@@ -61,7 +61,7 @@ fine_point() {
         echo "let level = (floor((fine+$offset)/$((1 << bit))) - 2*floor((fine+$offset)/$((2 << bit))))*$VDD"
         echo "alter vfine$bit dc = \$&level"
     done
-    for bit in 0 1 2; do
+    for bit in 0 1 2 3; do
         echo "alter vtrk$bit dc=$(level $(( (trk >> bit) & 1 )))"
     done
     transient "$name" "$f_step" "$f_length" "$cycles"
@@ -209,7 +209,7 @@ EOF
     # only 1.5e-4 of the frequency.
     echo "option reltol=1e-3"
     fine_point lock 0 0 8e8 7e8
-    fine_point trk7 0 7 8e8 7e8
+    fine_point trk15 0 15 8e8 7e8
     fine_point fine_up 2 0 8e8 7e8
     echo "echo \"LOCK \$f_lock\""
 
@@ -232,9 +232,10 @@ f_lock_estimate=$(awk '/^LOCK/ { print $2 }' "$RUN_DIR/dco.log")
 
 # CODE ACTIVITY DECK
 # At the band near 750 MHz: fine 31 and 32 held and toggled every 10 ns, the
-# tracking LSB held and toggled at fine 31, and a fine step from 16 to 48. One
-# time step for all, so that the integration error cancels in the differences.
-toggle_points="hold31 hold32 hold31_trk1 toggle_fine toggle_trk step"
+# tracking LSB held and toggled at fine 31, tracking code 15 held at fine 31, and
+# a fine step from 16 to 48. One time step for all, so that the integration error
+# cancels in the differences.
+toggle_points="hold31 hold32 hold31_trk1 hold31_trk15 toggle_fine toggle_trk step"
 step_at=35e-9
 {
     cat <<EOF
@@ -262,6 +263,7 @@ EOF
             hold31) codes="31 0 31 0" ;;
             hold32) codes="32 0 32 0" ;;
             hold31_trk1) codes="31 1 31 1" ;;
+            hold31_trk15) codes="31 15 31 15" ;;
             toggle_fine) codes="31 0 32 0" ;;
             toggle_trk) codes="31 0 31 1" ;;
             step) codes="16 0 48 0" ;;
@@ -368,7 +370,7 @@ mv "$bands.tmp" "$bands"
 band_figures=$("$ZMEAS" bands "$bands") || die "zmeas bands failed"
 
 f_lock=$(frequency lock 10)
-f_trk7=$(frequency trk7 10)
+f_trk15=$(frequency trk15 10)
 f_up=$(frequency fine_up 10)
 
 lock_file=$RUN_DIR/point_lock.txt
@@ -385,7 +387,7 @@ for temp in $drift_temps; do
         x = 100 * (f - n) / n; if ((x < 0 ? -x : x) > (d < 0 ? -d : d)) d = x; printf "%.3f", d }')
 done
 
-for point in hold31 hold32 hold31_trk1 toggle_fine toggle_trk; do
+for point in hold31 hold32 hold31_trk1 hold31_trk15 toggle_fine toggle_trk; do
     value=$(window_frequency "$point") || exit 1
     declare "f_$point=$value"
 done
@@ -424,17 +426,20 @@ for name in f_low_mhz f_high_mhz overlap_pct band_step_mhz fine_step_mhz; do
     echo "$name = $value"
 done
 echo "fine_span_bands = $fine_span"
-awk -v a="$f_trk7" -v b="$f_lock" 'BEGIN { printf "trk_step_mhz = %.4f\n", (a - b) / 7e6 }'
+awk -v a="$f_trk15" -v b="$f_lock" 'BEGIN { printf "trk_step_mhz = %.4f\n", (a - b) / 15e6 }'
 awk -v a="$f_up" -v b="$f_lock" 'BEGIN { printf "kdco_mhz_per_lsb = %.4f\n", (a - b) / 2e6 }'
 # Ratio, edge shifts and toggle shifts from the held points of the code-activity deck, which
 # are read after the bias lines have settled. The points of the tuning deck are read from
 # 13 ns after their start, too early for differences of one tracking step.
 fine_lsb=$(awk -v a="$f_hold31" -v c="$f_hold32" 'BEGIN { printf "%.6e", c - a }')
-awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v l="$fine_lsb" 'BEGIN { printf "trk_ratio = %.4f\n", (t - a) / l }'
+# The tracking step is the mean over codes 0 to 15, because a single step is only about 1.5e-4
+# of the frequency and its figure scatters by several percent.
+trk_step=$(awk -v a="$f_hold31" -v t="$f_hold31_trk15" 'BEGIN { printf "%.6e", (t - a) / 15 }')
+awk -v d="$trk_step" -v l="$fine_lsb" 'BEGIN { printf "trk_ratio = %.4f\n", d / l }'
 # Shift of the feedback edge when one tracking step is held for a reference cycle
-awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * (t - a) / a * 1e12 }'
-awk -v a="$f_hold31" -v t="$f_hold31_trk1" -v l="$fine_lsb" -v s="$fine_step_low" -v f="$low_end" -v r="$ref_period" \
-    'BEGIN { printf "trk_shift_500_ps = %.2f\n", r * (t - a) / l * s / f * 1e12 }'
+awk -v a="$f_hold31" -v d="$trk_step" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * d / a * 1e12 }'
+awk -v d="$trk_step" -v l="$fine_lsb" -v s="$fine_step_low" -v f="$low_end" -v r="$ref_period" \
+    'BEGIN { printf "trk_shift_500_ps = %.2f\n", r * d / l * s / f * 1e12 }'
 # Magnitudes, since the rows hold them to a lone maximum
 awk -v t="$f_toggle_fine" -v a="$f_hold31" -v c="$f_hold32" -v l="$fine_lsb" \
     'BEGIN { x = (t - (a + c) / 2) / l; printf "toggle_fine_lsb = %.4f\n", x < 0 ? -x : x }'

@@ -2,11 +2,13 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-out=$root/build/cosim
+out=${COSIM_DIR:-$root/build/cosim}
 die() { echo "build_cosim: $*" >&2; exit 1; }
 
 command -v ngspice >/dev/null || die "ngspice is not on PATH"
 command -v verilator >/dev/null || die "verilator is not on PATH"
+trk_bits=$(bash "$root/bench/logic/trk_bits.sh") || die "no tracking width"
+out_msb=$((20 + trk_bits))
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -20,9 +22,9 @@ ngspice -- vlnggen --top-module zintap_cosim "$root/rtl/"*.sv > vlnggen.log 2>&1
 [ -f .so ] || die "vlnggen made no library (see $out/vlnggen.log)"
 mv .so zintap_cosim.so
 
-# one 27-bit input and one 24-bit output
+# one 27-bit input and one output of 21 bits and the tracking code
 grep -q 'VL_DATA(,din,26,0)' _obj_dir/inputs.h || die "inputs.h does not hold din[26:0]"
-grep -q 'VL_DATA(,dout,23,0)' _obj_dir/outputs.h || die "outputs.h does not hold dout[23:0]"
+grep -q "VL_DATA(,dout,$out_msb,0)" _obj_dir/outputs.h || die "outputs.h does not hold dout[$out_msb:0]"
 [ "$(grep -c VL_DATA _obj_dir/inputs.h)" = 1 ] || die "inputs.h holds more than din"
 [ "$(grep -c VL_DATA _obj_dir/outputs.h)" = 1 ] || die "outputs.h holds more than dout"
 echo "build_cosim: $out/zintap_cosim.so" >&2

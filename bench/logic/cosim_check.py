@@ -43,7 +43,13 @@ def pwl(levels, name):
     return f"v{name} {name} 0 pwl({' '.join(points)})"
 
 
-def deck(so_path, cycles):
+def tracking(word, trk_bits):
+    """Tracking code of a FINE word, and the share of cycles one above it."""
+    scaled = (word & 0xFF) * (1 << trk_bits) / 256
+    return int(scaled), scaled - int(scaled)
+
+
+def deck(so_path, cycles, trk_bits):
     rows = {r[0]: r for r in bus_schedule()}
     bits = {"we": [], "hi": []}
     for i in range(3):
@@ -61,7 +67,7 @@ def deck(so_path, cycles):
     inputs = (["rstn", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)] + ["up", "dn", "lead"]
               + ["we", "hi", "a2", "a1", "a0"] + [f"b{i}" for i in range(7, -1, -1)])
     outputs = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(5, -1, -1)]
-               + [f"trk{i}" for i in range(2, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
+               + [f"trk{i}" for i in range(trk_bits - 1, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
                + ["divrst", "biasen", "dcoen", "outen", "lock", "st2", "st1", "st0"])
     lines = [
         "zintap_cosim manual override check",
@@ -95,7 +101,7 @@ def deck(so_path, cycles):
     return "\n".join(lines) + "\n"
 
 
-def check(path, cycles):
+def check(path, cycles, trk_bits):
     with open(path) as f:
         header = f.readline().split()
         table = [list(map(float, line.split())) for line in f if line.strip()]
@@ -116,7 +122,7 @@ def check(path, cycles):
         samples.append({
             "band": value(row, [f"band{i}" for i in range(3, -1, -1)]),
             "fine": value(row, [f"fine{i}" for i in range(5, -1, -1)]),
-            "trk": value(row, [f"trk{i}" for i in range(2, -1, -1)]),
+            "trk": value(row, [f"trk{i}" for i in range(trk_bits - 1, -1, -1)]),
             "p": value(row, [f"p{i}" for i in range(2, -1, -1)]),
             "divrst": value(row, ["divrst"]),
             "en": value(row, ["biasen", "dcoen", "outen"]),
@@ -128,31 +134,36 @@ def check(path, cycles):
     fails = []
     steady = samples[25:40]
     dither = samples[46:PRESET_WRITE - 11]
-    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] != 4 for s in steady):
-        fails.append("FINE 32.5: band 7, fine 32, tracking 4")
+    half, _ = tracking(0x2080, trk_bits)
+    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] != half for s in steady):
+        fails.append(f"FINE 32.5: band 7, fine 32, tracking {half}")
     if any(s["state"] != 6 or s["en"] != 7 or s["divrst"] != 0 or s["p"] != 7 for s in steady):
         fails.append("manual state with bias, DCO and output on, divider running at N = 15")
-    fives = sum(s["trk"] == 5 for s in dither)
-    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] not in (4, 5) for s in dither) \
-            or abs(fives / len(dither) - 0.25) > 0.05:
-        fails.append(f"FINE 32.53125: tracking 4 and 5, a quarter fives ({fives}/{len(dither)})")
+    low, share = tracking(0x2088, trk_bits)
+    above = sum(s["trk"] == low + 1 for s in dither)
+    if any(s["band"] != 7 or s["fine"] != 32 or s["trk"] not in (low, low + 1) for s in dither) \
+            or abs(above / len(dither) - share) > 0.05:
+        fails.append(f"FINE 32.53125: tracking {low} and {low + 1}, {share:.2f} of cycles at {low + 1} "
+                     f"({above}/{len(dither)})")
     # Preset: the codes hold from the FINE write on, through WAIT (divider
     # held again) and TRACK five edges later, where the divider is released.
-    # Lock follows 2 ignored and 16 good samples.
+    # Lock follows 3 ignored and 16 good samples.
     w = PRESET_WRITE
     locked = next((k for k in range(w, len(samples)) if samples[k]["lock"]), None)
-    tracking = samples[w - 3:]
-    fours = sum(s["trk"] == 4 for s in tracking)
+    tracked = samples[w - 3:]
+    low, share = tracking(0x2168, trk_bits)
+    above = sum(s["trk"] == low + 1 for s in tracked)
     release = next((k for k in range(w + 1, len(samples)) if samples[k]["divrst"] == 0), None)
     if samples[w]["state"] != 6 or samples[w + 1]["state"] != 1 or samples[w + 1]["divrst"] != 1 \
             or release != w + 6 or samples[w + 6]["state"] != 5:
         fails.append(f"preset: WAIT at {w + 1}, TRACK and divider release at {w + 6} (release at {release})")
-    if locked is None or locked != w + 6 + 18:
-        fails.append(f"preset: lock 18 cycles after the release (at {locked})")
-    if any(s["band"] != 11 or s["fine"] != 33 or s["trk"] not in (3, 4) or s["en"] not in (6, 7)
-           for s in tracking) \
-            or abs(fours / len(tracking) - 0.25) > 0.07:
-        fails.append(f"preset: band 11, fine 33, tracking 3 and 4, a quarter fours ({fours}/{len(tracking)})")
+    if locked is None or locked != w + 6 + 19:
+        fails.append(f"preset: lock 19 cycles after the release (at {locked})")
+    if any(s["band"] != 11 or s["fine"] != 33 or s["trk"] not in (low, low + 1) or s["en"] not in (6, 7)
+           for s in tracked) \
+            or abs(above / len(tracked) - share) > 0.07:
+        fails.append(f"preset: band 11, fine 33, tracking {low} and {low + 1}, {share:.2f} of cycles at {low + 1} "
+                     f"({above}/{len(tracked)})")
     for f in fails:
         print(f"cosim_check: failed: {f}", file=sys.stderr)
     print(f"cosim_failures = {len(fails)}")
@@ -160,8 +171,8 @@ def check(path, cycles):
 
 
 if __name__ == "__main__":
-    mode, cycles = sys.argv[1], int(sys.argv[3])
+    mode, cycles, trk_bits = sys.argv[1], int(sys.argv[3]), int(sys.argv[4])
     if mode == "deck":
-        sys.stdout.write(deck(sys.argv[2], cycles))
+        sys.stdout.write(deck(sys.argv[2], cycles, trk_bits))
     else:
-        sys.exit(1 if check(sys.argv[2], cycles) else 0)
+        sys.exit(1 if check(sys.argv[2], cycles, trk_bits) else 0)

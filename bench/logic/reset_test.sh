@@ -7,7 +7,9 @@ die() { echo "reset_test: $*" >&2; exit 1; }
 
 command -v iverilog >/dev/null || die "iverilog is not on PATH"
 mkdir -p "$work"
-iverilog -g2012 -o "$work/tb_reset.vvp" -s tb_reset "$root/bench/logic/tb_reset.sv" "$root/rtl/"*.sv \
+trk_bits=$(bash "$root/bench/logic/trk_bits.sh") || die "no tracking width"
+iverilog -g2012 -P tb_reset.TRK_BITS="$trk_bits" -o "$work/tb_reset.vvp" -s tb_reset \
+    "$root/bench/logic/tb_reset.sv" "$root/rtl/"*.sv \
     > "$work/iverilog.log" 2>&1 || { cat "$work/iverilog.log" >&2; die "iverilog failed"; }
 vvp -n "$work/tb_reset.vvp" > "$work/vvp.log" 2> "$work/vvp.err" ||
     { cat "$work/vvp.log" "$work/vvp.err" >&2; die "vvp failed"; }

@@ -11,8 +11,10 @@ command -v verilator >/dev/null || die "verilator is not on PATH"
 bench=$ROOT/bench/logic
 
 # CLOSED-LOOP BENCH
+trk_bits=$(bash "$bench/trk_bits.sh") || die "no tracking width"
 rm -rf "$RUN_DIR/obj"
-verilator --cc --exe --build -j 1 -O2 -CFLAGS -O2 -Wno-fatal --top-module zintap_logic \
+verilator --cc --exe --build -j 1 -O2 -CFLAGS "-O2 -DTRK_BITS=$trk_bits" -Wno-fatal --top-module zintap_logic \
+    -GTRK_BITS="$trk_bits" \
     -Mdir "$RUN_DIR/obj" -o tb_loop "$ROOT/rtl/"zintap_*.sv "$bench/tb_loop.cpp" \
     > "$RUN_DIR/verilator.log" 2>&1 || die "verilator build failed (see $RUN_DIR/verilator.log)"
 "$RUN_DIR/obj/tb_loop" "$RUN_DIR" > "$RUN_DIR/tb_loop.out" 2> "$RUN_DIR/tb_loop.log" ||

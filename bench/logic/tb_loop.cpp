@@ -13,6 +13,10 @@
 #include <utility>
 #include <vector>
 
+#ifndef TRK_BITS
+#error "TRK_BITS must be given, as the logic is built with it"
+#endif
+
 namespace {
 
 constexpr double kRefPeriod = 20e-9;
@@ -29,12 +33,14 @@ struct Plant {
     double tdc_step = 12e-12;
     double divider_delay = 150e-12;
     double drift_per_cycle = 0;  // Hz a reference cycle, added to f0
-    double release_offset = NAN; // first feedback edge error; NAN: random DCO phase
+    double release_offset = NAN; // feedback edge error after release; NAN: random DCO phase
+    double first_offset = NAN;   // first edge only, when it differs from the later ones
     int ratio = 15;
 
     double theta = 0;            // DCO cycles since the last feedback edge
     double freq = 0;
     bool held = true;
+    double first_shift = 0;      // applied to theta after the first edge
     int pfd = 0;                 // +1 up, -1 dn
     bool lead = false;
     uint8_t sampled = 0x0F;
@@ -43,7 +49,7 @@ struct Plant {
     std::mt19937 rng{12345};
 
     double frequency(int band, int fine, int trk) const {
-        return f0 + band * band_step + (fine + trk / 8.0) * fine_step;
+        return f0 + band * band_step + (fine + trk / double(1 << TRK_BITS)) * fine_step;
     }
 
     uint8_t tdc(double t) const {
@@ -65,8 +71,10 @@ struct Plant {
         std::uniform_real_distribution<double> phase(0.0, 1.0);
         double dco_phase = freq > 0 ? phase(rng) / freq : 0;
         double offset = std::isnan(release_offset) ? divider_delay + dco_phase : release_offset;
+        double first = std::isnan(first_offset) ? offset : first_offset;
         // First edge one reference period plus offset after the release
-        theta = ratio - freq * (kRefPeriod + offset);
+        theta = ratio - freq * (kRefPeriod + first);
+        first_shift = offset - first;
         held = false;
         pfd = 0;
         lead = false;
@@ -133,6 +141,10 @@ struct Bench {
             if (edge > until) break;
             time = edge;
             p.theta = 0;
+            if (p.first_shift != 0) {
+                p.kick(p.first_shift);
+                p.first_shift = 0;
+            }
             p.fb_edges++;
             p.sampled = p.tdc(edge);
             p.last_error = edge - std::round(edge / kRefPeriod) * kRefPeriod;
@@ -144,7 +156,10 @@ struct Bench {
     }
 
     // g with all its fraction bits
-    double gain() const { return dut->rootp->zintap_logic__DOT__u_lms__DOT__gain_acc / 8192.0; }
+    double gain() const {
+        auto* root = dut->rootp;
+        return std::ldexp(root->zintap_logic__DOT__u_lms__DOT__gain_acc, -root->zintap_logic__DOT__u_lms__DOT__gain_fraction);
+    }
 
     int popcount(uint8_t q) const { int n = 0; for (int i = 0; i < 8; i++) n += (q >> i) & 1; return n; }
 
@@ -217,6 +232,7 @@ uint16_t ctrl_word(bool enable, bool start, bool manual, bool track, int ratio, 
 struct Results {
     int checks = 0;
     std::vector<std::string> misses;
+    std::vector<std::string> listed;   // known misses, printed but not failing the bench
     void expect(bool ok, const std::string& name, const std::string& detail = "") {
         checks++;
         if (!ok) {
@@ -225,6 +241,11 @@ struct Results {
         } else {
             std::fprintf(stderr, "ok   %s %s\n", name.c_str(), detail.c_str());
         }
+    }
+    void expect_listed(bool ok, const std::string& name, const std::string& detail = "") {
+        checks++;
+        if (!ok) listed.push_back(name);
+        std::fprintf(stderr, "%s %s %s\n", ok ? "ok  " : "LIST", name.c_str(), detail.c_str());
     }
 };
 
@@ -269,6 +290,77 @@ void preset_case(Results& r, const std::string& name, double offset) {
         if (!b.dut->lock) break;
     }
     r.expect(b.dut->lock && worst <= 1, name + ".holds_lock", "worst code offset " + std::to_string(worst));
+}
+
+// Preset in tracking at the gain the LMS aims at, with the first feedback
+// edge after the release one DCO period early, as the divider's restart can
+// give it, and the later edges late or early by the step. The sample of
+// that first edge must not count towards a loss of lock.
+void release_step_case(Results& r, const std::string& name, double fine_ps, double tdc, double step) {
+    Bench b(run_dir + "/trace_" + name + ".txt");
+    b.plant.ratio = 15;
+    b.plant.tdc_step = tdc;
+    b.plant.fine_step = fine_ps / kRefPeriod * 750e6;
+    b.plant.f0 = 750e6 - 7 * b.plant.band_step - 29.4 * b.plant.fine_step;
+    b.plant.first_offset = -1 / 750e6;
+    b.plant.release_offset = step;
+    uint16_t fine = uint16_t(std::lround(lock_code(b.plant, 7) * 256));
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, 7);
+    b.write(3, fine);
+    b.write(4, uint16_t(std::lround(32 * ideal_gain(b.plant))));
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long release = b.run_until(40, [&] { return !b.dut->div_rst; });
+    bool lost = false;
+    long locked = b.run_until(60, [&] {
+        lost |= b.dut->state != kStateTrack;
+        return b.dut->lock;
+    });
+    long after = locked - release;
+    r.expect(release > 0 && locked > 0 && !lost && after <= 48, name + ".lock_within_50_cycles",
+             locked > 0 ? "lock " + std::to_string(after) + " cycles after release" : "no lock, state " +
+             std::to_string(b.dut->state) + (lost ? ", loss of lock" : ""));
+}
+
+// Disable while locked: out_en falls first, and bias_en and dco_en follow
+// exactly two ckr cycles later. A new enable raises bias_en and dco_en
+// before out_en.
+void enable_order_case(Results& r) {
+    Bench b(run_dir + "/trace_enable_order.txt");
+    b.plant.ratio = 15;
+    b.plant.release_offset = 20e-12;
+    uint16_t fine = uint16_t(std::lround(lock_code(b.plant, 7) * 256));
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, 7);
+    b.write(3, fine);
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long locked = b.run_until(100, [&] { return b.dut->lock; });
+    r.expect(locked > 0 && b.dut->out_en && b.dut->dco_en && b.dut->bias_en, "enable_order.locks");
+
+    b.write(0, ctrl_word(false, false, false, true, 15, 4));
+    long out_off = -1, dco_off = -1, bias_off = -1;
+    for (int i = 0; i < 10; i++) {
+        b.step();
+        if (out_off < 0 && !b.dut->out_en) out_off = b.cycle;
+        if (dco_off < 0 && !b.dut->dco_en) dco_off = b.cycle;
+        if (bias_off < 0 && !b.dut->bias_en) bias_off = b.cycle;
+    }
+    r.expect(out_off > 0 && dco_off == out_off + 2 && bias_off == out_off + 2, "enable_order.out_en_falls_first",
+             "dco_en " + std::to_string(dco_off - out_off) + " and bias_en " + std::to_string(bias_off - out_off) +
+             " cycles after out_en");
+
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long out_on = -1, dco_on = -1, bias_on = -1;
+    for (int i = 0; i < 40; i++) {
+        b.step();
+        if (out_on < 0 && b.dut->out_en) out_on = b.cycle;
+        if (dco_on < 0 && b.dut->dco_en) dco_on = b.cycle;
+        if (bias_on < 0 && b.dut->bias_en) bias_on = b.cycle;
+    }
+    r.expect(dco_on > 0 && bias_on > 0 && out_on > dco_on && out_on > bias_on, "enable_order.out_en_rises_last",
+             "out_en " + std::to_string(out_on - dco_on) + " cycles after dco_en");
 }
 
 // Cold start at N = 10, then 10 to 15 to 10 while locked
@@ -326,7 +418,7 @@ int calibration_fail_case(Results& r) {
     struct Case { const char* name; double tdc; double band_step; int gain; double rail; };
     int flagged = 1;
     for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 7, 1.0 / 16},
-                          Case{"lms_fail.g_above_rail", 300e-12, 23.5e6, 255, 0xFF00 / 8192.0}}) {
+                          Case{"lms_fail.g_above_rail", 300e-12, 23.5e6, 255, 255 / 32.0}}) {
         std::string name = c.name;
         Bench b(run_dir + "/trace_" + name.substr(9) + ".txt");
         b.plant.ratio = 15;
@@ -388,10 +480,10 @@ int latency_case(Results& r) {
     b.write(3, 0x2000);
     b.write(0, ctrl_word(true, true, false, true, 15, 4));
     for (int i = 0; i < 40; i++) b.step();
-    int before = b.dut->fine * 8 + b.dut->trk;
+    int before = (b.dut->fine << TRK_BITS) + b.dut->trk;
     b.q_forced = 0xFF;       // retimed at the next ckr edge
     long retimed = b.cycle;
-    long changed = b.run_until(8, [&] { return b.dut->fine * 8 + b.dut->trk != before; });
+    long changed = b.run_until(8, [&] { return (b.dut->fine << TRK_BITS) + b.dut->trk != before; });
     int latency = changed > 0 ? int(changed - retimed) - 1 : -1;
     r.expect(latency == 1, "latency.one_cycle", std::to_string(latency) + " cycles");
     return latency;
@@ -535,13 +627,44 @@ void spread_case(Results& r) {
     std::fprintf(stderr, "     spread: slowest lock %.2f us, worst g %.2f of ideal\n", worst_lock, worst_gain);
 }
 
+// Starts of the survey that took over 20 us or failed to calibrate in some
+// revision of the logic, kept as listed misses: each is printed, and a pass
+// shows that the listing can go.
+void survey_misses_case(Results& r) {
+    struct Start { double tdc, scale; int ratio; double shift; };
+    const std::vector<Start> starts = {
+        {7e-12, 0.7, 10, 0.3},   {7e-12, 1.0, 12, 0.2},   {7e-12, 1.0, 14, 0.4},   {7e-12, 1.35, 13, 0.7},
+        {7e-12, 1.35, 14, 0.4},  {12e-12, 1.35, 12, 0.5},
+        {21e-12, 1.0, 10, 0.2},  {21e-12, 1.0, 15, 0.3},  {21e-12, 1.0, 15, 0.7},  {21e-12, 0.7, 11, 0.3},
+        {21e-12, 1.35, 11, 0.1}, {21e-12, 1.35, 12, 0.5}, {21e-12, 1.35, 13, 0.6}, {21e-12, 1.35, 14, 0.1}};
+    for (const Start& c : starts) {
+        Bench b("/dev/null");
+        b.plant.ratio = c.ratio;
+        b.plant.tdc_step = c.tdc;
+        b.plant.fine_step = kFineStep * c.scale;
+        b.plant.band_step = 47e6 * c.scale;
+        b.plant.f0 = 370e6 + c.shift * b.plant.band_step;
+        b.write(0, ctrl_word(true, true, false, false, c.ratio, 50));
+        // Run on to 40 us to tell a slow lock from a failed calibration
+        long locked = b.run_until(2000, [&] { return b.dut->lock || (b.read(1) & 0x4); });
+        double gain = b.gain() / ideal_gain(b.plant);
+        bool failed = (b.read(1) & 0x4) != 0;
+        char name[80], detail[96];
+        std::snprintf(name, sizeof name, "survey.n%d_tdc%.0f_dco%.2f_shift%.1f", c.ratio, c.tdc * 1e12, c.scale,
+                      c.shift);
+        std::snprintf(detail, sizeof detail, "%s at %.2f us, g %.2f of ideal", failed ? "calibration failed" : "lock",
+                      locked * 0.02, gain);
+        r.expect_listed(locked > 0 && locked <= 1000 && !failed && std::abs(gain - 1) <= 0.2, name, detail);
+    }
+}
+
 // Cold starts over ratios and plant spreads; a survey, not a check
 void survey(int argc, char** argv) {
     bool one = argc > 6;
     for (double tdc : {7e-12, 12e-12, 21e-12})
         for (double fine_scale : {0.7, 1.0, 1.35})
             for (int ratio = 10; ratio <= 15; ratio++)
-                for (double shift : {0.1, 0.4, 0.7}) {
+                for (double shift : {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7}) {
                     if (one && (std::abs(tdc * 1e12 - std::atof(argv[3])) > 0.1 ||
                                 std::abs(fine_scale - std::atof(argv[4])) > 0.01 || ratio != std::atoi(argv[5]) ||
                                 std::abs(shift - std::atof(argv[6])) > 0.01))
@@ -585,6 +708,15 @@ int main(int argc, char** argv) {
     Results r;
     preset_case(r, "preset_late_50ps", 50e-12);
     preset_case(r, "preset_early_50ps", -50e-12);
+    // fine step and TDC step near 750 MHz in the corners' fits, and 60 ps
+    // at ff for margin
+    struct Corner { const char* name; double fine_ps, tdc; std::vector<int> steps; };
+    for (const Corner& c : {Corner{"tt", 28.6e-12, 12.2e-12, {50, -50}}, Corner{"ss", 30.5e-12, 15.4e-12, {50, -50}},
+                            Corner{"ff", 50.8e-12, 9.9e-12, {50, -50, 60, -60}}})
+        for (int step : c.steps)
+            release_step_case(r, std::string("release_early_") + c.name + (step > 0 ? "_late" : "_early") +
+                              std::to_string(std::abs(step)), c.fine_ps, c.tdc, step * 1e-12);
+    enable_order_case(r);
     ratio_case(r);
     int flagged = calibration_fail_case(r);
     int latency = latency_case(r);
@@ -597,9 +729,12 @@ int main(int argc, char** argv) {
     relock_case(r, "relock_ff_n10_fast8", 10, 80e-12, 7e-12, 4, 8);
     search_case(r);
     spread_case(r);
-    std::fprintf(stderr, "%d checks, %zu missed\n", r.checks, r.misses.size());
+    survey_misses_case(r);
+    std::fprintf(stderr, "%d checks, %zu missed, %zu listed misses\n", r.checks, r.misses.size(), r.listed.size());
     for (const auto& m : r.misses) std::fprintf(stderr, "missed: %s\n", m.c_str());
+    for (const auto& m : r.listed) std::fprintf(stderr, "listed miss: %s\n", m.c_str());
     std::printf("failures = %zu\n", r.misses.size());
+    std::printf("listed_misses = %zu\n", r.listed.size());
     std::printf("lms_fail_flagged = %d\n", flagged);
     if (latency >= 0) std::printf("latency_cycles = %d\n", latency);
     return 0;

@@ -1,7 +1,9 @@
 // Reset test: every output of zintap_logic known after reset from unknown inputs.
 `timescale 1ns/1ps
 
-module tb_reset;
+module tb_reset #(
+    parameter int TRK_BITS = 3
+);
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -15,10 +17,11 @@ module tb_reset;
     logic [15:0] bus_rdata;
     logic [3:0]  band;
     logic [5:0]  fine;
-    logic [2:0]  trk, div_p, state;
+    logic [TRK_BITS-1:0] trk;
+    logic [2:0]  div_p, state;
     logic        div_rst, bias_en, dco_en, out_en, lock;
 
-    zintap_logic dut (.*);
+    zintap_logic #(.TRK_BITS(TRK_BITS)) dut (.*);
 
     always #10 clk = !clk;
 

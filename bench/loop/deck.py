@@ -8,24 +8,29 @@ REF_R = 50                  # source impedance of the reference
 BUS_SETUP = 2e-9            # bus changes this long after a reference rising edge
 BRIDGE_DELAY = "10p"        # every bridge and the co-simulation, set explicitly
 DAC_EDGE = "60p"
-HELD_SETTLE = 40e-9         # after the FINE write has reached the DACs
+HELD_SETTLE = 30e-9         # after the FINE write has reached the DACs
+BUS_R = 1e3                 # source impedance of the bus and reset drivers
 
 COSIM_IN = (["rst_n", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)]
             + ["up", "dn", "lead", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"]
             + [f"bus_b{i}" for i in range(7, -1, -1)])
 COSIM_OUT = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(5, -1, -1)]
-             + [f"trk{i}" for i in range(2, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
+             + [f"trk{i}" for i in range(3, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
              + ["div_rst", "bias_en", "dco_en", "out_en", "lock", "state2", "state1", "state0"])
 TO_BLOCKS = [name for name in COSIM_OUT if name not in ("lock", "state2", "state1", "state0")]
 FROM_BLOCKS = ["ckr", "fb"] + [f"q{i}" for i in range(8)] + ["up", "dn", "lead"]
 BENCH_DRIVEN = ["rst_n", "bus_we", "bus_hi", "bus_a2", "bus_a1", "bus_a0"] + [f"bus_b{i}" for i in range(8)]
 PRESET_ENABLES = ("bias_en", "dco_en")
-CODES = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(3)]
+CODES = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(6)] + [f"trk{i}" for i in range(4)]
+TRK_BITS = sum(1 for name in CODES if name.startswith("trk"))
+CODE_BITS = {"band": 4, "fine": 6, "trk": TRK_BITS}
 
 
-# Transients with KLU; KLU is never used for .noise
+# Transients with KLU; KLU is never used for .noise.
+# Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit unless xtrtol is
+# set, so both decks set it to keep one step control for the preset and the loop.
 CONTROL_START = [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
-                 "option numdgt=12"]
+                 "set xtrtol=7", "option numdgt=12"]
 
 
 def pwl_line(name, node, points):
@@ -88,6 +93,7 @@ def loop_deck(args):
     half = args.vdd / 2
     width = REF_PERIOD / 2 - REF_EDGE
     pulse = f"0 {args.vdd} {{}} {REF_EDGE:.4e} {REF_EDGE:.4e} {width:.6e} {REF_PERIOD:.6e}"
+    fall_end = 2 * REF_EDGE + width
     lines = header_lines(args, "* Zintap closed loop with the logic in d_cosim") + [
         f".include {args.top}",
         "",
@@ -112,8 +118,10 @@ def loop_deck(args):
     ]
     for name in FROM_BLOCKS:
         lines.append(f"xin_{name} {name} 0 0 vdd_dig vdd_dig {name}_l sky130_fd_sc_hd__buf_2")
+    # The bus and reset reach only the logic, so they drive its bridges through a resistor and
+    # wire load instead of a kit buffer, which would cost transistors for the whole run.
     for name in BENCH_DRIVEN:
-        lines.append(f"xin_{name} {name}_s 0 0 vdd_dig vdd_dig {name}_l sky130_fd_sc_hd__buf_2")
+        lines += [f"rin_{name} {name}_s {name}_l {BUS_R:g}", f"cw_{name} {name}_l 0 5f"]
     lines.append("ain [" + " ".join(f"{n}_l" for n in COSIM_IN) + "] ["
                  + " ".join(f"d_{n}" for n in COSIM_IN) + "] to_logic")
     lines.append("alogic [" + " ".join(f"d_{n}" for n in COSIM_IN) + "] ["
@@ -138,10 +146,11 @@ def loop_deck(args):
         lines.append(pwl_line(name, f"{name}_s", points))
     probes = (["v(ref)", "v(fb)", "v(ckr)", "v(clk_out)", "v(lock_l)", "v(div_rst)"]
               + [f"v(q{i})" for i in range(8)] + [f"v(fine{i})" for i in range(6)]
-              + [f"v(trk{i})" for i in range(3)] + ["v(vdd_ip)", "i(vip)", "v(vdd_dig)", "i(vdig)"])
+              + [f"v(trk{i})" for i in range(4)] + ["v(vdd_ip)", "i(vip)", "v(vdd_dig)", "i(vdig)"])
     lines += [
         "",
         *CONTROL_START,
+        "save " + " ".join(probes + ["v(ref_src)", "v(xtop.dco_out)"]),
         f"stop when time > {guard:.6e}",
         f"tran {args.tmax} {limit:.6e} 0 {args.tmax}",
         "",
@@ -154,9 +163,18 @@ def loop_deck(args):
         " / (v(fb)[last] - v(fb)[last - 1])",
         "",
         "* REFERENCE STEP",
+        "* The pulse is moved at the end of the first source fall after the feedback edge, so that",
+        "* no reference high time is cut and the rising edge nearest the feedback edge is kept.",
         f"meas tran source_edge when v(ref_src)={half} rise=2",
         f"meas tran buffer_edge when v(ref)={half} rise=2",
         f"let delay = edge + {REF_PERIOD:.6e} - {args.late:.6e} - (buffer_edge - source_edge) - {REF_EDGE / 2:.6e}",
+        f"let fall_end = {args.ref_start:.6e} + {fall_end:.6e}"
+        f" + (floor((edge - {args.ref_start:.6e} - {fall_end:.6e}) / {REF_PERIOD:.6e}) + 1) * {REF_PERIOD:.6e}",
+        "let step_ok = 1",
+        f"if fall_end > delay - {REF_EDGE:.6e}", "  let step_ok = 0", "end",
+        "delete all",
+        "stop when time > $&fall_end",
+        "resume",
         f"alter @vref[pulse] = [ {pulse.format('$&delay')} ]",
         f"let finish = edge + {REF_PERIOD:.6e} + {args.cycles} * {REF_PERIOD:.6e} + 1e-9",
         "delete all",
@@ -174,7 +192,7 @@ def loop_deck(args):
         "if held_b <= held_a", "  let held_ok = 0", "  let held_b = held_a + 1", "end",
         f"let held_hz = {held_periods} / (held_b - held_a)",
         "",
-        f"print edge delay finish held_ok held_hz held_a held_b > {args.meta}",
+        f"print edge delay fall_end step_ok finish held_ok held_hz held_a held_b > {args.meta}",
         f"wrdata {args.wrdata} " + " ".join(probes),
         "quit",
         ".endc",
@@ -221,8 +239,8 @@ def dco_deck(args):
     bits = {name: [] for name in CODES}
     time = args.start
     for band, fine, trk, length in segments:
-        for name, value, count in (("band", band, 4), ("fine", fine, 6), ("trk", trk, 3)):
-            for bit in range(count):
+        for name, value in (("band", band), ("fine", fine), ("trk", trk)):
+            for bit in range(CODE_BITS[name]):
                 level = (int(value) >> bit) & 1
                 points = bits[f"{name}{bit}"]
                 if not points:
@@ -246,13 +264,15 @@ def dco_deck(args):
 # One transient. Each segment sets the codes through the DC sources behind the buffers, runs,
 # and times the DCO over whole periods with meas. A failed meas keeps its old value, so every
 # result starts at -1 and a negative one stops the search. The fraction is interpolated only
-# inside a measured pair, because a carry of the fine DAC can step by several mean codes.
+# between measured codes, because a fine carry can step by several mean codes and a tracking
+# carry by other than one tracking step.
 SCAN_BANDS = (15, 10, 5, 0)
-SCAN = (70e-9, 25e-9, 8)          # segment length, settling, periods timed
-SLOPE = (60e-9, 25e-9, 20)
-PAIR = (180e-9, 40e-9, 100)       # at least 100 periods at the preset codes
+SCAN = (30e-9, 15e-9, 4)          # segment length, settling, periods timed
+SLOPE = (45e-9, 20e-9, 16)
+PAIR = (160e-9, 20e-9, 100)       # at least 100 periods at the codes around lock
 PAIR_TRIES = 4
-FIRST_SETTLE = 80e-9              # from the operating point, ring kicked
+FIRST_SETTLE = 50e-9              # from the operating point, ring kicked
+TRK_TOP = 2 ** TRK_BITS - 1
 
 
 class Preset:
@@ -260,24 +280,23 @@ class Preset:
         self.args = args
         self.lines = []
         self.started = False
-        self.longest = FIRST_SETTLE
 
     def put(self, *lines):
         self.lines += lines
 
-    def codes(self, band, fine):
-        """band and fine are control-language expressions."""
-        self.put(f"let code_band = {band}", f"let code_fine = {fine}")
-        for name, count in (("band", 4), ("fine", 6)):
+    def codes(self, band, fine, trk):
+        """band, fine and trk are control-language expressions."""
+        self.put(f"let code_band = {band}", f"let code_fine = {fine}", f"let code_trk = {trk}")
+        for name, count in CODE_BITS.items():
             for bit in range(count):
                 self.put(f"let level = (floor(code_{name} / {2 ** bit}) - 2 * floor(code_{name} / {2 ** (bit + 1)}))"
                          f" * {self.args.vdd}",
                          f"alter v{name}{bit} dc = $&level")
 
-    def segment(self, name, band, fine, timing):
+    def segment(self, name, band, fine, timing, trk=0):
         length, settle, periods = timing
         if self.started:
-            self.codes(band, fine)
+            self.codes(band, fine, trk)
         else:
             length += FIRST_SETTLE
             settle += FIRST_SETTLE
@@ -296,10 +315,14 @@ class Preset:
         return length
 
 
+def indented(preset, depth):
+    return ["  " * depth + line for line in preset.lines]
+
+
 def preset_deck(args):
     """Band scan at fine 32, fine slope at the band found (and at the next band if the code
-    there would lie within 8 of a rail), then the two integer codes around the target, moved
-    by the measured slope up to three times if the target is not between them."""
+    there would lie within 8 of a rail), then the low fine code at tracking 0 and at the top
+    tracking code, moved until the target lies between them or in the carry to the next code."""
     sources = {name: f"v{name} {name}_s 0 dc 0" for name in CODES}
     first_band = SCAN_BANDS[0]
     for bit in range(4):
@@ -309,7 +332,7 @@ def preset_deck(args):
     search = Preset(args)
     lines = dco_lines(args, "* Zintap DCO preset search, with the loop's loads", sources) + [
         *CONTROL_START]
-    total = sum(SCAN[0] for _ in SCAN_BANDS) + 4 * SLOPE[0] + 2 * PAIR_TRIES * PAIR[0] + FIRST_SETTLE
+    total = (FIRST_SETTLE + len(SCAN_BANDS) * SCAN[0] + 4 * SLOPE[0] + 3 * PAIR_TRIES * PAIR[0])
     search.put(f"let target = {args.target}", "let failed = 0", "let t_end = 0",
                f"let t_stop = {total + 10e-9:.6e}")
 
@@ -322,12 +345,7 @@ def preset_deck(args):
         search.put(f"if target >= f_band{low}", f"  if target <= f_band{high}",
                    f"    let x = {low} + 5 * (target - f_band{low}) / (f_band{high} - f_band{low})",
                    "  end", "end")
-    search.put("let band_slope = (f_band15 - f_band0) / 15",
-               "let guess = floor(x + 0.5)")
-    # the local slope, where the target lies inside the scan
-    for low, high in ((0, 5), (5, 10), (10, 15)):
-        search.put(f"if target >= f_band{low}", f"  if target <= f_band{high}",
-                   f"    let band_slope = (f_band{high} - f_band{low}) / 5", "  end", "end")
+    search.put("let guess = floor(x + 0.5)")
 
     search.put("", "* FINE SLOPE AT THE BAND FOUND")
     search.segment("f_fine16", "guess", 16, SLOPE)
@@ -346,7 +364,7 @@ def preset_deck(args):
     again.started = True
     again.segment("f_fine16", "band", 16, SLOPE)
     again.segment("f_fine48", "band", 48, SLOPE)
-    search.put(*("  " + line for line in again.lines))
+    search.put(*indented(again, 1))
     search.put("  let fine_slope = (f_fine48 - f_fine16) / 32",
                "  if fine_slope <= 0", "    let failed = 1", "    let fine_slope = 1", "  end",
                "  let x = 16 + (target - f_fine16) / fine_slope",
@@ -355,40 +373,58 @@ def preset_deck(args):
                "if low < 0", "  let low = 0", "end",
                "if low > 62", "  let low = 62", "end")
 
-    search.put("", "* THE TWO CODES AROUND THE TARGET",
-               "* A pair that misses the target moves by the slope between the last two pairs, or the",
-               "* mean slope at first, since one code step can be far from either.",
-               "let settled = 0", "let pairs = 0", "let f_previous = 0", "let low_previous = 0",
-               f"while pairs < {PAIR_TRIES}")
+    # u is the target in tracking steps above the low code, 0 to 2^T at the next fine code
+    search.put("", "* THE CODES AROUND THE TARGET",
+               "* Each try times the low fine code at tracking 0 and at the top tracking code, which",
+               "* gives the tracking step there. The next fine code is timed only when the target lies",
+               "* beyond the top code, since the carry to it need not be one tracking step. A try that",
+               "* misses moves by the slope between the last two tries, or the local slope at first.",
+               "let settled = 0", "let tries = 0", "let f_previous = 0", "let low_previous = 0",
+               "let f_high = -1", "let u = 0",
+               f"while tries < {PAIR_TRIES}")
     inner = Preset(args)
     inner.started = True
     inner.segment("f_low", "band", "low", PAIR)
-    inner.segment("f_high", "band", "low + 1", PAIR)
-    search.put(*("  " + line for line in inner.lines))
-    search.put("  let pairs = pairs + 1",
-               "  let fraction = low + (target - f_low) / (f_high - f_low)",
-               "  let settled = 1",
-               "  if fraction < low - 0.02", "    let settled = 0", "  end",
-               "  if fraction > low + 1.02", "    let settled = 0", "  end",
-               "  if f_high <= f_low", "    let settled = 0", "  end",
-               "  if settled > 0", "    let pairs = 99", "  else",
-               "    let slope = fine_slope",
-               "    if pairs > 1",
-               "      if (f_low - f_previous) * (low - low_previous) > 0",
-               "        let slope = (f_low - f_previous) / (low - low_previous)",
-               "      end",
+    inner.segment("f_top", "band", "low", PAIR, trk=TRK_TOP)
+    search.put(*indented(inner, 1))
+    search.put("  let tries = tries + 1",
+               f"  let trk_step = (f_top - f_low) / {TRK_TOP}",
+               "  if trk_step <= 0", "    let failed = 1",
+               f"    let trk_step = fine_slope / {TRK_TOP + 1}", "  end",
+               "  let u = (target - f_low) / trk_step",
+               f"  if u >= {-0.02 * (TRK_TOP + 1):.4f}", f"    if u <= {TRK_TOP}", "      let settled = 1",
+               "    end", "  end",
+               f"  let slope = trk_step * {TRK_TOP + 1}",
+               "  if tries > 1",
+               "    if (f_low - f_previous) * (low - low_previous) > 0",
+               "      let slope = (f_low - f_previous) / (low - low_previous)",
                "    end",
+               "  end",
+               f"  if u > {TRK_TOP}")
+    carry = Preset(args)
+    carry.started = True
+    carry.segment("f_high", "band", "low + 1", PAIR)
+    search.put(*indented(carry, 2))
+    search.put("    if f_high > f_top",
+               f"      let u = {TRK_TOP} + (target - f_top) / (f_high - f_top)",
+               f"      if u <= {1.02 * (TRK_TOP + 1):.4f}", "        let settled = 1", "      end",
+               "    end",
+               "    if f_high > f_low", "      let slope = f_high - f_low", "    end",
+               "  end",
+               f"  let fraction = low + u / {TRK_TOP + 1}",
+               "  if settled > 0", "    let tries = 99", "  else",
                "    let f_previous = f_low",
                "    let low_previous = low",
-               "    let step = floor((target - f_low) / slope + 0.5)",
-               "    if step = 0", "      let step = 1", "      if target < f_low", "        let step = -1", "      end", "    end",
+               "    let step = floor((target - f_low) / slope)",
+               "    if step = 0", "      let step = 1", "    end",
                "    let low = low + step",
                "    if low < 0", "      let low = 0", "    end",
                "    if low > 62", "      let low = 62", "    end",
                "  end",
                "end")
 
-    names = (["failed", "settled", "pairs", "band", "fraction", "low", "f_low", "f_high", "fine_slope", "guess"]
+    names = (["failed", "settled", "tries", "band", "fraction", "low", "u", "f_low", "f_top", "f_high",
+              "trk_step", "fine_slope", "guess"]
              + [f"f_band{band}" for band in SCAN_BANDS] + ["f_fine16", "f_fine48", "t_end"])
     lines += search.lines + ["", f"print {' '.join(names)} > {args.result}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

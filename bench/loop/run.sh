@@ -6,25 +6,29 @@ wall_start=$(date +%s)
 RATIO=15
 FREF=50e6
 TARGET_HZ=$(awk -v n=$RATIO -v f=$FREF 'BEGIN { printf "%.6e", n * f }')
-LATE=50e-12
+LATE=${LOOP_LATE:-50e-12}   # feedback behind the reference after the step; negative for the early case
 CYCLES=50
 WINDOW=10
-WAIT_CYCLES=4
-HOLD_CYCLES=5
-FIRST_WRITE_CYCLE=4
+WAIT_CYCLES=2
+HOLD_CYCLES=4
+FIRST_WRITE_CYCLE=3
 LOCK_COUNT=16
 GAIN_TARGET=1.5         # g*K in TDC codes per fine LSB a cycle, as the LMS aims
 # One step limit for the preset and the whole loop, 50 points a 750 MHz cycle (see the run-time note)
 TMAX=${TMAX:-26.7p}
 LEVEL=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
-COSIM=$ROOT/build/cosim/zintap_cosim.so
+COSIM=${LOOP_COSIM:-$ROOT/build/cosim/zintap_cosim.so}    # another build of the logic, outside signoff
 
 [ -f "$COSIM" ] || die "missing $COSIM (make cosim)"
 [ -x "$ZMEAS" ] || die "missing $ZMEAS (make meas)"
 
-# The run must load the logic build that existed when it started.
+# The run must use the logic build, deck writer, top level and TDC search that existed when it
+# started, since bash reads a script as it runs.
 cp "$COSIM" "$RUN_DIR/zintap_cosim.so"
 COSIM=$RUN_DIR/zintap_cosim.so
+cp "$ROOT/bench/loop/deck.py" "$RUN_DIR/deck.py"
+cp "$ROOT/spice/zintap_top.spice" "$RUN_DIR/zintap_top.spice"
+tdc_script=$(< "$ROOT/bench/tdc/run.sh")
 
 # STAND-INS
 # Outside signoff, BEHAVIOURAL names leaf cells to take from bench/behavioural.
@@ -39,7 +43,7 @@ if [ -z "${SIGNOFF_DIR:-}" ] && [ -n "${BEHAVIOURAL:-}" ]; then
     echo "stand-ins: $BEHAVIOURAL" >&2
 fi
 
-deck() { python3 "$ROOT/bench/loop/deck.py" "$@" --header "$HEADER" --stdcells "$STDCELLS" \
+deck() { python3 "$RUN_DIR/deck.py" "$@" --header "$HEADER" --stdcells "$STDCELLS" \
     --netlist "$NETLIST" --tmax "$TMAX" --vdd "$VDD"; }
 
 # value of NAME in an ngspice print file (lines "plot.name = value")
@@ -54,24 +58,27 @@ deck preset --target "$TARGET_HZ" --result preset.result --wrdata unused.txt > "
 run_ngspice preset.cir
 result=$RUN_DIR/preset.result
 [ -s "$result" ] || die "the preset search wrote no result"
-for name in failed settled band fraction f_low f_high fine_slope; do
+for name in failed settled band fraction f_low f_top trk_step fine_slope; do
     [ -n "$(printed "$result" $name)" ] || die "the preset search gave no $name (see $result)"
 done
 is_one() { awk -v x="$1" 'BEGIN { exit !(x == 1) }'; }
 is_one "$(printed "$result" failed)" && die "a DCO timing failed in the preset search (see $RUN_DIR/preset.log)"
-# A DCO whose frequency depends on its recent codes can give pairs that never enclose the target.
-# The last pair's estimate is then used, and the held timing in the loop deck shows its error.
+# A DCO whose frequency depends on its recent codes can give codes that never enclose the target.
+# The last try's estimate is then used, and the held timing in the loop deck shows its error.
 settled=0
 is_one "$(printed "$result" settled)" && settled=1
-[ $settled = 1 ] || echo "the target does not lie between two measured fine codes (see $result)" >&2
+[ $settled = 1 ] || echo "the target does not lie between two measured codes (see $result)" >&2
 BAND=$(awk -v b="$(printed "$result" band)" 'BEGIN { printf "%d", b + 0.5 }')
 PRESET_FRACTION=$(awk -v x="$(printed "$result" fraction)" 'BEGIN { printf "%.4f", x }')
 FINE_CODE=$(awk -v x="$PRESET_FRACTION" 'BEGIN { printf "%d", x * 256 + 0.5 }')
 FINE_STEP_HZ=$(awk -v s="$(printed "$result" fine_slope)" 'BEGIN { printf "%.6e", s }')
 echo "fine 32: band 0 $(mhz "$(printed "$result" f_band0)"), 5 $(mhz "$(printed "$result" f_band5)")," \
     "10 $(mhz "$(printed "$result" f_band10)"), 15 $(mhz "$(printed "$result" f_band15)") MHz" >&2
-echo "preset: band $BAND fine $PRESET_FRACTION, $(mhz "$(printed "$result" f_low)") and" \
-    "$(mhz "$(printed "$result" f_high)") MHz at the codes either side" >&2
+awk -v b="$BAND" -v x="$PRESET_FRACTION" -v low="$(printed "$result" f_low)" -v top="$(printed "$result" f_top)" \
+    -v high="$(printed "$result" f_high)" -v step="$(printed "$result" trk_step)" 'BEGIN {
+    printf "preset: band %d fine %s, %.3f MHz at tracking 0, %.3f MHz at the top tracking code", b, x, low / 1e6, top / 1e6
+    if (high > 0) printf ", %.3f MHz at the next fine code", high / 1e6
+    printf ", tracking step %.4f MHz\n", step / 1e6 }' >&2
 (( FINE_CODE > 0 && FINE_CODE < 64 * 256 )) || die "preset fine code $PRESET_FRACTION is outside the fine range"
 
 # PRESET GAIN
@@ -80,14 +87,29 @@ echo "preset: band $BAND fine $PRESET_FRACTION, $(mhz "$(printed "$result" f_low
 # to 48 at the preset band, since a carry inside the pair can step by several mean codes. The
 # TDC step comes from the TDC bench's own threshold search on this corner's TDC, since benches
 # share no results.
-tdc_figures=$(RUN_TAG="loop${RUN_TAG:+_$RUN_TAG}" bash "$ROOT/bench/tdc/run.sh") || die "the TDC step search failed"
+tdc_figures=$(RUN_TAG="loop${RUN_TAG:+_$RUN_TAG}" bash -c "$tdc_script" "$ROOT/bench/tdc/run.sh") ||
+    die "the TDC step search failed"
 TDC_STEP_PS=$(awk -F' = ' '$1 == "step_ps" { print $2 }' <<< "$tdc_figures")
 [ -n "$TDC_STEP_PS" ] || die "the TDC step search printed no step_ps"
+# Outside signoff the search has its own run folder, and the model's comparison reads its thresholds here.
+tdc_dir=${SIGNOFF_DIR:-$ROOT/build/run/tdc/${CORNER}_loop${RUN_TAG:+_$RUN_TAG}}
+[ "$tdc_dir" = "$RUN_DIR" ] || cp "$tdc_dir/thresholds.txt" "$RUN_DIR/thresholds.txt"
 read -r LOOP_K GAIN < <(awk -v s="$TDC_STEP_PS" -v d="$FINE_STEP_HZ" -v n=$RATIO -v f=$FREF -v t=$GAIN_TARGET 'BEGIN {
     k = d / (n * f * f * s * 1e-12); g = int(32 * t / k + 0.5)
     if (g < 4) g = 4; if (g > 255) g = 255
     printf "%.4f %d\n", k, g }')
 echo "K = $LOOP_K codes a fine LSB a cycle from a $(mhz "$FINE_STEP_HZ") MHz fine step and a $TDC_STEP_PS ps TDC step; gain $GAIN" >&2
+
+# PRESET FOR THE MODEL
+cat > "$RUN_DIR/preset.env" <<ENV
+BAND=$BAND
+FINE_CODE=$FINE_CODE
+GAIN=$GAIN
+TDC_STEP_PS=$TDC_STEP_PS
+FINE_STEP_HZ=$FINE_STEP_HZ
+RATIO=$RATIO
+LATE=$LATE
+ENV
 
 # REGISTER WRITES
 # Manual override with enable first, so that bias and DCO settle at the preset codes while the
@@ -99,12 +121,13 @@ ctrl_track=$(( (WAIT_CYCLES << 8) | (RATIO << 4) | 0xB ))
 WRITES="0:$ctrl_manual,2:$BAND,3:$FINE_CODE,4:$GAIN,6:$(( (LOCK_COUNT << 8) | 1 )),0:$ctrl_track"
 
 # CLOSED LOOP
-deck loop --top "$ROOT/spice/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" \
+deck loop --top "$RUN_DIR/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" \
     --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES --hold-cycles $HOLD_CYCLES \
     --cycles $CYCLES --late $LATE --target "$TARGET_HZ" --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
 run_ngspice loop.cir
 meta=$RUN_DIR/loop.meta
 [ -s "$meta" ] || die "the loop run stopped before the reference step"
+is_one "$(printed "$meta" step_ok)" || die "the reference could not be moved after its fall (see $meta)"
 
 # PRESET AGAINST THE LOOP DECK
 # A DCO more than 10% off at the held codes is not timed, and the preset figures are left out.
@@ -138,17 +161,32 @@ q_columns=$(printf "v(q%d)," 0 1 2 3 4 5 6 7)
     : > "$RUN_DIR/tie.figures"
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_ip)' 'i(vip)' --from "$window_from" --to "$window_to" > "$RUN_DIR/power.figures"
 "$ZMEAS" power "$RUN_DIR/loop.txt" 'v(vdd_dig)' 'i(vdig)' --from "$window_from" --to "$window_to" > "$RUN_DIR/interface.figures"
+# Reference high time and ckr period from two cycles before the step to three after it
+step_from=$(awk -v t="$edge" 'BEGIN { printf "%.6e", t - 40e-9 }')
+step_to=$(awk -v t="$edge" 'BEGIN { printf "%.6e", t + 60e-9 }')
+"$ZMEAS" edges "$RUN_DIR/loop.txt" 'v(ref)' --level "$LEVEL" --from "$step_from" --to "$step_to" > "$RUN_DIR/ref.rise"
+"$ZMEAS" edges "$RUN_DIR/loop.txt" 'v(ref)' --level "$LEVEL" --falling --from "$step_from" --to "$step_to" > "$RUN_DIR/ref.fall"
+ref_high=$(awk 'NR == FNR { fall[n++] = $1; next }
+    { while (k < n && fall[k] <= $1) k++; if (k < n) { h = (fall[k] - $1) * 1e9; if (m == "" || h < m) m = h } }
+    END { if (m != "") printf "%.3f", m }' "$RUN_DIR/ref.fall" "$RUN_DIR/ref.rise")
+ckr_period=$("$ZMEAS" edges "$RUN_DIR/loop.txt" 'v(ckr)' --level "$LEVEL" --from "$step_from" --to "$step_to" |
+    awk 'NR > 1 { p = ($1 - last) * 1e9; if (n++ == 0 || p < m) m = p } { last = $1 } END { if (n) printf "%.3f", m }')
+[ -n "$ref_high" ] && [ -n "$ckr_period" ] || die "no reference or ckr edges around the step"
+
 codes=$(awk -F, -v w=$WINDOW 'NR > 1 { code[n++] = $4 } END { for (k = n - w; k < n; k++) s = s " " code[k]; print s }' \
     "$RUN_DIR/loop.txt.cycles.csv")
 echo "TDC codes of the last $WINDOW cycles:$codes" >&2
 
 # FIGURES
-# The loop's power row needs the logic's share from OpenSTA, and its TIE row the extracted TDC,
-# so this schematic run prints both under names of their own.
+# Under sign-off the TDC is its extraction; outside it, the schematic.
 awk -F' = ' '$1 ~ /^(locked|lock_cycle|period_error_pct|code_min|code_max|out_edges)$/' "$RUN_DIR/loop.figures"
-awk -F' = ' '$1 == "tie_pp_ps" { print "tie_schematic_pp_ps = " $2 }' "$RUN_DIR/tie.figures"
-awk -F' = ' '$1 == "power_mw" { print "analog_power_mw = " $2 }' "$RUN_DIR/power.figures"
+awk -F' = ' '$1 == "tie_pp_ps"' "$RUN_DIR/tie.figures"
+analog_power=$(awk -F' = ' '$1 == "power_mw" { print $2 }' "$RUN_DIR/power.figures")
+[ -n "$analog_power" ] || die "no supply power in $RUN_DIR/power.figures"
+echo "analog_power_mw = $analog_power"
 awk -F' = ' '$1 == "power_mw" { print "interface_power_mw = " $2 }' "$RUN_DIR/interface.figures"
+echo "ref_high_min_ns = $ref_high"
+echo "ckr_period_min_ns = $ckr_period"
 if [ -n "$preset_error" ]; then
     echo "preset_error_pct = $preset_error"
     echo "preset_offset_pct = $preset_offset"
@@ -159,6 +197,17 @@ echo "preset_band = $BAND"
 echo "preset_gain = $GAIN"
 echo "tdc_step_ps = $TDC_STEP_PS"
 echo "fine_step_mhz = $(mhz "$FINE_STEP_HZ")"
+
+# MODEL AND LOGIC
+agreement=$(bash "$ROOT/bench/loop/agreement.sh" "$RUN_DIR") || die "bench/loop/agreement.sh failed"
+model_error=$(awk -F' = ' '$1 == "model_error_pct" { print $2 }' <<< "$agreement")
+[ -n "$model_error" ] || die "bench/loop/agreement.sh printed no model_error_pct"
+echo "model_error_pct = $model_error"
+logic=$(bash "$ROOT/bench/loop/logic_power.sh" "$RUN_DIR") || die "bench/loop/logic_power.sh failed"
+logic_power=$(awk -F' = ' '$1 == "logic_power_mw" { print $2 }' <<< "$logic")
+[ -n "$logic_power" ] || die "bench/loop/logic_power.sh printed no logic_power_mw"
+echo "logic_power_mw = $logic_power"
+awk -v a="$analog_power" -v l="$logic_power" 'BEGIN { printf "power_mw = %.4f\n", a + l }'
 
 # RUN TIME
 # CPU of this script and every process that it waited for (ngspice, zmeas, the TDC search)

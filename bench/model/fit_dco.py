@@ -34,28 +34,55 @@ def code_widths(ports):
 
 
 # DECK
-# Each point starts from its own operating point with the ring kicked, since
-# a code step settles over tens of ns. The step deck moves the fine code
-# through PWL sources, after the ring has run for step_at.
+# Each point starts from its own operating point with the ring kicked and is
+# read from 10 to 20 ns. A sweep through the codes in one transient was
+# tried and reads the steps unsettled (see the fit note), while two points
+# started alike creep alike, so their difference is sound. The point at the
+# operating code then takes the fine step whose periods give the settling.
+WINDOW = (10e-9, 20e-9)
+
+
+def band_subset(count, every):
+    bands = list(range(0, count, every))
+    if bands[-1] != count - 1:
+        bands.append(count - 1)
+    return bands
+
+
+def loads(ports):
+    rename = {"vss": "0", "en": "on", "out": "dco_out"}
+    return ["", "* DCO AND ITS LOADS", "xbias vdd 0 on iref zintap_bias",
+            "xdco " + " ".join(rename.get(p, p) for p in ports) + " zintap_dco",
+            "xdiv vdd 0 dco_out on on on off fb zintap_divider",
+            "xout vdd 0 on dco_out clk_out zintap_outbuf",
+            "xfb_logic fb 0 0 vdd vdd fb_logic sky130_fd_sc_hd__buf_2",
+            "cw_iref iref 0 20f", "cw_dco_out dco_out 0 8f", "cw_fb fb 0 15f", "cw_fabric clk_out 0 0.5p",
+            ".ic v(xdco.ring1)=0", ".save v(dco_out) v(fb)", "",
+            "* The shunts let the operating point converge at ff with the ring held, where gmin",
+            "* and source stepping both fail at some codes",
+            ".options method=trap klu reltol=2e-3 rshunt=1e12",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+
+
 def deck(args):
     ports = dco_ports(args.netlist)
     widths = code_widths(ports)
     code_ports = [p for p in ports if re.fullmatch(r"(band|fine|trk)\d+", p)]
-    points = []
+    trk_max = (1 << widths["trk"]) - 1
+    points = []     # name, band, fine, trk, temperature
     if args.kind == "bands":
-        for band in range((1 << widths["band"]) - 1, -1, -1):
-            for fine in (63, 0):
-                points.append((f"b{band}_f{fine}", band, fine, 0))
+        for band in band_subset(1 << widths["band"], args.band_every):
+            for fine in (0, 63):
+                points.append((f"b{band}_f{fine}", band, fine, 0, args.temp))
     elif args.kind == "detail":
         for fine in DETAIL_CODES:
-            points.append((f"d_f{fine}", args.band, fine, 0))
-        points.append(("d_trk", args.band, args.fine, (1 << widths["trk"]) - 1))
-        points.append(("d_base", args.band, args.fine, 0))
-        # the same code at the temperature extremes other than the corner's own
-        if args.temp is not None:
-            for name, temp in (("d_cold", -40.0), ("d_hot", 125.0)):
-                if abs(temp - args.temp) > 0.5:
-                    points.append((name, args.band, args.fine, 0, temp))
+            points.append((f"d_f{fine}", args.band, fine, 0, args.temp))
+        points.append(("d_trk", args.band, args.fine, trk_max, args.temp))
+        points.append(("d_next", args.band, args.fine + 1, 0, args.temp))
+    elif args.kind == "drift":
+        for name, temp in (("d_ref", args.temp), ("d_cold", -40.0), ("d_hot", 125.0)):
+            if name == "d_ref" or abs(temp - args.temp) > 0.5:
+                points.append((name, args.band, args.fine, 0, temp))
 
     def levels(band, fine, trk):
         values = {"band": band, "fine": fine, "trk": trk}
@@ -63,49 +90,47 @@ def deck(args):
 
     out = [f"* Zintap DCO fit, {args.kind}", f".include {args.header}", f".include {args.netlist}",
            f".include {args.stdcells}", "", "* SUPPLIES", "vsup vdd 0 {vdd}", "",
-           "* CODES AND ENABLES", "* Static levels through 1 kOhm, stepped only in the settling run",
+           "* CODES AND ENABLES", "* Static levels through 1 kOhm",
            "xon vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2", "xoff 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2"]
     step_start = levels(args.band, args.fine, 0)
     step_end = levels(args.band, args.fine + args.step, 0)
+    stepped = args.kind == "detail"
+    # A stepped bit adds a PWL source in series, which stays at zero before the step, so the
+    # static points (all shorter than step_at) see their altered levels alone.
     for p in code_ports:
-        if args.kind == "step" and step_start[p] != step_end[p]:
-            a, b = ("{vdd}" if step_start[p] else "0"), ("{vdd}" if step_end[p] else "0")
-            out.append(f"v{p} {p}_s 0 dc 0 pwl(0 {a} {args.step_at:.4e} {a} {args.step_at + 100e-12:.4e} {b})")
+        if stepped and step_start[p] != step_end[p]:
+            swing = args.vdd * (step_end[p] - step_start[p])
+            out.append(f"v{p} {p}_m 0 dc 0")
+            out.append(f"vstep_{p} {p}_s {p}_m pwl(0 0 {args.step_at:.4e} 0 {args.step_at + 100e-12:.4e} {swing})")
         else:
             out.append(f"v{p} {p}_s 0 dc 0")
         out.append(f"r{p} {p}_s {p} 1k")
-    rename = {"vss": "0", "en": "on", "out": "dco_out"}
-    out += ["", "* DCO AND ITS LOADS", "xbias vdd 0 on iref zintap_bias",
-            "xdco " + " ".join(rename.get(p, p) for p in ports) + " zintap_dco",
-            "xdiv vdd 0 dco_out on on on off fb zintap_divider",
-            "xout vdd 0 on dco_out clk_out zintap_outbuf",
-            "xfb_logic fb 0 0 vdd vdd fb_logic sky130_fd_sc_hd__buf_2",
-            "cw_iref iref 0 20f", "cw_dco_out dco_out 0 8f", "cw_fb fb 0 15f", "cw_fabric clk_out 0 0.5p",
-            ".ic v(xdco.ring1)=0", ".save v(dco_out) v(fb)", "",
-            ".options method=trap klu reltol=2e-3",
-            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for name, band, fine, trk, *temp in points:
+    out += loads(ports)
+
+    plan_points, waves = [], []
+    for name, band, fine, trk, temp in points:
         for p, level in levels(band, fine, trk).items():
             out.append(f"alter v{p} dc={args.vdd if level else 0}")
-        if temp:
-            out.append(f"option temp={temp[0]}")
-        out += [f"tran {args.tmax} {args.length:.4e} 0 {args.tmax}", f"wrdata point_{name}.txt v(dco_out)",
-                "destroy all"]
-        if temp:
-            out.append(f"option temp={args.temp}")
-    if args.kind == "step":
+        out += [f"option temp={temp}", f"tran {args.tmax} {WINDOW[1]:.4e} 0 {args.tmax}",
+                f"wrdata point_{name}.txt v(dco_out)", "destroy all"]
+        plan_points.append([name, band, fine, trk, WINDOW[0], WINDOW[1], 0.0, f"point_{name}.edges", temp])
+        waves.append([f"point_{name}.txt", "v(dco_out)", f"point_{name}.edges"])
+    if stepped:
+        # the operating code, then the fine step at step_at
         for p, level in step_start.items():
             out.append(f"alter v{p} dc={args.vdd if level else 0}")
-        out += [f"tran {args.tmax} {args.step_at + args.step_length:.4e} 0 {args.tmax}",
-                "wrdata point_d_step.txt v(dco_out) v(fb)", "destroy all"]
+        out += [f"option temp={args.temp}", f"tran {args.tmax} {args.step_at + args.step_length:.4e} 0 {args.tmax}",
+                "wrdata point_d_base.txt v(dco_out) v(fb)", "destroy all"]
+        plan_points.append(["d_base", args.band, args.fine, 0, WINDOW[0], WINDOW[1], 0.0, "point_d_base.edges", args.temp])
+        plan_points.append(["d_step", args.band, args.fine + args.step, 0, args.step_at,
+                            args.step_at + args.step_length, args.step_at, "point_d_base.edges", args.temp])
+        waves += [["point_d_base.txt", "v(dco_out)", "point_d_base.edges"],
+                  ["point_d_base.txt", "v(fb)", "point_d_base.fb"]]
     out += ["quit", ".endc", ".end"]
     with open(args.output, "w") as f:
         f.write("\n".join(out) + "\n")
-    plan = {"widths": widths, "points": points, "settle": args.settle, "length": args.length,
-            "step": args.step, "step_at": args.step_at}
-    if args.kind == "step":
-        plan["points"] = [("d_step", args.band, args.fine, 0)]
-    json.dump(plan, open(args.output + ".json", "w"))
+    json.dump({"widths": widths, "points": plan_points, "waves": waves, "step": args.step},
+              open(args.output + ".json", "w"))
 
 
 # ANALYSIS
@@ -129,27 +154,47 @@ def fit_period(edges):
     return num / den
 
 
-def point_freq(folder, name, settle, length):
-    """Frequency from the edges after settle; the slowest bands at ss give too few there,
-    so they are read from half that time."""
-    edges = read_edges(f"{folder}/point_{name}.edges")
-    chosen = [t for t in edges if settle <= t <= length]
-    if len(chosen) < 4:
-        chosen = [t for t in edges if settle / 2 <= t <= length]
-    if len(chosen) < 4:
-        die(f"point {name}: {len(chosen)} edges after {settle / 2:.2e} s, 4 needed")
+_edges = {}
+
+
+def edges_of(folder, name):
+    if name not in _edges:
+        _edges[name] = read_edges(f"{folder}/{name}")
+    return _edges[name]
+
+
+def point_freq(folder, point):
+    """Frequency over the point's window, at least three edges."""
+    name, _, _, _, start, end, _, edges_file = point[:8]
+    chosen = [t for t in edges_of(folder, edges_file) if start <= t <= end]
+    if len(chosen) < 3:
+        die(f"point {name}: {len(chosen)} edges from {start:.3e} to {end:.3e} s, 3 needed")
     return 1 / fit_period(chosen)
 
 
 def analyse_bands(args):
     plan = json.load(open(args.plan))
     table = {}
-    for name, band, fine, *_ in plan["points"]:
-        table.setdefault(band, {})[fine] = point_freq(args.folder, name, plan["settle"], plan["length"])
-    bands = [[table[b][0], table[b][63]] for b in sorted(table)]
+    for point in plan["points"]:
+        table.setdefault(point[1], {})[point[2]] = point_freq(args.folder, point)
+    measured = sorted(table)
+    count = 1 << plan["widths"]["band"]
+
+    # Bands between the measured ones from a cubic in the band code, at fine 0 and 63 alike;
+    # the law is smooth in the band code (see the fit note), and the detailed band is measured.
+    ends = {}
+    for fine in (0, 63):
+        x = [float(b) for b in measured]
+        y = [table[b][fine] for b in measured]
+        coefficients = polyfit(x, y, min(3, len(x) - 1))
+        ends[fine] = [table[b][fine] if b in table else sum(c * b ** k for k, c in enumerate(coefficients))
+                      for b in range(count)]
+    bands = [[ends[0][b], ends[63][b]] for b in range(count)]
     for b, (low, high) in enumerate(bands):
         if not high > low:
             die(f"band {b} does not rise from fine 0 to 63")
+        if b and not low > bands[b - 1][0]:
+            die(f"band {b} does not lie above band {b - 1} at fine 0")
 
     # band whose fine range is best centred on 750 MHz, and the code there
     best, distance = None, 2.0
@@ -161,16 +206,35 @@ def analyse_bands(args):
     low, high = bands[best]
     fine = int(63 * (TARGET_HZ - low) / (high - low))
     fine = max(2, min(fine, 55))
-    json.dump({"ends_hz": bands, "detail_band": best, "detail_fine": fine, "widths": plan["widths"]},
-              open(args.output, "w"), indent=1)
+    json.dump({"ends_hz": bands, "measured_bands": measured, "detail_band": best, "detail_fine": fine,
+               "widths": plan["widths"]}, open(args.output, "w"), indent=1)
+
+
+def polyfit(x, y, degree):
+    """Least-squares polynomial, lowest power first, by the normal equations on a scaled abscissa."""
+    scale = max(abs(v) for v in x) or 1.0
+    u = [v / scale for v in x]
+    n = degree + 1
+    a = [[sum(ui ** (i + j) for ui in u) for j in range(n)] for i in range(n)]
+    b = [sum(yi * ui ** i for ui, yi in zip(u, y)) for i in range(n)]
+    for col in range(n):
+        pivot = max(range(col, n), key=lambda r: abs(a[r][col]))
+        a[col], a[pivot], b[col], b[pivot] = a[pivot], a[col], b[pivot], b[col]
+        for r in range(n):
+            if r != col:
+                m = a[r][col] / a[col][col]
+                a[r] = [v - m * w for v, w in zip(a[r], a[col])]
+                b[r] -= m * b[col]
+    return [b[i] / a[i][i] / scale ** i for i in range(n)]
 
 
 def analyse_detail(args):
     plan = json.load(open(args.plan))
     result = json.load(open(args.bands))
     band = result["detail_band"]
+    points = {p[0]: p for p in plan["points"]}
     codes = list(DETAIL_CODES)
-    detail = [point_freq(args.folder, f"d_f{c}", plan["settle"], plan["length"]) for c in codes]
+    detail = [point_freq(args.folder, points[f"d_f{c}"]) for c in codes]
     if any(b <= a for a, b in zip(detail, detail[1:])):
         die(f"band {band} does not rise with the fine code: {detail}")
 
@@ -181,25 +245,25 @@ def analyse_detail(args):
     for b, (low, high) in enumerate(result["ends_hz"]):
         bands_hz.append(detail if b == band else [low + s * (high - low) for s in shape])
 
-    f_trk = point_freq(args.folder, "d_trk", plan["settle"], plan["length"])
-    f_base = point_freq(args.folder, "d_base", plan["settle"], plan["length"])
-    k = 0
-    while k + 2 < len(codes) and result["detail_fine"] >= codes[k + 1]:
-        k += 1
-    fine_lsb = (detail[k + 1] - detail[k]) / (codes[k + 1] - codes[k])
+    # The tracking step is taken against the fine LSB at the operating code itself, since a
+    # carry moves the frequency by that LSB less the top tracking code.
+    f_trk = point_freq(args.folder, points["d_trk"])
+    f_base = point_freq(args.folder, points["d_base"])
+    fine_lsb = point_freq(args.folder, points["d_next"]) - f_base
+    if not fine_lsb > 0:
+        die(f"fine {result['detail_fine'] + 1} does not lie above fine {result['detail_fine']}")
     trk_max = (1 << plan["widths"]["trk"]) - 1
 
     # Settling: f = f_new + kick * step * exp(-(t - t0) / tau). A plain lag gives kick = -1,
     # an overshoot a positive kick; tau is fitted from the extreme on, and kick so that the
     # excess phase over the response is the measured one.
-    edges = read_edges(f"{args.folder}/point_d_step.edges")
-    t0 = plan["step_at"]
-    before = [t for t in edges if plan["settle"] <= t <= t0]
-    after = [t for t in edges if t > t0 + 2e-9]
-    if len(before) < 5 or len(after) < 40:
-        die("too few edges about the code step")
-    # The size of the step comes from the operating-point codes, since the ring is still
-    # drifting from its start when the step comes; the settled value from the last quarter.
+    step_point = points["d_step"]
+    edges = edges_of(args.folder, step_point[7])
+    t0, t_end = step_point[6], step_point[5]
+    after = [t for t in edges if t0 + 2e-9 < t <= t_end]
+    if len(after) < 16:
+        die(f"{len(after)} edges after the code step, 16 needed")
+    # The size of the step comes from the law of the held codes; the settled value from the last quarter.
     def law(code):
         k = 0
         while k + 2 < len(codes) and code > codes[k + 1]:
@@ -225,11 +289,12 @@ def analyse_detail(args):
         if best is None or residual < best[0]:
             best = (residual, tau)
     tau = best[1]
-    edges_after = [t for t in edges if t > t0]
+    edges_after = [t for t in edges if t0 < t <= t_end]
     area = sum((1 / (b - a) - f_new) * (b - a) for a, b in zip(edges_after, edges_after[1:]))
     kick = area / (tau * step_hz)
 
-    fb = read_edges(f"{args.folder}/point_d_step.fb")
+    # divider delay: each feedback edge less the DCO edge before it, over the stepped run
+    fb = read_edges(f"{args.folder}/{[w[2] for w in plan['waves'] if w[2].endswith('.fb')][0]}")
     delays = []
     for t in fb:
         earlier = [e for e in edges if e < t]
@@ -239,9 +304,14 @@ def analyse_detail(args):
         die("too few divider edges for its delay")
     delays.sort()
 
-    drift = [[point[4], point_freq(args.folder, point[0], plan["settle"], plan["length"]) / f_base]
-             for point in plan["points"] if len(point) > 4]
-    result.update({"drift": drift, "fine_codes": codes, "bands_hz": bands_hz, "trk_lsb_in_fine": (f_trk - f_base) / trk_max / fine_lsb,
+    drift = []
+    if args.drift:
+        drift_plan = json.load(open(args.drift))
+        at = {p[0]: (p[8], point_freq(args.folder, p)) for p in drift_plan["points"]}
+        f_ref = at.pop("d_ref")[1]
+        drift = [[temp, f / f_ref] for temp, f in at.values()]
+    result.update({"drift": drift, "fine_codes": codes, "bands_hz": bands_hz,
+                   "trk_lsb_in_fine": (f_trk - f_base) / trk_max / fine_lsb,
                    "fine_lsb_hz": fine_lsb, "settle_tau_s": tau, "settle_kick": kick, "step_hz": [step_hz, f_new],
                    "divider_delay_s": delays[len(delays) // 2]})
     json.dump(result, open(args.output, "w"), indent=1)
@@ -251,25 +321,25 @@ def main():
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="mode", required=True)
     p = sub.add_parser("deck")
-    p.add_argument("kind", choices=["bands", "detail", "step"])
+    p.add_argument("kind", choices=["bands", "detail", "drift"])
     for name in ("header", "netlist", "stdcells", "output"):
         p.add_argument("--" + name, required=True)
     p.add_argument("--vdd", type=float, required=True)
-    p.add_argument("--tmax", default="20p")
-    p.add_argument("--length", type=float, default=20e-9)
-    p.add_argument("--settle", type=float, default=10e-9)
+    p.add_argument("--tmax", default="25p")
+    p.add_argument("--band-every", type=int, default=5)
     p.add_argument("--band", type=int, default=0)
     p.add_argument("--fine", type=int, default=32)
     p.add_argument("--step", type=int, default=8)
     p.add_argument("--step-at", type=float, default=30e-9)
-    p.add_argument("--step-length", type=float, default=70e-9)
-    p.add_argument("--temp", type=float)
+    p.add_argument("--step-length", type=float, default=25e-9)
+    p.add_argument("--temp", type=float, default=27.0)
     p = sub.add_parser("bands")
     for name in ("plan", "folder", "output"):
         p.add_argument("--" + name, required=True)
     p = sub.add_parser("detail")
     for name in ("plan", "bands", "folder", "output"):
         p.add_argument("--" + name, required=True)
+    p.add_argument("--drift")
     args = parser.parse_args()
     {"deck": deck, "bands": analyse_bands, "detail": analyse_detail}[args.mode](args)
 

@@ -12,14 +12,15 @@ fi
 
 # FIT
 # Under signoff the bench makes its own fit; make model passes FIT_JSON from make fit.
+# The drift points serve only the temperature ramp, so this bench's own fit leaves them out.
 if [ -n "${SIGNOFF_DIR:-}" ] || [ -z "${FIT_JSON:-}" ]; then
     FIT_JSON=$RUN_DIR/fit.json
     FIT_DIR=$RUN_DIR/fit
     mkdir -p "$FIT_DIR"
     if [ -n "${SIGNOFF_DIR:-}" ]; then
-        SIGNOFF_DIR=$FIT_DIR FIT_JSON=$FIT_JSON bash "$ROOT/bench/model/fit.sh" >&2 || die "the fit failed"
+        SIGNOFF_DIR=$FIT_DIR FIT_JSON=$FIT_JSON FIT_DRIFT=0 bash "$ROOT/bench/model/fit.sh" >&2 || die "the fit failed"
     else
-        CORNER=$CORNER VDD=$VDD TEMP=$TEMP RUN_TAG=model${RUN_TAG:+_$RUN_TAG} FIT_JSON=$FIT_JSON \
+        CORNER=$CORNER VDD=$VDD TEMP=$TEMP RUN_TAG=model${RUN_TAG:+_$RUN_TAG} FIT_JSON=$FIT_JSON FIT_DRIFT=0 \
             bash "$ROOT/bench/model/fit.sh" >&2 || die "the fit failed"
     fi
 else

@@ -521,15 +521,20 @@ def read_raw(path):
 
 def device_spectra(raw):
     """Total and flicker density of every noisy device, squared."""
-    names = [name for name in raw if name.startswith("onoise.")]
     devices = {}
-    for name in names:
-        parent = name.rsplit(".", 1)[0]
-        if parent in raw and parent != "onoise":
-            continue
-        total = raw[name] ** 2
-        flicker = raw[name + ".1overf"] ** 2 if name + ".1overf" in raw else np.zeros_like(total)
-        devices[name[len("onoise."):]] = (total, flicker)
+    for name in raw:
+        if name.startswith("onoise."):
+            parent = name.rsplit(".", 1)[0]
+            if parent in raw and parent != "onoise":
+                continue
+            total = raw[name] ** 2
+            flicker = raw[name + ".1overf"] ** 2 if name + ".1overf" in raw else np.zeros_like(total)
+            devices[name[len("onoise."):]] = (total, flicker)
+        # ngspice puts resistors under onoise_r, with _1overf and _thermal parts
+        elif name.startswith("onoise_r.") and not name.endswith(("_1overf", "_thermal")):
+            total = raw[name] ** 2
+            flicker = raw[name + "_1overf"] ** 2 if name + "_1overf" in raw else np.zeros_like(total)
+            devices["r." + name[len("onoise_r."):]] = (total, flicker)
     return devices
 
 
@@ -555,7 +560,12 @@ def starve_noise(env, variants, codes, band, fine, other_fine, stage):
     result = {}
     for side in ("pull_down", "pull_up"):
         raw = read_raw(os.path.join(env["run_dir"], f"starve_{side}.raw"))
-        result[side] = {"frequency": raw["frequency"], "devices": device_spectra(raw),
+        devices = device_spectra(raw)
+        # every noisy element must be counted, so the parts must add up to the total
+        if "onoise_spectrum" not in raw or not np.allclose(
+                sum(total for total, _ in devices.values()), raw["onoise_spectrum"] ** 2, rtol=1e-6):
+            raise Failure(f"device spectra of starve_{side}.raw do not add up to its total")
+        result[side] = {"frequency": raw["frequency"], "devices": devices,
                         "current": abs(currents[side]), "other": abs(currents[side + "_other"])}
     return result
 

@@ -125,6 +125,44 @@ class PhaseNoise(unittest.TestCase):
         self.assertTrue(np.all(parts["bias_white"] == 0))
 
 
+class Spectra(unittest.TestCase):
+    def test_resistors_counted(self):
+        ones = np.ones(3)
+        raw = {"frequency": np.array([1e4, 1e5, 1e6]),
+               "onoise_spectrum": np.sqrt(ones * (25e-24 + 4e-24 + 1e-24)),
+               "onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8": 5e-12 * ones,
+               "onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8.1overf": 3e-12 * ones,
+               "onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8.id": 4e-12 * ones,
+               "onoise_r.xbias.xr1.x0.rbody": 2e-12 * ones,
+               "onoise_r.xbias.xr1.x0.rbody_1overf": 0 * ones,
+               "onoise_r.xbias.xr1.x0.rbody_thermal": 2e-12 * ones,
+               "onoise_r.xbias.xr1.x0.rhead": 1e-12 * ones,
+               "onoise_r.xbias.xr1.x0.rhead_1overf": 0.6e-12 * ones,
+               "onoise_r.xbias.xr1.x0.rhead_thermal": 0.8e-12 * ones}
+        devices = estimate.device_spectra(raw)
+        self.assertEqual(sorted(devices), ["m.xbias.xn1.msky130_fd_pr__nfet_01v8",
+                                           "r.xbias.xr1.x0.rbody", "r.xbias.xr1.x0.rhead"])
+        np.testing.assert_allclose(sum(total for total, _ in devices.values()),
+                                   raw["onoise_spectrum"] ** 2, rtol=1e-12)
+        np.testing.assert_allclose(devices["r.xbias.xr1.x0.rhead"][1], 0.36e-24 * ones, rtol=1e-12)
+        np.testing.assert_allclose(devices["r.xbias.xr1.x0.rbody"][1], 0 * ones)
+
+    def test_resistor_is_a_shared_source(self):
+        offsets = np.array([1e4, 1e5, 1e6, 1e7])
+        phases = np.arange(8) / 8
+        isf = {"phase": phases, "g": np.full(8, 2e12)}
+        held = {"phase": phases, "frequency": offsets,
+                "white": {"xs3_n": np.zeros((8, 4)), "xs3_p": np.zeros((8, 4))},
+                "flicker": {"xs3_n": np.zeros((8, 4)), "xs3_p": np.zeros((8, 4))}}
+        stage = {"switching": ["xs3_n", "xs3_p"], "starving": ["xs3_ns", "xs3_ps"]}
+        source = (np.full(4, 9e-24), np.zeros(4))
+        side = {"frequency": offsets, "devices": {"r.xbias.xr1.x0.rbody": source}, "current": 3e-5}
+        _, white, _, parts = estimate.phase_noise(isf, held, {"pull_down": side, "pull_up": side},
+                                                  stage, 0.8, 7.5e8)
+        np.testing.assert_allclose(white, (7.5e8 * 0.8 * 3e-12 / 3e-5) ** 2 / offsets ** 2, rtol=1e-9)
+        np.testing.assert_allclose(parts["bias_white"], white, rtol=1e-12)
+
+
 class Helpers(unittest.TestCase):
     def test_crossing(self):
         offsets = np.logspace(3, 8, 51)

@@ -32,6 +32,25 @@ read -r sweep_from en_off < <(awk -v t="$period" -v w="$SWEEP_PS" 'BEGIN {
     n = int(2 * w / 5 + 1.01); printf "%.6e %.6e\n", 31 * t + 0.2e-9, (32 + 6 * n) * t + 0.2e-9 + t / 4 }')
 tstop=$(awk -v t="$en_off" -v p="$period" 'BEGIN { printf "%.6e\n", t + 5 * p }')
 
+# A second buffer, on its own source so that the first one's input is not loaded, sees its input
+# stop and restart, as when the DCO is disabled and enabled again.
+# At four phases of in, en2 falls as the input stops, the input restarts 20 ns later (one
+# reference cycle, the shortest stop), and en2 rises again ten cycles after that.
+STOP_NS=${STOP_NS:-20}
+stop_events=$(awk -v t="$period" -v s="$STOP_NS" 'BEGIN {
+    for (k = 0; k < 4; k++) {
+        at = 0.2e-9 + (40 + 50 * k) * t + k * t / 4 + t / 8
+        printf "%.6e %.6e %.6e\n", at, at + s * 1e-9, at + s * 1e-9 + 10 * t + t / 3 }
+}')
+halt_points="0 0"
+en2_points="0 {vdd}"
+while read -r halt_at restart_at en2_at; do
+    halt_points+=$(awk -v a="$halt_at" -v b="$restart_at" 'BEGIN {
+        printf " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", a - 25e-12, a + 25e-12, b - 25e-12, b + 25e-12 }')
+    en2_points+=$(awk -v a="$halt_at" -v b="$en2_at" 'BEGIN {
+        printf " %.6e {vdd} %.6e 0 %.6e 0 %.6e {vdd}", a - 25e-12, a + 25e-12, b - 25e-12, b + 25e-12 }')
+done <<< "$stop_events"
+
 # DECK
 # Two matched kit drivers: one drives the block, the other only the same wire. The difference
 # of their supply power gives the input capacitance, Miller charge included.
@@ -58,12 +77,25 @@ cw_in in 0 5f
 cw_open open 0 5f
 xbuf vbuf 0 en in out zintap_outbuf
 cw_fabric out 0 0.5p
+vhalt halt_source 0 pwl($halt_points)
+rhalt halt_source halt_r 100
+xhalt halt_r 0 0 vdd vdd halt sky130_fd_sc_hd__buf_2
+ven2 en2_source 0 pwl($en2_points)
+ren2 en2_source en2_r 100
+xen2 en2_r 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_2
+vsource2 source2 0 pulse(0 {vdd} 0.2n 50p 50p {period/2 - 50p} {period})
+rsource2 source2 pre2 200
+xpre2 pre2 0 0 vdd vdd mid2 sky130_fd_sc_hd__inv_2
+xstop mid2 halt 0 0 vdd vdd in2 sky130_fd_sc_hd__nor2_2
+cw_in2 in2 0 5f
+xbuf2 vdd 0 en2 in2 out2 zintap_outbuf
+cw_fabric2 out2 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran 2p $tstop 0 10p
-wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate)
+wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate) v(in2) v(out2) v(en2) v(xbuf2.clear_b)
 .endc
 .end
 DECK
@@ -183,6 +215,33 @@ awk -v a="$rise_min" -v b="$rise_max" -v c="$fall_min" -v d="$fall_max" \
     'BEGIN { exit !(a <= -100 && b >= 100 && c <= -100 && d >= 100) }' ||
     die "en edges cover $rise_min to $rise_max ps (rising) and $fall_min to $fall_max ps (falling), not +/-100 ps"
 
+# STOP AND RESTART
+# out2 must stay low from each restart until en2 rises, and run again after it. Its rising edges
+# are counted at 20% of the supply, so that a runt counts too. The count is printed, not judged
+# here, so that a run that finishes always gives its figures.
+count_edges() {  # column, from, to, level
+    local found
+    found=$("$ZMEAS" edges "$wave" "$1" --level "${4:-$mid}" --from "$2" --to "$3" 2> "$RUN_DIR/count.err") &&
+        { wc -l <<< "$found"; return; }
+    grep -q "no crossing of" "$RUN_DIR/count.err" && { echo 0; return; }
+    die "zmeas edges failed on $1 from $2 to $3: $(cat "$RUN_DIR/count.err")"
+}
+restart_pulses=0
+clear_times=""
+while read -r halt_at restart_at en2_at; do
+    clear_at=$("$ZMEAS" edges "$wave" 'v(xbuf2.clear_b)' --level "$mid" --falling --from "$halt_at" \
+               --to "$restart_at" | head -n 1) || die "the flops of xbuf2 are not cleared after $halt_at s"
+    clear_times+="$(awk -v a="$halt_at" -v c="$clear_at" 'BEGIN { printf "%.3f", (c - a) * 1e9 }') "
+    stopped=$(count_edges 'v(in2)' "$(awk -v a="$halt_at" 'BEGIN { print a + 1e-9 }')" "$restart_at")
+    restarted=$(count_edges 'v(in2)' "$restart_at" "$en2_at")
+    [ "$stopped" = 0 ] && [ "$restarted" -ge 8 ] || die "in2 does not stop and restart at $halt_at s"
+    passed=$(count_edges 'v(out2)' "$restart_at" "$en2_at" "$low")
+    running=$(count_edges 'v(out2)' "$(awk -v a="$en2_at" -v t="$period" 'BEGIN { print a + 3 * t }')" \
+              "$(awk -v a="$en2_at" -v t="$period" 'BEGIN { print a + 10 * t }')")
+    [ "$running" -ge 5 ] || die "out2 does not run after en2 rises at $en2_at s"
+    restart_pulses=$((restart_pulses + passed))
+done <<< "$stop_events"
+
 echo "delay_ps = $delay"
 echo "rise_ps = $rise"
 echo "fall_ps = $fall"
@@ -195,4 +254,7 @@ echo "sweep_fall_from_ps = $fall_min"
 echo "sweep_fall_to_ps = $fall_max"
 echo "gate_margin_ps = $gate_margin"
 echo "min_pulse_pct = $min_pulse"
+echo "restart_pulses = $restart_pulses"
+tr ' ' '\n' <<< "$clear_times" | awk 'NF { if (lo == "" || $1 < lo) lo = $1; if (hi == "" || $1 > hi) hi = $1 }
+    END { printf "stop_clear_min_ns = %s\nstop_clear_max_ns = %s\n", lo, hi }'
 awk -v start="$cpu_start" -v hz="$(getconf CLK_TCK)" '{ printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17 - start) / hz }' /proc/$$/stat

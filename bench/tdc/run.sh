@@ -14,8 +14,10 @@ rm -f "$thresholds" "$supply"
 window=200e-12
 resolution=0.1e-12
 max_runs=120
-# q is read after ckr has retimed it, about 10.5 ns
-query_stop=11.2e-9
+# queries end the ref pulse after 2 ns, so that ckr retimes q near 2.9 ns
+# instead of 10.9 ns; the drawn retiming flop needs 0.4 ns at tt to pass q on
+query_ref_width=1.9e-9
+query_stop=3.9e-9
 
 read_q=""
 update=""
@@ -88,6 +90,10 @@ let skew = tfb - tref
 echo "port_skew_s \$&skew"
 wrdata $supply v(vdd_tdc) i(vtdc)
 destroy all
+
+* The early ref fall starts the delay-line reset while fb is still high, and
+* the sampling latches hold their decisions until fb falls.
+alter @vref[pulse] = [ 0 $VDD 0.3e-9 1e-10 1e-10 $query_ref_width 2e-8 ]
 
 * bisection path by path; every query narrows every path that it informs
 while j < 8

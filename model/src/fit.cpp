@@ -46,6 +46,19 @@ Fit Fit::load(const std::string& path) {
     return f;
 }
 
+// 400 MHz at band 0 and fine 0, 40 MHz a band, 1.5 MHz a fine LSB, 12 ps TDC steps
+Fit Fit::ideal(int trk_bits) {
+    Fit f;
+    f.corner = "ideal";
+    f.fine_codes = {0, 63};
+    for (int b = 0; b < 16; b++) f.bands_hz.push_back({400e6 + b * 40e6, 400e6 + b * 40e6 + 63 * 1.5e6});
+    f.trk_bits = trk_bits;
+    f.trk_lsb = 1.0 / (1 << trk_bits);
+    f.divider_delay = 250e-12;
+    for (int i = 0; i < 8; i++) f.thresholds[size_t(i)] = (i - 3.5) * 12e-12;
+    return f;
+}
+
 // Piecewise linear between the measured fine codes, extended by the end segments
 double Fit::frequency(int band, double code) const {
     const auto& row = bands_hz.at(size_t(band));

@@ -23,6 +23,7 @@ struct Fit {
     std::vector<std::pair<double, double>> drift;   // other temperatures, frequency over the fit's
 
     static Fit load(const std::string& path);
+    static Fit ideal(int trk_bits);   // straight law, exact tracking step, no settling
 
     int bands() const { return int(bands_hz.size()); }
     double frequency(int band, double code) const;   // Hz, code in fine LSB

@@ -3,7 +3,9 @@
 #include "Vzintap_logic.h"
 #include "Vzintap_logic___024root.h"
 #include "verilated.h"
+#include "verilated_vcd_c.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -18,11 +20,17 @@ uint16_t ctrl_word(bool enable, bool start, bool manual, bool track, int ratio, 
     return uint16_t(enable | start << 1 | manual << 2 | track << 3 | ratio << 4 | wait << 8);
 }
 
-Loop::Loop(const Fit& fit, uint32_t seed) : fit_(fit), rng_(seed), dco_(fit.settle_tau, fit.settle_kick) {
+Loop::Loop(const Fit& fit, uint32_t seed, bool traced) : fit_(fit), rng_(seed), dco_(fit.settle_tau, fit.settle_kick) {
     if (fit.trk_bits != ZINTAP_TRK_BITS)
         throw std::runtime_error("the fitted DCO has " + std::to_string(fit.trk_bits) +
                                  " tracking bits and the logic " + std::to_string(ZINTAP_TRK_BITS));
     context_ = std::make_unique<VerilatedContext>();
+    traced_ = traced;
+    if (traced) {
+        context_->timeunit(-12);
+        context_->timeprecision(-12);
+        context_->traceEverOn(true);
+    }
     logic_ = std::make_unique<Vzintap_logic>(context_.get());
     Vzintap_logic& d = *logic_;
     d.clk = 0;
@@ -40,7 +48,33 @@ Loop::Loop(const Fit& fit, uint32_t seed) : fit_(fit), rng_(seed), dco_(fit.sett
     for (int i = 0; i < 3; i++) step();
 }
 
-Loop::~Loop() { logic_->final(); }
+Loop::~Loop() {
+    close_vcd();
+    logic_->final();
+}
+
+void Loop::open_vcd(const std::string& path) {
+    if (!traced_) throw std::runtime_error("the loop was not built for a VCD");
+    vcd_ = std::make_unique<VerilatedVcdC>();
+    logic_->trace(vcd_.get(), 99);
+    vcd_->open(path.c_str());
+    if (!vcd_->isOpen()) throw std::runtime_error("cannot write " + path);
+    dump(ref_time(cycle_) - kRefPeriod / 2);
+}
+
+void Loop::close_vcd() {
+    if (!vcd_) return;
+    vcd_->close();
+    vcd_.reset();
+}
+
+// A dump at or before the last one moves 1 ps on, since the VCD writer drops a repeated time
+void Loop::dump(double t) {
+    if (!vcd_) return;
+    uint64_t ps = uint64_t(std::max(0.0, std::round(t * 1e12)));
+    vcd_time_ = ps > vcd_time_ ? ps : vcd_time_ + 1;
+    vcd_->dump(vcd_time_);
+}
 
 uint16_t Loop::read(int address) {
     logic_->bus_addr = uint8_t(address);
@@ -131,10 +165,13 @@ void Loop::feedback_edge(double t) {
     if (fb_times_.size() > 8192) fb_times_.erase(fb_times_.begin());
     if (std::isnan(first_fb_)) first_fb_ = t;
 
+    // The divider's pulse is 1 ps wide in the VCD, so that it never passes the next reference edge
     logic_->fb = 1;
     logic_->eval();
+    dump(t);
     logic_->fb = 0;
     logic_->eval();
+    dump(t + 1e-12);
 }
 
 void Loop::advance(double until) {
@@ -198,6 +235,7 @@ void Loop::step() {
     }
     d.clk = 0;
     d.eval();
+    dump(ref);
 
     // CKR RISING EDGE
     advance(ckr);
@@ -218,6 +256,7 @@ void Loop::step() {
     d.dn = pfd_ == -1;
     d.lead = lead_;
     d.eval();
+    dump(ckr);
     update_dco(ckr);
     cycle_++;
 }

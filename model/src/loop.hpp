@@ -9,10 +9,12 @@
 #include <map>
 #include <memory>
 #include <random>
+#include <string>
 #include <utility>
 
 class Vzintap_logic;
 class VerilatedContext;
+class VerilatedVcdC;
 
 namespace zintap {
 
@@ -28,7 +30,7 @@ uint16_t ctrl_word(bool enable, bool start, bool manual, bool track, int ratio, 
 // arbiter offset, and the Verilated logic clocked on ckr.
 class Loop {
 public:
-    Loop(const Fit& fit, uint32_t seed);
+    Loop(const Fit& fit, uint32_t seed, bool traced = false);
     ~Loop();
 
     // Reference edge k comes at k*T + offset(k); the offset may change for edges not yet reached
@@ -66,6 +68,10 @@ public:
     uint8_t retimed_q() const { return q_retimed_; }
     void set_pfd(int state, bool lead) { pfd_ = state; lead_ = lead; }
 
+    // VCD of the logic's signals from now on, in ps of loop time; the loop must be built traced
+    void open_vcd(const std::string& path);
+    void close_vcd();
+
     // Fine code with fraction, as FINE holds it, whose mean frequency is the target in a band
     uint16_t fine_register(int band, double target_hz) const;
     double dac_frequency(int band, int fine, int trk) const;
@@ -78,6 +84,9 @@ private:
     Dco dco_;
     long cycle_ = 0;
     std::deque<std::pair<int, uint16_t>> writes_;
+    std::unique_ptr<VerilatedVcdC> vcd_;
+    bool traced_ = false;
+    uint64_t vcd_time_ = 0;
 
     // divider
     bool held_ = true;
@@ -96,6 +105,7 @@ private:
     void feedback_edge(double t);
     uint8_t tdc(double t) const;
     void update_dco(double t);
+    void dump(double t);
 };
 
 }  // namespace zintap

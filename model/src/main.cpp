@@ -381,6 +381,38 @@ int ramp(const Fit& fit, const Options& o) {
     return status;
 }
 
+// LOCKED ACTIVITY
+// Cold start at one ratio, then the logic's signals over locked cycles into a VCD for power
+int locked(const Fit& fit, const Options& o) {
+    const std::string path = o.get("vcd");
+    if (path.empty()) throw std::runtime_error("locked needs --vcd FILE");
+    const int ratio = int(o.number("ratio", 15));
+    if (ratio < 10 || ratio > 15) throw std::runtime_error("ratios are 10 to 15");
+    const long cycles = long(o.number("cycles", 200));
+    if (cycles < 1) throw std::runtime_error("--cycles must be positive");
+    Loop loop(fit, uint32_t(o.number("seed", 1)) + uint32_t(ratio), true);
+    ColdStart c = cold_start(loop, ratio, 5000);
+    if (c.lock_cycle < 0) {
+        std::printf("N %d: no lock within 100 us, state %s\n", ratio, kStateNames[loop.state()]);
+        return 1;
+    }
+    for (long i = 0; i < long(o.number("settle", 200)); i++) loop.step();
+    const double from = loop.ref_time(loop.cycle()) - kRefPeriod / 2;
+    loop.open_vcd(path);
+    long unlocked = 0;
+    for (long i = 0; i < cycles; i++) {
+        loop.step();
+        unlocked += !loop.lock();
+    }
+    const double to = loop.ref_time(loop.cycle()) - kRefPeriod / 2;
+    loop.close_vcd();
+    std::printf("N %d: lock %.2f us, %ld locked cycles from %.0f to %.0f ps in %s (timescale 1 ps, ckr %.0f MHz, "
+                "DCO %.1f MHz); cycles without lock %ld\n",
+                ratio, c.lock_us(), cycles, from * 1e12, to * 1e12, path.c_str(), kRefHz / 1e6,
+                loop.dco_frequency() / 1e6, unlocked);
+    return unlocked ? 1 : 0;
+}
+
 // COLD START REPORT
 int cold(const Fit& fit, const Options& o) {
     int status = 0;
@@ -437,7 +469,13 @@ StepRun step_run(const Fit& fit, const Options& o, double threshold_shift) {
         }
     }
     if (!std::isfinite(best)) throw std::runtime_error("no band holds 750 MHz");
-    r.fine = loop.fine_register(r.band, target) + int(std::lround(o.number("preset-shift", 0) * 256));
+    if (!o.get("band").empty()) r.band = int(o.number("band", 0));
+    if (r.band < 0 || r.band >= fit.bands()) throw std::runtime_error("--band is outside the fitted bands");
+
+    // The bench's own preset (review N3) when given, else the model's code for 750 MHz
+    int preset = o.get("fine-code").empty() ? loop.fine_register(r.band, target) : int(o.number("fine-code", 0));
+    r.fine = preset + int(std::lround(o.number("preset-shift", 0) * 256));
+    if (r.fine <= 0 || r.fine >= (64 << 8)) throw std::runtime_error("the preset fine code is outside the fine range");
     r.gain = int(o.number("gain", 32));
     const int wait = 10;
     loop.write(0, ctrl_word(true, true, true, false, ratio, wait));
@@ -495,16 +533,18 @@ int agreement(const Fit& fit, const Options& o) {
 
 void usage() {
     std::fprintf(stderr,
-                 "usage: zintap_model MODE --fit FIT.json [options]\n"
+                 "usage: zintap_model MODE --fit FIT.json|ideal [options]\n"
                  "  signoff [--ratio 10-15] [--noise noise.json] [--psd table.txt] [--seed S]\n"
                  "  cold    [--ratio 10-15] [--scale X] [--limit CYCLES] [--seed S]\n"
                  "  step    [--late-ps 50] [--cycles 30] [--preset-shift LSB] [--gain G32]\n"
+                 "          [--band B --fine-code FINE]   (the loop bench's preset, FINE with 8 fraction bits)\n"
                  "          [--threshold I --threshold-shift-ps PS]\n"
                  "  agreement [--threshold 3] [--threshold-shift-ps 1]   (R6)\n"
                  "  cold --target-code 16|48 --ratio 10|15                (R2)\n"
                  "  histogram [--ratio 10-15] [--cycles 5000]             (R3)\n"
                  "  search  [--ratio 10-15]                               (R7)\n"
-                 "  ramp    [--drift-pct X] [--ramp-us 1000]              (S1)\n");
+                 "  ramp    [--drift-pct X] [--ramp-us 1000]              (S1)\n"
+                 "  locked  --vcd FILE [--ratio 15] [--cycles 200] [--settle 200]   (logic activity)\n");
 }
 
 }  // namespace
@@ -528,7 +568,7 @@ int main(int argc, char** argv) {
     int status = 0;
     try {
         if (o.get("fit").empty()) throw std::runtime_error("--fit is required");
-        Fit fit = Fit::load(o.get("fit"));
+        Fit fit = o.get("fit") == "ideal" ? Fit::ideal(ZINTAP_TRK_BITS) : Fit::load(o.get("fit"));
         if (mode == "signoff") status = signoff(fit, o);
         else if (mode == "cold") status = cold(fit, o);
         else if (mode == "step") status = phase_step(fit, o);
@@ -536,6 +576,7 @@ int main(int argc, char** argv) {
         else if (mode == "histogram") status = histogram(fit, o);
         else if (mode == "search") status = search(fit, o);
         else if (mode == "ramp") status = ramp(fit, o);
+        else if (mode == "locked") status = locked(fit, o);
         else {
             usage();
             return 2;

@@ -6,6 +6,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <functional>
 #include <stdexcept>
@@ -41,8 +42,8 @@ Fit synthetic_fit() {
         for (double c : f.fine_codes) row.push_back(600e6 + b * 40e6 + c * 1.5e6);
         f.bands_hz.push_back(row);
     }
-    f.trk_lsb = 0.125;
     f.trk_bits = ZINTAP_TRK_BITS;
+    f.trk_lsb = 1.0 / (1 << ZINTAP_TRK_BITS);
     f.settle_tau = 0;
     f.divider_delay = 200e-12;
     for (int i = 0; i < 8; i++) f.thresholds[size_t(i)] = (i - 3.5) * 12e-12;
@@ -196,6 +197,40 @@ void jitter_tests(const std::string& cases) {
 
 }  // namespace
 
+// VCD OF THE LOGIC
+// Each reference period dumps the falling and rising ckr, so 20 periods give
+// at least 40 time stamps in rising order; an untraced loop refuses a VCD.
+void vcd_tests() {
+    Fit f = synthetic_fit();
+    const std::string path = "build/model/model_tests.vcd";
+    std::remove(path.c_str());
+    try {
+        Loop loop(f, 3, true);
+        for (int i = 0; i < 5; i++) loop.step();
+        loop.open_vcd(path);
+        for (int i = 0; i < 20; i++) loop.step();
+    } catch (const std::exception& e) {
+        expect(false, "vcd.written", e.what());
+    }
+    std::ifstream in(path);
+    std::string line;
+    bool header = false, ordered = true;
+    long stamps = 0, last = -1;
+    while (std::getline(in, line)) {
+        header |= line.rfind("$enddefinitions", 0) == 0;
+        if (!line.empty() && line[0] == '#') {
+            long t = std::atol(line.c_str() + 1);
+            ordered &= t > last;
+            last = t;
+            stamps++;
+        }
+    }
+    expect(header && ordered && stamps >= 40, "vcd.locked_periods", std::to_string(stamps) + " stamps");
+
+    Loop plain(f, 3);
+    expect(throws([&] { plain.open_vcd(path); }), "vcd.untraced_loop_refuses");
+}
+
 int main(int argc, char** argv) {
     std::string cases = argc > 1 ? argv[1] : "tests/cases/model";
     dco_tests();
@@ -203,6 +238,7 @@ int main(int argc, char** argv) {
     linear_tests();
     input_tests(cases);
     jitter_tests(cases);
+    vcd_tests();
     std::printf("%d failed\n", failures);
     return failures ? 1 : 0;
 }

@@ -49,15 +49,15 @@ The tri-state PFD is set by a reference edge (up) or a feedback edge (dn), and t
 
 | Parameter | Symbol | Source deck (`bench/model/fit.sh`) |
 |---|---|---|
-| band law | F_b | every band at fine 0 and 63, and the band nearest 750 MHz at fine 0, 16, 32, 48 and 63; other bands take that band's curvature as a share of their own span |
-| tracking step | ρ | the band nearest 750 MHz at trk 0 and at the top tracking code |
-| DAC settling | τ, κ | an 8 LSB fine step at that band after 40 ns on the old code: τ from the decay after the extreme, κ so that the excess phase over the whole response is the measured one; the size of the step comes from the five operating-point codes |
-| drift | - | the 750 MHz code at the temperature extremes other than the corner's, as a ratio to the corner's frequency (for the temperature ramp) |
+| band law | F_b | bands 0, 5, 10 and 15 at fine 0 and 63, with the bands between from a cubic in the band code, and the band nearest 750 MHz at fine 0, 16, 32, 48 and 63; other bands take that band's curvature as a share of their own span |
+| tracking step | ρ | the band nearest 750 MHz at the operating code with tracking 0, at the top tracking code and at the next fine code, so that ρ is taken against the fine LSB where a carry happens |
+| DAC settling | τ, κ | an 8 LSB fine step at that band after 30 ns on the operating code, read for 25 ns: τ from the decay after the extreme, κ so that the excess phase over the whole response is the measured one; the size of the step comes from the five fine codes |
+| drift | - | the operating code at the temperature extremes other than the corner's, as a ratio to the same code at the corner's temperature (for the temperature ramp, `make fit` only) |
 | divider delay | t_div | the same run, each feedback edge less the DCO edge before it, N = 15 |
-| TDC thresholds | θ_0..θ_7 | the TDC bench's own threshold search |
-| arbiter offset | θ_arb | bisection of the feedback delay at which the retimed lead changes |
+| TDC thresholds | θ_0..θ_7 | bisection of the feedback delay to 0.5 ps, with the TDC bench's drivers and loads and ckr 1.2 ns after the reference |
+| arbiter offset | θ_arb | bisection of the feedback delay at which the retimed lead changes, ckr 2 ns after the pair |
 
-Each DCO point starts from its own operating point with the ring kicked, because a code step settles over tens of ns and a sweep through the codes in one transient would read unsettled frequencies. The DCO is loaded by the divider and the output buffer into 0.5 pF, as in the loop. The fit is written to `build/fit/<corner>.json` and is never committed. Under signoff the model bench makes its own fit in its run folder.
+Each DCO point starts from its own operating point with the ring kicked and is read from 10 to 20 ns. The ring's frequency still creeps by 1 to 2% over that time after a start, but points a fine LSB apart creep alike, so the tracking step from their differences is sound, while the band law reads a little low. A sweep through the codes in one transient reads the steps unsettled (`notes/model-fit-cpu.md`). The DCO is loaded by the divider and the output buffer into 0.5 pF, as in the loop. The decks carry shunts of 1 TΩ on every node (`rshunt`), without which the operating point fails to converge at ff at some codes. In the TDC and arbiter searches ckr has a source of its own soon after the edges, so that a query ends within 3 ns rather than after the 10 ns half period. The fit is written to `build/fit/<corner>.json` and is never committed. Under signoff the model bench makes its own fit in its run folder, without the drift points, in 420 to 550 s of CPU a corner with the machine loaded (`notes/model-fit-cpu.md`).
 
 ## Linear transfer
 
@@ -100,6 +100,20 @@ H is the linear transfer with the converged g at N = 15. The time error at the f
 | `bash model/build.sh` | `build/model/zintap_model` and `build/model/model_tests` |
 | `build/model/model_tests` | the model's own tests |
 | `zintap_model cold --fit F [--ratio 10-15] [--scale X]` | cold start, time in each state |
-| `zintap_model step --fit F [--late-ps 50] [--cycles 30]` | phase step for the loop bench's comparison |
+| `zintap_model step --fit F [--late-ps 50] [--cycles 30] [--band B --fine-code FINE --gain G]` | phase step for the loop bench's comparison, from the bench's own preset when given |
+| `zintap_model locked --fit F --vcd FILE [--ratio 15] [--cycles 200]` | the logic's signals over locked cycles, for the logic's power |
+| `bash bench/loop/agreement.sh RUN_DIR` | `model_error_pct` of a loop bench run |
+
+`--fit ideal` takes a built-in straight DCO law (400 MHz at band 0, 40 MHz a band, 1.5 MHz a fine LSB), an exact tracking step of the logic's width, 12 ps TDC steps and no DAC settling, so that runs which need only the logic's behaviour do without a fit.
 
 The step mode starts as the transistor loop bench does: N = 15, start in tracking with BAND and FINE (with its fraction) for 750 MHz from the model's own band law, GAIN 1.0 (32) and a lock count of 16. At the first feedback edge after the release the reference is moved so that its next edge comes the step before the following feedback edge. Each line gives the cycle from that edge on, the error t_fb - t_ref in ps and the TDC count of that edge.
+
+## Agreement with the transistor loop
+
+`bench/loop/agreement.sh` compares a loop bench run with the model's step from the same preset. It reads the bench's per-cycle phase error (`loop.txt.cycles.csv`) and its preset (`preset.env`: BAND, FINE_CODE, GAIN, TDC_STEP_PS, FINE_STEP_HZ, RATIO, LATE), and builds a fit from what the bench measured rather than rerunning the block decks:
+- a straight fine law at the preset band with the bench's own fine slope, through the DCO frequency that the bench timed at the held preset codes (`loop.meta`), or through the target when it was not timed;
+- an exact tracking step, since the bench's preset is placed by its own timing of the tracking DAC;
+- the TDC thresholds of the bench's search when its run folder holds them (`thresholds.txt`), else eight equal steps of TDC_STEP_PS;
+- no DAC settling, a divider delay of 250 ps and no arbiter offset, or these and the thresholds from a full fit of the same corner when `FIT_JSON` names one.
+
+The model then runs `step` with the bench's BAND, FINE_CODE and GAIN (review N3), 30 cycles from the step. Each error is averaged over the 8 cycles ending at each cycle from 7 to 29, and `model_error_pct` is the peak difference of the two averages as a share of the step. Both series and their averages go to `agreement.txt` in the run folder. A missing or unparsed input, a ratio other than 15, fewer than 30 cycles or a failed model run fails the script.

@@ -152,6 +152,9 @@ short (a wider `xfilt_sw`, a larger `xkick_c`) or less gate capacitance on `iref
 l = 1.5 at their old m instead of l = 6 at m four times) are the next steps, and neither has been
 run.
 
+A second attempt, with the gate line held at vss while disabled and a wider bypass, is in the
+note on the filtered reference with a fast start.
+
 ## Temperature slope
 
 The lvt starve path lowers the cold end. On the ring with 12 um pfets and 6 um nfets it moved the

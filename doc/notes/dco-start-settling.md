@@ -16,3 +16,5 @@ The spread is ±0.015% (±0.08 fine LSB), about the resolution of a run with 80 
 The tracking reference is now the slowest node. Its diode (sixteen fine units, about 1.3 pF with the tracking cells) is pulled down from vdd by two fine units, about 0.8 uA, so `iref_trk` is still 3 mV (8% of the tracking current) off at 0.8 us and settles at about 1.0 us. At tracking code 0 this does not move the frequency. At code 7 the tracking current reaches 7/8 of a fine LSB only at the end of the 1 us wait, so a larger reference current or a start-up pull-down on `iref_trk` is the next step if the acquisition uses the tracking bits within the first microsecond.
 
 Seen in a 2 us transient of zintap_bias and zintap_dco with the DCO bench's loads (schematic, 80 ps steps).
+
+The tracking reference has since been replaced by sixteen slices of one fine unit on the cells' own gate line (see the note on the tracking carry), so this slow node no longer exists.

@@ -4,23 +4,44 @@ The first loop bench took 18 minutes of one core for its preset search (three to
 
 ## What the bench does now
 
-- One DCO transient gives the preset. Its control block sets the codes through DC sources behind the kit buffers, times each segment with `meas`, and chooses the next codes itself: a band scan at fine 32, the fine slope from fine 16 to 48, then pairs of adjacent codes, each over 100 periods, until the target lies between them.
+- One DCO transient gives the preset. Its control block sets the codes through DC sources behind the kit buffers, times each segment with `meas`, and chooses the next codes itself: a band scan at fine 32, the fine slope from fine 16 to 48, then the low fine code at tracking 0 and at the top tracking code, each over 100 periods (see the note on the preset's tracking step).
 - One step limit, 26.7 ps (50 points a 750 MHz cycle), for the preset and the whole loop, set once in `bench/loop/run.sh` (`TMAX`).
-- The loop runs once, stops at the first feedback edge after the release, moves the reference and resumes (unchanged).
+- Both decks run with the same step control. Any XSPICE device makes ngspice lower `trtol` from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every loop log), so the loop deck ran with a tighter truncation-error control than the preset deck. Both decks now set `xtrtol=7` before the transient.
+- The bus and reset inputs of the logic are driven through 1 kΩ and 5 fF instead of kit buffers. They reach only the logic's bridges, and the 14 buffers cost device evaluations over the whole run.
+- Only the probed nodes are saved, which cuts the loop deck's memory from 1.6 GB to about 1.0 GB.
+- The prologue before the release is 80 ns shorter: the first write comes in cycle 3, one ckr edge after the logic's reset synchroniser lets go, the codes are held for 4 idle cycles with 30 ns of settling before the timing, and the divider is released 2 cycles after tracking starts.
+- The loop runs once, stops at the first feedback edge after the release, moves the reference after its source has fallen and resumes.
 - The preset gain comes from the TDC bench's threshold search at the corner, which costs one to two minutes.
 - The bench prints `cpu_s`, the CPU of its own script and of every process it waited for, and `wall_s`.
 
-Measured with other runs on the machine (load average 8 to 9 on 8 cores):
+## Measurements
 
-| run | preset | loop and the rest | cpu_s |
+Each pair below ran at the same time on the same host, so the two figures compare even where the host's load stretches both. The first 200 ns of the tt loop deck (schematic), before the changes above:
+
+| deck | user CPU | accepted steps | rejected steps | Newton iterations |
+|---|---|---|---|---|
+| as it was (trtol forced to 1) | 521 s | 9852 | 2591 | 49619 |
+| `set xtrtol=7` | 365 s | 7705 | 28 | 33752 |
+
+With `xtrtol=7` the steps sit at the 26.7 ps limit (7490 steps would be the minimum in 200 ns), so the step count cannot fall further at this limit. About 75% of the time goes into device evaluation, at 4.4 Newton iterations a step.
+
+| change, 200 ns of the tt loop deck with `xtrtol=7` | matrix load time |
+|---|---|
+| kit buffers on the bus, only probes saved | 454 s |
+| bus through 1 kΩ, only probes saved | 423 s |
+
+We also tried `.options bypass=1`, which skips a device's evaluation while its terminal voltages move less than the Newton tolerance. It cut 20% of the CPU (259 s against 326 s for the same 200 ns) but moved the DCO by 1.0%: band 5, fine 33, tracking 4 read 749.64 MHz without bypass and 742.00 MHz with it (DCO deck of `bench/loop/deck.py dco`, tt, 30 to 110 ns). The bench does not use it.
+
+Whole bench:
+
+| run | preset and TDC search | loop deck | cpu_s |
 |---|---|---|---|
-| stand-in loop at tt, old bench (13.3 ps, four DCO runs) | | | 949 (time) |
-| stand-in loop at tt, this bench | 1 min | 12 min | 830 |
-| transistors at tt (steering DAC), preset 840 ns in one pair | 14 min | over 55 min, not finished | |
-| transistors at ss (steering DAC), preset 1.56 us in three pairs | 28 min | not finished | |
+| transistors at tt, before these changes (CI, host otherwise idle) | about 15 min | about 95 min | |
+| transistors at tt, `RUN_TAG=x2` (load 9 to 15) | about 13 min, 660 ns of DCO | about 44 min | 3452 |
+| transistors at tt, four tracking bits, `RUN_TAG=x3` (load 9 to 15) | about 12 min, 580 ns of DCO | about 43 min | 3363 |
+
+The x2 run had the bus buffers removed, the save list and the shorter prologue, with the DCO of three tracking bits. It still misses the 30 minutes a corner by about half. Its loop deck spent about 1.8 s of CPU for each nanosecond on a loaded host, and 1.47 us must be simulated from the start to the end of the 50 cycles. The preset segments have since been shortened from 660 ns to 580 ns of DCO (band scan 30 ns a band, slope 45 ns a code, 20 ns settling before each 100-period timing, which is ten time constants of the steering DAC). What remains is set by the circuit's size and the step limit: with the steps at the limit and 4.4 Newton iterations a step, the loop deck cannot go below about 55,000 steps.
 
 The step limit of 50 points a cycle holds only if a rerun of the locked window at 200 points a cycle moves the TIE by less than 5 ps. That rerun needs a locked transistor run and has not been made yet, so the figure `tie_schematic_pp_ps` is taken at 50 points a cycle without that check. If the rerun moves the TIE by 5 ps or more, `TMAX` becomes 13.3 ps.
 
-The DCO deck is the larger share of the preset: on this host a nanosecond of the transistor DCO with its loads costs about one second at 26.7 ps. The next cuts are a shorter band scan (two bands and the slope segments), and driving the bus inputs of the logic without kit buffers, which the verification plan does not ask for.
-
-Runs: `CORNER=tt RUN_TAG=behavioural BEHAVIOURAL="..." bash bench/loop/run.sh` (stand-ins), `CORNER=tt RUN_TAG=b1 bash bench/loop/run.sh` and `CORNER=ss RUN_TAG=b2 bash bench/loop/run.sh`.
+Runs: the 200 ns comparisons are copies of the tt loop deck stopped at 200 ns, with `rusage all`, and the DCO decks of `bench/loop/deck.py dco` with segments `5:33:4:100e-9,5:34:0:100e-9`. Whole benches: `CORNER=tt RUN_TAG=x2 bash bench/loop/run.sh`.

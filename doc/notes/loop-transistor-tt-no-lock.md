@@ -16,3 +16,5 @@ Not found yet: what moves the DCO away from its preset code once the loop runs. 
 Run for the check: the loop bench's DCO deck (`bench/loop/deck.py dco`) at tt with segments `7:30:4:200e-9` then ten pairs `7:30:5:20e-9,7:30:4:20e-9`, frequencies from `zmeas period`.
 
 Runs that showed it: `CORNER=tt bash bench/loop/run.sh`, and the same with `CORNER=ss` and `CORNER=ff`.
+
+With the steering DAC, the preset of the tracking step and the bench's run-time changes, the tt deck with the DCO of three tracking bits locks at cycle 16 (`CORNER=tt RUN_TAG=x2 bash bench/loop/run.sh`), with the held preset codes 0.0051% slow. The note on the TDC offset explains why that run moves little after the step.

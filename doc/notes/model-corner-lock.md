@@ -45,3 +45,27 @@ At tt and ss every ratio agrees with the linear transfer within the stated toler
 At ff, R3 holds: over 5000 locked cycles the TDC count stays at 3 to 5 (N = 10: 361, 4241, 398; N = 15: 144, 4698, 158) with no loss of lock, and the ramp from -40 C to 125 C (drift -3.5% at fixed code) holds lock at every ratio. At ss the temperature ramp from -40 C to 125 C over 1 ms (S1, drift 4.3% at fixed code) holds lock at five ratios. At N = 14 the search at -40 C leaves the code at 16.8, and the ramp takes it to the rail (fine_rail, loss of lock).
 
 Runs: `CORNER=tt RUN_TAG=fast FIT_TMAX=33p bash bench/model/fit.sh` (step limit 33 ps), `make fit CORNER=ss`, `make fit CORNER=ff`, then `build/model/zintap_model signoff --fit F`, `ramp --fit F` and `histogram --fit F --ratio 10` (and 15).
+
+## Third attempt: four tracking bits
+
+The DCO then took a fourth tracking bit of 1/16 fine LSB, with one fine unit split into sixteen slices (review N1). These figures come from the model on fits of the schematic blocks made by the present `bench/model/fit.sh` (tracking step against the local fine LSB, `model-fit-tracking-step.md`), with the logic of the working tree at 21:35 UTC. The ss fit took its TDC thresholds before the TDC changed at 21:41 UTC (-78 to +34 ps, where the TDC bench now gives -93 to -8 ps), and tt and ff after it.
+
+| corner | tracking step | code step: kick κ, τ | bandwidth | peaking | worst cold lock |
+|---|---|---|---|---|---|
+| tt | 0.0632 LSB | -1.31, 4.0 ns | 1.07 to 1.33 MHz | 1.17 dB | 18.4 us (N = 15) |
+| ss | 0.0628 LSB | -1.28, 3.0 ns | 0.94 to 1.17 MHz | 1.40 dB | 20.2 us (N = 13: acquire 6.1, calibrate 8.8 us) |
+| ff | 0.0598 LSB | -1.20, 3.75 ns | 1.17 to 1.36 MHz | 1.25 dB | 18.4 us (N = 10) |
+
+Every ratio agrees with the linear transfer at all three corners, N = 14 at ff included, so the model bench's own check passes. At ss the worst cold start misses the specification's 20 us by 0.2 us.
+
+Over twelve seeds at each corner (72 cold starts and sweeps a corner):
+
+| corner | gK | bandwidth | peaking | cold lock | starts over 20 us | disagreeing sweeps |
+|---|---|---|---|---|---|---|
+| tt | 1.32 to 1.69 | 1.00 to 1.37 MHz | 1.25 dB at most | 11.9 to 20.3 us | 1 | 0 |
+| ss | 1.33 to 1.67 | 0.94 to 1.25 MHz | 1.45 dB at most | 8.5 to 20.3 us | 4 (N = 13) | 0 |
+| ff | 1.40 to 1.96 | 0.95 to 1.54 MHz | 1.28 dB at most | 10.4 to 22.2 us | 6 | 0 |
+
+The spread of gK (review N6) is still about 25% at ff, and the cold start runs past 20 us at ss and ff for some seeds, in acquisition and calibration. These belong to the logic.
+
+Runs: `CORNER=c RUN_TAG=t6 NOISE=0 bash bench/model/run.sh` at tt and `RUN_TAG=t5` at ff; at ss the detail stage of `bench/model/fit.sh` rerun on the folder of `RUN_TAG=t4` with its bands, thresholds and arbiter offset; then `build/model/zintap_model signoff --fit F --seed S` for S = 1 to 12.

@@ -18,3 +18,18 @@ For R7 the DCO starts at eight phases (0 to 7/8 of a cycle) and the PFD in up or
 With the earlier DCO of switched DAC cells and the logic of 15:36, the same runs gave: R7 at N = 15 missed 52 of 160 (band 8 taken for targets above the centre of band 7, leaving the target below its fine range), R6 4.1%, and R2 at ss and ff 14.0 to 23.0 us with one lms_fail at ff.
 
 R3 at ff and S1 at ss and ff, on the fits of the same DCO, are in `model-corner-lock.md`: R3 holds at ff, S1 holds at every ratio at ff and at five of six at ss (N = 14 rails). Still to run: R2, R5 and R6 at ss and ff.
+
+## R5 and N3 with four tracking bits
+
+On fresh fits of the schematic blocks with the DCO of four tracking bits and the TDC of 21:41 UTC, the 50 ps step run (`step --fit F --gain G --preset-shift S --cycles 50`) gave the first locked cycle below. G is the loop bench's preset gain, 32·1.5/K with K from the fit's fine slope and mean TDC step, or GAIN 1.0 (32) as before.
+
+| corner | gain | -0.25 | -0.1 | -0.05 | 0 | +0.05 | +0.1 | +0.25 LSB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | none | none | none | none | 36 | none | none |
+| tt | 32 | none | none | 27 | 25 | 31 | none | none |
+| ff | 6 | none | none | none | none | none | none | none |
+| ff | 32 | none | 37 | 35 | 37 | 37 | 48 | none |
+
+The TDC's thresholds now lie at -71.6 to -6.3 ps at tt and -53.3 to -0.6 ps at ff, so the loop settles with its feedback edge 30 to 40 ps early, and the step of 50 ps late overflows the TDC for several cycles. With the bench's gain the integrator then needs longer than 50 cycles. The TDC bench's own search gives the same thresholds within 2 ps (`build/run/tdc/tt_sch_layout`, 22:12 UTC). These are the thresholds of the netlist that the benches build outside signoff. Under signoff the model bench's own search at ff gave -30.0 to +35.4 ps (22:53 UTC), so the TDC netlist that signoff supplies differs, and the table above holds for the former only.
+
+Runs: `CORNER=tt RUN_TAG=t6 NOISE=0 bash bench/model/run.sh` and `CORNER=ff RUN_TAG=t5 NOISE=0 bash bench/model/run.sh` for the fits, then the step runs above.

@@ -12,3 +12,40 @@ A threshold search makes about 66 queries, each a transient of one reference cyc
 | `CORNER=ff bash bench/tdc/mc.sh`, 20 seeds | 116 s mean | about 9 |
 
 The fast corner takes about 10% more time steps than tt, and the same work costs up to 1.6 times more CPU on a busy host, so the ff mismatch set went over the 90 s a run that the signoff plan allows. Two steps already taken cut a query by about a third: the kit retiming flops and slave latches were replaced by flops of shared-clock transmission gates (from about 550 to 390 devices in the deck), and the deck uses KLU. The limit is still missed at ff on a loaded host. The next cuts would be reading the first full-cycle transient as a query and a looser `trtol` once its error is checked against the 10 ps reference search.
+
+## Extraction: shorter queries
+
+On the capacitance-only extraction a threshold search costs about 4.5 min of CPU, and the mismatch sets of three corners need more than 60 searches, which is far over the CI budget. The aim was a search at least three times cheaper with every threshold within 0.2 ps of the existing bench and the same missing-code verdicts. That aim is missed. The bench now takes 11% fewer Newton iterations a query, and the nominal search took 262 s of CPU against 339 s, though part of that gap is the changing host load.
+
+We counted the cost of a single query at tt with `rusage all` (fb 1 ps early at the source, which is close to the path 3 threshold). Most of the work lies in the sampling edge between 0.3 and 1.5 ns, about half of the accepted points, and the retiming edge takes another quarter.
+
+| query | Newton iterations | accepted points |
+|---|---|---|
+| existing bench, read at 12 ns | 1192 | 273 |
+| ref pulse of 1.9 ns, read at 4 ns | 1061 | 230 |
+| separate ckr driver, ckr near 3.3 ns, read at 4.4 ns | 962 | 213 |
+| as above, `trtol=1 reltol=1e-3` | 706 | 153 |
+| as above, `trtol=7 reltol=3e-4` | 564 | 123 |
+| as above, default tolerances | 430 | 98 |
+
+Full searches were run with `bash bench/tdc/run.sh` and `SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER=tt`, `SIGNOFF_VDD=1.8` and `SIGNOFF_TEMP=27` set by hand to the header and extracted netlist of the nominal and first mismatch sample of `signoff sim signoff/zintap.toml tdc --corner tt`. The host load was between 5 and 10 and the runs were at `nice -n 5`. The references are the thresholds of that signoff run.
+
+| change | sample | CPU | queries | thresholds against the existing bench |
+|---|---|---|---|---|
+| none (existing bench) | nominal | 339 s | 66 | identical |
+| `trtol=7`, separate ckr driver, first bracket +-64 ps | nominal | 150 s | 68 | path 2 at -21.05 against -18.52 ps |
+| default tolerances, same | nominal | 111 s | 70 | path 2 at -21.99 against -18.52 ps |
+| separate ckr driver, first bracket +-64 ps | nominal | 239 s | 69 | +0.5 to +1.1 ps on every path |
+| separate ckr driver, ckr near 2.3 ns | sample 1 | 219 s | 66 | a different sample (port skew -4.10 against +3.78 ps) |
+| ref pulse of 1.9 ns, read at 3.9 ns | nominal | 262 s | 66 | paths 5 and 7 +0.10 ps, the others identical |
+| ref pulse of 1.9 ns, read at 3.9 ns | sample 1 | 273 s | 65 | path 0 +0.09 ps, path 7 +0.10 ps, the others identical |
+
+The bench now shortens the ref pulse of every query to 1.9 ns, so ckr rises at 2.86 ns (tt, extraction) and q is read at 3.9 ns, 1.04 ns after the retiming edge against 1.13 ns before. The TDC sees the same ref rise, ckr fall and fb rise as before, and the delay-line reset that follows the early ref fall happens while fb is high and the sampling latches hold. Both runs kept zero missing codes (step 12.10 against 12.08 ps nominal, 10.97 against 10.97 ps for sample 1), and the supply power and port skew are unchanged because the full-cycle run is untouched.
+
+The other changes were dropped for these reasons:
+
+- Looser tolerances move thresholds by up to 3.5 ps, as on the schematic (see the note on the time step).
+- With a separate driver for ckr the thresholds shift by up to 1.1 ps, probably because the ckr fall moves against the sampling edge. The added kit devices also gave a different mismatch sample under the same seed, which suggests that the mismatch draws follow the devices of the deck. The bench must therefore keep its device list unchanged.
+- A first bracket of +-64 ps that widens at its edge took 68 to 70 queries against 66, probably because the bisection points no longer fall where several paths share them.
+
+The search is close to its lower bound in queries. Once the paths are apart, every query halves the bracket of one path, so 0.1 ps from a 12 ps spacing needs about 7 queries a path. A threefold cut therefore needs a different search, for example interpolating a continuous quantity such as the sampling-latch node at the fb edge, which was not tried.
