@@ -12,12 +12,12 @@ rm -f "$thresholds" "$supply"
 # SEARCH SETTINGS
 # fb source delay is swept about the ref edge; the search window and resolution are in seconds
 window=200e-12
-resolution=0.1e-12
+resolution=0.2e-12
 max_runs=120
 # queries end the ref pulse after 2 ns, so that ckr retimes q near 2.9 ns
 # instead of 10.9 ns; the drawn retiming flop needs 0.4 ns at tt to pass q on
 query_ref_width=1.9e-9
-query_stop=3.9e-9
+query_stop=5.5e-9
 
 read_q=""
 update=""

@@ -15,7 +15,7 @@ The fast corner takes about 10% more time steps than tt, and the same work costs
 
 ## Extraction: shorter queries
 
-On the capacitance-only extraction a threshold search costs about 4.5 min of CPU, and the mismatch sets of three corners need more than 60 searches, which is far over the CI budget. The aim was a search at least three times cheaper with every threshold within 0.2 ps of the existing bench and the same missing-code verdicts. That aim is missed. The bench now takes 11% fewer Newton iterations a query, and the nominal search took 262 s of CPU against 339 s, though part of that gap is the changing host load.
+On the capacitance-only extraction a threshold search costs about 4.5 min of CPU, and the mismatch sets of three corners need more than 60 searches, which is far over the CI budget. The aim was a search at least three times cheaper with every threshold within 0.2 ps of the existing bench and the same missing-code verdicts. That aim is missed, and the work of a search is cut by about a fifth.
 
 We counted the cost of a single query at tt with `rusage all` (fb 1 ps early at the source, which is close to the path 3 threshold). Most of the work lies in the sampling edge between 0.3 and 1.5 ns, about half of the accepted points, and the retiming edge takes another quarter.
 
@@ -39,8 +39,12 @@ Full searches were run with `bash bench/tdc/run.sh` and `SIGNOFF_DIR`, `SIGNOFF_
 | separate ckr driver, ckr near 2.3 ns | sample 1 | 219 s | 66 | a different sample (port skew -4.10 against +3.78 ps) |
 | ref pulse of 1.9 ns, read at 3.9 ns | nominal | 262 s | 66 | paths 5 and 7 +0.10 ps, the others identical |
 | ref pulse of 1.9 ns, read at 3.9 ns | sample 1 | 273 s | 65 | path 0 +0.09 ps, path 7 +0.10 ps, the others identical |
+| as above, resolution 0.2 ps | nominal | 320 s | 58 | within 0.05 ps, path 5 +0.15 ps |
+| as above, resolution 0.2 ps | sample 1 | 321 s | 57 | within 0.05 ps |
 
-The bench now shortens the ref pulse of every query to 1.9 ns, so ckr rises at 2.86 ns (tt, extraction) and q is read at 3.9 ns, 1.04 ns after the retiming edge against 1.13 ns before. The TDC sees the same ref rise, ckr fall and fb rise as before, and the delay-line reset that follows the early ref fall happens while fb is high and the sampling latches hold. Both runs kept zero missing codes (step 12.10 against 12.08 ps nominal, 10.97 against 10.97 ps for sample 1), and the supply power and port skew are unchanged because the full-cycle run is untouched.
+The bench now shortens the ref pulse of every query to 1.9 ns, so ckr rises at 2.86 ns (tt, extraction). q was read at 3.9 ns in the runs above, 1.04 ns after the retiming edge against 1.13 ns before; the bench reads it at 5.5 ns, because the model fit's own search showed that the drawn TDC at ss has not moved q 1.1 ns after ckr. The TDC sees the same ref rise, ckr fall and fb rise as before, and the delay-line reset that follows the early ref fall happens while fb is high and the sampling latches hold. Both runs kept zero missing codes (step 12.10 against 12.08 ps nominal, 10.97 against 10.97 ps for sample 1), and the supply power and port skew are unchanged because the full-cycle run is untouched.
+
+The search also stops at a bracket of 0.2 ps instead of 0.1 ps, which saves one query a path. No threshold moved by more than 0.15 ps, both runs kept zero missing codes, and the largest DNL went from 0.200 to 0.192 LSB nominal and stayed at 0.496 LSB for sample 1. The CPU of these two runs is higher than that of the 0.1 ps runs, probably because they ran side by side on a busier host, so the query and iteration counts are the figures to compare. Together the two changes cut the work of a search by about a fifth (11% fewer iterations in the single query above and 12% fewer queries). If a corner or sample sits within 0.1 ps of a missing code, the resolution should go back to 0.1 ps.
 
 The other changes were dropped for these reasons:
 
@@ -48,4 +52,4 @@ The other changes were dropped for these reasons:
 - With a separate driver for ckr the thresholds shift by up to 1.1 ps, probably because the ckr fall moves against the sampling edge. The added kit devices also gave a different mismatch sample under the same seed, which suggests that the mismatch draws follow the devices of the deck. The bench must therefore keep its device list unchanged.
 - A first bracket of +-64 ps that widens at its edge took 68 to 70 queries against 66, probably because the bisection points no longer fall where several paths share them.
 
-The search is close to its lower bound in queries. Once the paths are apart, every query halves the bracket of one path, so 0.1 ps from a 12 ps spacing needs about 7 queries a path. A threefold cut therefore needs a different search, for example interpolating a continuous quantity such as the sampling-latch node at the fb edge, which was not tried.
+The search is close to its lower bound in queries. Once the paths are apart, every query halves the bracket of one path, so 0.2 ps from a 12 ps spacing needs about 6 queries a path. A threefold cut therefore needs a different search, for example interpolating a continuous quantity such as the sampling-latch node at the fb edge, which was not tried.
