@@ -233,11 +233,11 @@ made before its ring was resized for drift (L15).
      - The fine code could sit 7 LSB from its rail after the band search, so drift after lock
        railed it.
      - high
-     - A fine span of 2.1 band steps. The fourth tracking bit is due at ff near 500 MHz, where one
-       tracking step moves the edge 12.0 ps against a 9.88 ps TDC step.
-     - ``make dco``: row dco_fine_span (at least 2), 2.111, 2.174 and 2.046 at tt, ss and ff.
-       Model: temperature ramp after lock holds every ratio at ff and five of six at ss (listed).
-       The fourth tracking bit is not yet built (listed).
+     - A fine span of 2.1 band steps, and a fourth tracking bit, since at ff near 500 MHz one
+       tracking step of 1/8 moved the edge 12.0 ps against a 9.88 ps TDC step.
+     - ``make dco``: row dco_fine_span (at least 2) at every corner. Model: temperature ramp after
+       lock holds every ratio at ff and five of six at ss (listed). With four tracking bits one
+       step moves the edge 5.73 ps at ff near 500 MHz (DCO bench, schematic).
    * - L15
      - At fixed codes the DCO drifted -20.2% from -40 to 125 C at ss.
      - high
@@ -341,3 +341,214 @@ open is listed in ``signoff/pending``.
 
 The divider's restart state and the PFD's clearing muxes were worked through step by step against
 the kit cells' pin orders, and no fault was found in them.
+
+Review of the fourth tracking bit, the filtered reference, the drawn TDC and the logic repairs
+----------------------------------------------------------------------------------------------
+
+A reviewer with no part in them read the changes made since the review of the repairs in the DCO, bias, output buffer and TDC netlists, the logic, and the loop, model, TDC and flow benches, together with their notes, the architecture and the design review. Nothing was simulated, so every figure below is either quoted from those notes or estimated by hand where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - In ``zintap_pi_filter`` the overflow run is now four bits and saturates at 15, but the high
+       gear is still entered on ``overflow_run == 7`` (11 before the first lock). The old three-bit
+       counter saturated at 7, so the entry was retried on every overflow after the eighth. Now it is
+       tried once per run. Two cases then hold the loop in the low gear while every sample
+       overflows. The first is a sign reversal (``alternating``) on the eighth overflow, as when the
+       phase is thrown from one end of the range to the other. The second is a loss before the first
+       lock at 12 of 16 whose last run is 8 to 11 long. S_ACQUIRE is entered from S_TRACK without
+       ``filter_load``, so the run is not cleared and is already past 7. The loop then pulls in at
+       the low gear's rate, up to the 511-cycle acquisition time-out.
+     - high
+     - Compare with ``>=`` against the active threshold (or saturate the counter there), and clear
+       ``overflow_run`` when ``lock_run`` changes.
+     - Two logic bench cases, each checking that gear 2 is reached within two samples. In the first,
+       the sign reverses on the eighth overflow while the phase stays beyond the range. In the
+       second, a pre-lock loss comes from four overflows, one sample in range and eight overflows.
+       Then rerun ``release_early_*`` and the 378-start survey.
+   * - P2
+     - The exact carry holds for nominal devices only. This is a hand estimate, not simulated. We
+       take the kit's pfet_01v8 vth0 mismatch slope of 5.86 mV·µm and a gm/I near 10 /V for a fine
+       unit (4 × 1.1/6 µm, 26.4 µm², about 1.5 µA). One unit's current then has an error of about
+       1.1% (1 sigma).
+
+       - The carry from tracking 15 to the next fine code compares ``xtrk`` with ``xfine0``. Its
+         error is about 1.6% of a fine LSB, or 0.25 tracking steps.
+       - The carry from fine 31 to 32 compares ``xfine5`` with ``xfine0`` to ``xfine4``. Its error
+         is about 0.09 fine LSB, or 1.4 tracking steps.
+
+       The 1.5% of ``dco_trk_ratio`` is ±0.015 fine LSB at a carry, which is what the model needs to
+       follow its linear transfer (N1 failed at carries of 0.59 to 0.92 steps). A part whose lock
+       code lies near 31/32, 15/16 or 47/48 can therefore miss bandwidth and peaking while every
+       nominal row passes.
+     - high
+     - Run the DAC deck of the tracking-carry note under the kit's mismatch models, and add a DCO
+       row on the worst carry over the samples. If it misses, build fine4 and fine5 from
+       thermometer-decoded units and place the tracking unit among the fine units in a common
+       centroid. Give the model a carry error drawn from the measured spread.
+     - Twenty mismatch samples of the DAC deck at tt, ss and ff. For each sample, read the steps
+       at fine 15/16, 31/32 and 47/48 and the tracking carry into each. Then run the model bench at
+       N = 10 to 15 with carry errors of ±1.4 tracking steps.
+   * - P3
+     - A disable of three to five ckr cycles holds the DCO off for only 20 to 60 ns, since
+       ``power_left`` keeps ``dco_en`` up for the first two cycles. In that time the minimum
+       ``xkick_up`` recharges ``xkick_c`` (400 µm²) only part way. Meanwhile ``xfilt_pre`` pulls the
+       gate line ``iref_f`` part way towards vss. The line carries about 2,090 µm² of cell gates,
+       12 to 17 pF.
+
+       At the next enable the cells are overdriven, and the bypass hardly conducts because its gate
+       is not a threshold above the line. The line then settles through ``xfilt_r`` alone, in 5 to
+       8 µs. The band search at 1 µs picks a band for a DCO that is still fast, and the loop drifts
+       for several time constants, past the 20 µs cold start. The fast-start note tested only an
+       enable from the fully disabled state.
+     - medium
+     - Give the sequencer a minimum time in RESET with ``dco_en`` low, longer than the recharge of
+       ``kick`` and the discharge of ``iref_f`` at ss (for example 16 ckr cycles). Or size
+       ``xkick_up`` and ``xfilt_pre`` to reset both nodes within one ckr cycle.
+     - Run the start-up deck of the fast-start note with en low for 20, 40, 60 and 320 ns before
+       the enable, at tt, ss and ff. The starve node should be within 0.07 mV of its DC value 1 µs
+       after the enable. Add a logic bench case with enable low for three cycles that checks how
+       long ``dco_en`` stays low.
+   * - P4
+     - Three different TDC queries now give the thresholds, and none of them uses the loop's timing.
+
+       - The TDC bench ends the reference at 1.9 ns, holds fb high, lets ckr follow the reference's
+         fall and reads q at 5.5 ns.
+       - The model fit drives ckr from its own source at 1.5 ns, with a 9.9 ns reference, a
+         ±150 ps window and 0.5 ps resolution.
+       - The loop has a 10 ns reference, the divider's short fb pulse and ckr from the top-level
+         buffer. It also runs at xtrtol 7 with a 26.7 ps step limit, where both searches use
+         trtol 1.
+
+       The loop's code boundaries already sit 10 to 56 ps later than the bench's thresholds (the
+       note on the loop's TDC offset). The fit's thresholds (-17.2 to +70.7 ps) are also about
+       20 ps away from the bench's (-37.3 to +48.1 ps) at tt. Neither offset is explained. The
+       model's lock, bandwidth and agreement rows rest on the fit's thresholds, and the loop places
+       its 50 ps step from the bench's.
+     - high
+     - Make the TDC bench and the fit share one query script. Add a mode that queries inside the
+       loop's timing: a periodic 50 MHz reference, fb from the divider's output stage, ckr from the
+       top-level buffer and the loop deck's step control. Take the fit's thresholds and the origin
+       of the loop's step from that mode, or show that the short query agrees with it within 2 ps.
+     - At tt on the extraction, compare the loop-timing search with the TDC bench's thresholds and
+       with the fit's. Repeat the loop-timing search at xtrtol 7 and at trtol 1.
+   * - P5
+     - The TDC netlist lost its clock and reference wire loads (``cw_rb``, ``cw_fbb``, ``cw_clk``,
+       ``cw_clkb``, ``cw_ckrb``), while the drivers were sized for the drawn loads. Those loads are
+       about 95 fF on clk and clkb, 100 fF on ckrb and 60 fF on the reference spine. The schematic
+       now samples early. Its offsets are -41.3, -51.8 and -28.6 ps at tt, ss and ff, against
+       +0.5, -16.0 and +0.7 ps extracted. Its step is 9.2 ps at tt, against 12.1 ps extracted.
+       Every run outside signoff uses this netlist, including the loop and model runs that the
+       notes quote and the loop's preset gain. Those runs therefore describe a TDC that is not the
+       one drawn.
+     - medium
+     - Put the ``cw_*`` loads back at the extracted values (clk and clkb 95 fF, ckrb 100 fF,
+       rb 60 fF, fbb to match, 10 to 12 fF on each s and d node). The schematic should then
+       reproduce the extracted offset within a few picoseconds.
+     - Run ``bash bench/tdc/run.sh`` at tt, ss and ff on the schematic and on the extraction. The
+       offsets should agree within 5 ps and the steps within 5%.
+   * - P6
+     - ``tdc_missing_codes`` fails on the extraction. Sample 4 of 7 at tt has a missing code (DNL
+       1.53 LSB, path 5 moved by -12.2 ps), and ss and ff were not run. Twenty samples at three
+       corners cost about 5.5 CPU hours against CI's 300 CPU minutes, so the row cannot run in CI
+       either. There are two likely causes. The sampling gates ``xt`` (1/0.15 and 2/0.15 µm) now
+       switch on clock edges slowed by about 95 fF, so their threshold mismatch becomes more time.
+       The strongest drive ``xa0n`` also lost area (16.12 µm from 19.26).
+     - high
+     - Separate the two causes as the mismatch note plans, on the schematic with the new widths and
+       with the loads of P5, under the same seeds. Then give the sampling gates more area or sharper
+       clock edges (an inverter per column at the foot of the tree). Cut the row's cost, for
+       example with the fit's 0.5 ps resolution and its shorter query.
+     - Run ``tdc_missing_codes`` with the same seven seeds at tt on the schematic and on the
+       extraction, then twenty samples at tt, ss and ff.
+   * - P7
+     - No bench and no model sees the DCO start from its enable through the new filter. The loop
+       deck holds bias_en and dco_en high through an or2 from the operating point. The model's DCO
+       has no gate-line term. The start-up table is a hand deck at tt, ss and ff.
+
+       The residual error at 2 µs (up to 0.065 mV, 0.7 fine LSB at ff) decays through acquisition
+       and the LMS calibration, which the specification's cold start (20 µs, shown by the model)
+       leaves out. ``xfilt_en`` and ``xfilt_sw`` are nfets that pass a line near 0.6 to 1.0 V with
+       their body at vss. Their overdrive is least at the cold slow crossing (ss, 1.71 V, -40 °C),
+       which was not run. The start current, with every cell at Vsg = vdd, is not reported either.
+     - medium
+     - Make the start-up deck part of the DCO bench. It should print the starve-node error at 1 µs
+       and 2 µs after enable and the peak supply current, with a row, at the corners and both
+       crossings. Give the model's DCO a start-up drift fitted from it.
+     - Run the DCO bench at tt, ss, ff and both crossings, then the model's cold-start survey with
+       the fitted drift.
+   * - P8
+     - The fit reads the tracking step from two points. Each is started from its operating point
+       and read from 10 to 20 ns, while the frequency creeps about 2.5% (744 to 763 MHz at band 5,
+       tt). That creep is about 80 tracking steps. The fit gives 0.0632 at tt against the DCO
+       bench's 0.0624 (+1.3%). The read window alone moved it by 2% (0.0578 over 10 to 20 ns,
+       0.0589 to 0.0593 over 20 to 50 ns). The model's check needs about 1.5%, so its agreement at
+       a carry can turn on the fit's timing.
+     - medium
+     - Time the tracking span in one transient after the creep, stepping the tracking code 0 to 15
+       at the operating fine code and taking the mean step as the DCO bench does. Fail the fit when
+       its ratio is outside 1/16 by more than 0.5%.
+     - Run the fit at tt, ss and ff with the read window at 20 to 40 ns, and compare with
+       ``dco.trk_ratio`` from the DCO bench.
+   * - P9
+     - Before the first lock the loss fires at 12 of 16 overflows, which a run of 12 in a row also
+       meets. The history counts a sample on the next cycle, so the high gear taken on the twelfth
+       overflow lasts one or two samples before the loss sends the sequencer to S_ACQUIRE. The high
+       gear is therefore no recovery path before the first lock. A phase that needs it, such as a
+       preset error beyond what the low gear pulls in, always costs a loss and a reacquisition. The
+       ``release_early_*`` cases never reach it.
+     - low
+     - Choose one path. Either drop the high-gear wait and let the loss recover, or keep it and give
+       the loss a later threshold before the first lock (14 of 16).
+     - Logic bench case with a preset 80 ps late at ff, logging gear and state at every sample.
+   * - P10
+     - On the extraction ckrb lags ckr by about 250 ps (93 ps in the schematic). The retiming
+       master and slave are pass gates on ckr and ckrb, so after each ckr edge both pass for about
+       250 ps. After the fall of ckr, about 0.9 ns after the reference edge, the pfets of both gates
+       conduct, and at that time h is being updated from the new sample. If h reaches q then, the
+       logic sees that path one cycle early, and different paths can land on different sides (a
+       code bubble). The flow's constraint also still takes q 0.119 to 0.284 ns after ckr, where the
+       drawn block gives about 0.4 ns at tt and more than 1.1 ns at ss.
+     - medium
+     - Derive ckrb from ckr locally in each column, or use a retiming flop on a single clock with
+       a local inverter. Take ``tdc_min`` and ``tdc_max`` from the extraction at ff and ss.
+     - A periodic query on the extraction at ss and ff with the loop's reference and fb timing. It
+       should check that q changes only after the rise of ckr on every path. Then rerun the flow
+       bench's ``detector_hold_slack_ns`` with the new delays.
+   * - P11
+     - The stop detector's clear time is printed (``stop_clear_min_ns``) but judged by no row, and
+       the bench's running copy runs at 750 MHz only. A clear during normal running would drop
+       pulses at clk_out. The margin is 2.83 ns of fastest clear against about 1.07 ns of low time
+       at ff's lowest band (465 MHz), assuming 50% duty from the DCO. The fast crossing at the
+       highest supply was not run. The top-level deck with a reset of the logic, which still drops
+       every enable at once, was not run at eight DCO phases.
+     - low
+     - Add a row with ``stop_clear_min_ns`` at least 2 ns, and a running case at 500 MHz in the
+       bench. Run the top-level deck that N4 asks for.
+     - ``make outbuf`` at ff, highest supply, -40 °C. Then the top-level deck with rst_n pulsed
+       at eight DCO phases, counting clk_out pulses after the restart.
+   * - P12
+     - While the DCO is disabled, ``xoff_p`` holds bias_p at vdd, so ``xbias_nm`` (lvt,
+       128 × 12 µm) sits off with the full supply across it. The disabled supply current at ff and
+       125 °C with lvt devices is neither measured nor printed.
+     - low
+     - Print the disabled current of the DCO. If it matters, add a series switch in the bias_p
+       mirror.
+     - DCO bench with en low at ff, highest supply, 125 °C, reading the supply current.
+   * - P13
+     - ``xfilt_r`` is commented as 400 kΩ, but the kit model gives l × rsheet = 400 × 1112 Ω, about
+       445 kΩ, plus 590 Ω of contacts at tt, with its corner spread on top. The filter corner and
+       the fade timing are argued from the smaller value.
+     - low
+     - State the modelled value and its spread, and check the fade and settling times against the
+       largest time constant.
+     - Start-up deck at ss and ff, reading the resistor from ``.op``.
+
+P13 was checked with an operating point of the resistor alone at tt and 0.5 V: the kit's model gives 399 kΩ, so the comment stands. The other findings are open and listed in ``signoff/pending``.

@@ -29,37 +29,53 @@ devices, and the logic is SystemVerilog co-simulated in ngspice through d_cosim 
 
 Figures at the typical corner (tt, 1.8 V, 27 °C) with ss and ff in parentheses where a row holds
 at every corner. "Schematic" means the transistor netlists in `spice/` with estimated junction
-areas and wire loads, "model" the C++ loop model on fits of those netlists, and "RTL" the logic
-alone. Each figure names the run that made it. Rows that are not met, or whose part is not
-built, are listed in `signoff/pending`.
+areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, which the
+sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
+those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
+the clean-clone CI run of this revision's circuits (`.ci/run`, both sign-off runs); the loop's
+rows come from runs of the loop bench outside sign-off with the schematic TDC, because that CI
+run's loop had not finished when this table was written. Rows that are
+not met, or whose part is not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 396.7 (ss 398.2, ff 463.5) | schematic | `make dco` at each corner |
-| Highest frequency of the highest band | ≥ 750 MHz | 1217.7 (ss 1030.2, ff 1447.9) | schematic | `make dco` at each corner |
-| Least overlap of adjacent bands | ≥ 5% | 53.9 (ss 55.6, ff 52.2) | schematic | `make dco` at each corner |
-| Fine span over the band step | ≥ 2 | 2.111 (ss 2.174, ff 2.046) | schematic | `make dco` at each corner |
-| Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.026 (ss 0.016, ff 0.003) | schematic | `make dco` at each corner |
-| Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.006 (ss 0.002, ff 0.002) | schematic | `make dco` at each corner |
-| Tracking step over fine step | 0.1125 to 0.1375 | 0.1262 (ss 0.1300, ff 0.1318) | schematic | `make dco` at each corner |
-| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.44 (ss -2.03, ff +2.10) | schematic | `make dco` at each corner |
-| Mean TDC step | 7 to 21 ps | 12.19 (ss 15.42, ff 9.88) | schematic | `make tdc` at each corner |
-| Missing TDC codes, 20 mismatch samples | 0 | 0 at tt, ss and ff | schematic | `make tdc MC=1` at each corner |
-| Divider's first period after restart, N = 10 and 15 | N | 10 and 15 at tt, ss and ff | schematic | `make divider` at each corner |
-| Shortest output pulse with en swept across the input edge | ≥ 45% | 49.70 (ss 49.86, ff 49.80) | schematic | `make outbuf` at each corner |
-| Logic bench failures | 0 | 0 of 94 checks | RTL | `make logic` |
-| LMS failure flagged in the case that cannot calibrate | 1 | 1 | RTL | `make logic` |
+| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 394.1 (ss 391.9, ff 465.4) | schematic | signoff bench `dco` |
+| Highest frequency of the highest band | ≥ 750 MHz | 1228.0 (ss 1023.1, ff 1475.5) | schematic | signoff bench `dco` |
+| Least overlap of adjacent bands | ≥ 5% | 53.0 (ss 55.7, ff 53.7) | schematic | signoff bench `dco` |
+| Fine span over the band step | ≥ 2 | 2.062 (ss 2.136, ff 2.108) | schematic | signoff bench `dco` |
+| Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.023 (ss 0.027, ff 0.042) | schematic | signoff bench `dco` |
+| Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.000, ff 0.001) | schematic | signoff bench `dco` |
+| Tracking step over fine step | 1/16 ± 1.5% | 0.0624 (ss 0.0624, ff 0.0623) | schematic | signoff bench `dco` |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.58 (ss +1.99, ff +2.10) | schematic | signoff bench `dco` |
+| DCO supply power at the code nearest 750 MHz | | 2.72 mW (ss 2.25, ff 3.22) | schematic | signoff bench `dco` |
+| Mean TDC step | 7 to 21 ps | 12.08 (ss 15.32, ff 9.29) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
+| Mean TDC step, schematic | | 9.22 (ss 12.05, ff 7.56) | schematic | `CORNER=<corner> bash bench/tdc/run.sh` |
+| Missing TDC codes, 20 mismatch samples | 0 | 1 in 9 of 60 samples (4, 8 and 19 at each corner); 0 in every nominal run | extracted | signoff bench `tdc` |
+| TDC area | | 17,963 µm² (209.8 × 85.6 µm) | extracted | `signoff run signoff/tdc.toml` |
+| Divider's first period after restart, N = 10 and 15 | N | 10 and 15 at tt, ss and ff | schematic | signoff bench `divider` |
+| Shortest output pulse with en swept across the input edge | ≥ 45% | 49.94 (ss 49.60, ff 49.91) | schematic | signoff bench `outbuf` |
+| Output pulses passed after a stopped input, en low | 0 | 0 at tt, ss and ff | schematic | signoff bench `outbuf` |
+| Logic bench failures | 0 | 0 failures, 2 listed cold-start cases over 20 µs, LMS failure flagged, latency 1 cycle | RTL | signoff bench `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL | `make reset-test` |
-| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.01 to 1.26 (ss 1.03 to 1.13; ff 1.12 to 1.42, but the model's linear check fails at N = 14) | model | signoff bench `model` in CI |
-| Peaking over N = 10 to 15 | ≤ 2 dB | 1.09 (ss 1.36, ff 1.27) | model | signoff bench `model` in CI |
-| Cold-start lock, worst ratio | ≤ 20 µs | 14.5 (ss 16.7, ff 17.7) | model | signoff bench `model` in CI |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 69.5, DCO noise ruling it | model | signoff bench `model` in CI |
-| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | not measured: the bench does not finish within its 60-minute limit (about 95 CPU minutes for the deck at tt) | schematic | signoff bench `loop` in CI |
-| Stand-in loop locked (all six blocks behavioural) | 1 | 1, flag at cycle 25, preset 0.0009% from target, TIE 7.9 ps | stand-ins | `make loop-behavioural` |
+| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.12 to 1.59 (ss 1.04 to 1.22, ff 1.13 to 1.35), but the model's linear check fails at tt and ff | model | signoff bench `model` |
+| Peaking over N = 10 to 15 | ≤ 2 dB | 1.05 (ss 1.37, ff 1.07), linear check as above | model | signoff bench `model` |
+| Cold-start lock, worst ratio | ≤ 20 µs | 16.5 (ss 15.4, ff 18.6), linear check as above | model | signoff bench `model` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 19.1, DCO noise ruling it | model | signoff bench `model` |
+| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 0 at tt with the four-bit DCO (RUN_TAG=x3); 1 at cycle 16 with the earlier three-bit DCO (RUN_TAG=x2) | schematic | `CORNER=tt RUN_TAG=x3 bash bench/loop/run.sh` |
+| DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0040 (x3), 0.0051 (x2) | schematic | as above |
+| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 6.34 (x2, locked) | schematic | as above |
+| Model against transistors after the step | ≤ 20% | 210 (x3), 98 (x2) | model and schematic | as above |
+| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW | 4.23 (analog 3.45, logic 0.77), x2 | schematic and synthesised logic | as above |
+| Loop bench CPU a corner | | 3363 s (x3), 3452 s (x2), on a loaded host | | as above |
+| Logic's power at 750 MHz, tt Liberty, activity of the locked model | | 0.73 mW (4665 cells) | RTL, synthesised | signoff bench `loop` (`bench/loop/logic_power.sh`) |
+| Flow violations (setup, hold, slew, capacitance, routing DRC, antenna) | 0 | 98 setup endpoints, the rest 0 | routed layout | signoff bench `flow` |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | -17.007 (fast -1.100) | routed layout | signoff bench `flow` |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.075 | routed layout | signoff bench `flow` |
+| Logic's cells and area after routing | | 6438 cells, 54,195 µm² | routed layout | signoff bench `flow` |
 
-The model's figures come from the model bench's own fit of the schematic at each corner. The flow
-figures and the logic's share of the power come from the OpenROAD flow and OpenSTA, which are
-not built yet.
+The model's figures come from the model bench's own fit of the schematic blocks and the extracted
+TDC at each corner. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every
+row with its run.
 
 ## Plots
 
@@ -72,6 +88,8 @@ The plots in `doc/plots/` are generated and committed with their generators:
 - `loop_lock_tt_standins.png`, phase error, TDC code and fine code per cycle of the stand-in loop
   at tt, from `make loop-behavioural` then
   `bash bench/loop/plot.sh build/run/loop/tt_behavioural doc/plots/loop_lock_tt_standins.png`
+- `tdc_layout.png`, the drawn TDC, from `make tdc-layout-plot` (`tools/plot_layout.py` on the GDS
+  that `make tdc-layout` builds)
 
 `make plots` draws the tuning lines, the transistor loop's lock transient and the phase noise of a corner from its last runs.
 
@@ -82,20 +100,28 @@ lock, with the logic in d_cosim:
 
     make loop              # CORNER=tt by default; ss and ff are the other corners
 
-The tests (measurement code, logic reset test, logic bench, noise estimate and loop model):
+The tests (measurement code, logic reset test, logic bench, noise estimate, loop model and
+datasheet generator):
 
     make test
 
+Other jobs: `make tdc-layout` draws the TDC in Magic under `build/layout/`, `make flow` runs the
+logic through the OpenROAD flow, and `make datasheet` writes `doc/datasheet.md` from the last
+sign-off run's report.
+
 `signoff` is a tool that the project needs. It is installed on the build machines and run by
-`make signoff` or `signoff run signoff/zintap.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. CI (`.ci/run`) builds everything from source, runs `make test`,
-then the whole sign-off run, and prints `signoff/pending`.
+`make signoff` or `signoff run signoff/zintap.toml`, and `signoff run signoff/tdc.toml` for the
+drawn TDC. Only a run whose last line is `SIGNOFF PASS` is signed off. CI (`.ci/run`) builds
+everything from source, draws the TDC, runs `make test`, then both sign-off runs whole, and
+prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and `zintap_top.spice`, which connects them |
+| `layout/` | the Magic script that draws the TDC |
+| `tools/` | the datasheet generator and the layout plot |
 | `rtl/` | the logic, one module a file |
 | `bench/` | testbenches, one folder a bench; `bench/behavioural/` holds stand-ins of the blocks |
 | `meas/` | `zmeas`, the measurement code (C++, tested by ctest) |
@@ -103,3 +129,4 @@ then the whole sign-off run, and prints `signoff/pending`.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, logic, registers, the model's equations, notes on design failures, plots |
 | `tests/cases/` | test inputs written for the project |
+| `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |

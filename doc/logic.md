@@ -30,7 +30,7 @@ The logic closes the loop between the TDC and BB-PFD outputs and the DCO codes, 
 | lock | out | 1 | lock flag |
 | state | out | 3 | sequencer state |
 
-zintap_logic has one parameter, TRK_BITS (3). With 4 the tracking DAC steps 1/16 of a fine LSB and the sigma-delta dithers the fourth bit. zintap_cosim packs the ports for 3 bits as din[26:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead, bus_we, bus_hi, bus_addr[2:0], bus_byte[7:0]} and dout[23:0] = {band, fine, trk, div_p, div_rst, bias_en, dco_en, out_en, lock, state}. Its byte bus stores the high byte when bus_hi = 1 and writes the word when bus_hi = 0.
+zintap_logic has one parameter, TRK_BITS (4), so the tracking DAC steps 1/16 of a fine LSB. zintap_cosim packs the ports as din[26:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead, bus_we, bus_hi, bus_addr[2:0], bus_byte[7:0]} and dout[24:0] = {band, fine, trk[3:0], div_p, div_rst, bias_en, dco_en, out_en, lock, state}. Its byte bus stores the high byte when bus_hi = 1 and writes the word when bus_hi = 0.
 
 ## Loop filter
 
@@ -42,9 +42,9 @@ The loop is designed for g·K = 1.5 TDC codes per fine LSB and cycle, where K is
 
 The acquisition gear (gear 2) raises Kp ×4 and Ki ×16 for errors in range. While the TDC overflows in gear 2, the code moves by fixed amounts whatever g is: a proportional step of 1/8 fine LSB and an integral slew of 1/4 LSB a cycle. A reversal of the step therefore moves the phase by at most 20 ps in a cycle (80 ps a fine LSB at 500 MHz on ff), less than 3.5 TDC steps of 7 ps. Between crossings of zero phase the slew takes the frequency about as far past the target as it started before it, so at each reversal the integral goes halfway back to its value at the start of the swing, and the slew halves. A swing that starts at such a jump starts at its turning point, and its reversal moves the integral a quarter of the way back. A slip of a whole period restarts the swing, because the tri-state PFD then reads the phase as small again. The slew returns to 1/4 LSB whenever the phase crosses half a period outwards (see `notes/logic-acquisition-slips.md`).
 
-A reversal counts at once, except right after a sample with up or dn, where two samples of the new sign are needed: as the phase passes half a period the feedback edge moves past the sampling edge, and for one cycle the retimed code is stale while up and dn have gone. Gear 2 is taken at load from the band search and after 8 overflows in a row. It steps down to gear 1 (Kp ×2, Ki ×4) when the sign reverses twice within 10 cycles, after its fourth reversal, or after 8 samples in range. Gear 1 steps down to gear 0 after 8 samples in range. Samples in range are counted whether or not they are consecutive (see `notes/logic-acquisition-limit-cycle.md`).
+A reversal counts at once, except right after a sample with up or dn, where two samples of the new sign are needed: as the phase passes half a period the feedback edge moves past the sampling edge, and for one cycle the retimed code is stale while up and dn have gone. Gear 2 is taken at load from the band search and after 8 overflows in a row, or 12 in TRACK before the first lock. It steps down to gear 1 (Kp ×2, Ki ×4) when the sign reverses twice within 10 cycles, after its fourth reversal, or after 8 samples in range. Gear 1 steps down to gear 0 after 8 samples in range. Samples in range are counted whether or not they are consecutive (see `notes/logic-acquisition-limit-cycle.md`).
 
-The code's bits 13:8 drive fine, the next TRK_BITS bits drive trk, and a first-order sigma-delta on the remaining bits adds its carry to the {fine, trk} value, saturating at its top. The filter ignores the first two TDC samples after each release of the divider.
+The code's bits 13:8 drive fine, the next TRK_BITS bits drive trk, and a first-order sigma-delta on the remaining bits adds its carry to the {fine, trk} value, saturating at its top. The filter ignores the first two TDC samples after each release of the divider, and the lock detector the first three.
 
 The code is computed from the inputs present at a ckr edge and registered together with the sigma-delta output at that edge. The DAC code therefore changes one ckr cycle after the edge that retimes q, which is 1.5 reference periods after the feedback edge that the TDC sampled. The logic bench measures this latency as 1 cycle.
 
@@ -76,7 +76,7 @@ The edge counter runs on fb and is cleared asynchronously by a ckr register. It 
 
 ## Calibration
 
-The LMS normalises g·K to 1.5. Its first gain comes from the band search: the count difference over 4 bands gives the fine step as a share of the target frequency, taking 31 fine LSB a band, and with a TDC step of 12 ps g = 3.63 / count_step. GAIN scales that estimate (32 = as estimated). After a start in tracking, with no search, the calibration starts from GAIN.
+The LMS normalises g·K to 1.5. Its first gain comes from the band search: the count difference over 4 bands gives the fine step as a share of the target frequency, taking 31 fine LSB a band, and with a TDC step of 12 ps g = 3.63 / count_step. GAIN scales that estimate (32 = as estimated). As acquisition starts, g is set to 1.5 times that estimate, and the calibration starts from there. After a start in tracking, with no search, the calibration starts from GAIN.
 
 An update waits at least 4 cycles and until the error has been 0 for 4 samples in a row, then holds the filter's code and adds a code step of g·85/256 fine LSB for 6 cycles, waits 3 cycles, steps back for 6 cycles and waits 3 more. At the target each step moves the phase by 3 TDC codes, half a code inside the TDC range, so the two moves add up to 6. A larger sum, or an overflow after the first step, moves g down by a factor 1 - 2^-k, and a smaller sum moves it up by 1 + 2^-k. An overflow only at the end of the step back is a drift, and the update is void. The order of the two steps alternates between updates.
 
@@ -84,7 +84,7 @@ k starts at 3. Until the first change of direction it falls by one (to 2) after 
 
 ## Lock detection
 
-Lock is set after LOCK.count consecutive samples within LOCK.window codes of 4, with the LMS converged, and holds until a loss of lock. A loss is 8 overflows among the last 16 samples. It clears lock, and sets the sticky STATUS.lock_lost when lock was set. The lock output falls as soon as the sequencer leaves TRACK.
+Lock is set after LOCK.count consecutive samples within LOCK.window codes of 4, with the LMS converged, and holds until a loss of lock. A loss is 8 overflows among the last 16 samples once lock is set, and 12 in TRACK before it. On a disable out_en falls first, and bias_en and dco_en two ckr cycles later. It clears lock, and sets the sticky STATUS.lock_lost when lock was set. The lock output falls as soon as the sequencer leaves TRACK.
 
 ## Verification
 

@@ -18,7 +18,7 @@ Reset values below are those of the writable fields.
 
 | Bits | Field | Reset | Access | Description |
 |---|---|---|---|---|
-| 0 | enable | 0 | RW | 0 holds the sequencer in RESET with bias, DCO and output off |
+| 0 | enable | 0 | RW | 0 holds the sequencer in RESET with the output off, and bias and DCO off two ckr cycles later |
 | 1 | start | 0 | W, reads 0 | 1 starts the sequence from WAIT (a one-cycle strobe) |
 | 2 | manual | 0 | RW | manual override: BAND and FINE drive the DACs through the sigma-delta, the filter is off |
 | 3 | track_start | 0 | RW | start in tracking from BAND, FINE and GAIN, with the LMS frozen and marked converged |

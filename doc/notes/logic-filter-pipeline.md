@@ -86,3 +86,5 @@ The high gear's step of 1/8 fine LSB a cycle is unchanged, so one cycle's kick s
 ## Status
 
 The single-stage filter stays in place. The two-stage filter with a 15-cycle alternation window meets setup on every filter endpoint after routing at the slow corner, and with g preset at acquisition it does better than the single stage over the 378 survey starts. It cannot be merged while the bench misses any of the cases above. Each of them turns on the g that acquisition and calibration start from, which the LMS sets, not on the filter.
+
+With the g preset now in the LMS (1.5 times the band-search estimate as acquisition starts, and the calibration starting from that g), the two-stage filter passes the logic bench: 119 checks, 0 missed, 0 listed, latency 2 cycles (`RUN_TAG=pre2 bash bench/logic/run.sh` on a copy of the tree with the two-stage filter). The transistor loop and the model bench at every corner have not yet run with it, so the single-stage filter stays until they have.

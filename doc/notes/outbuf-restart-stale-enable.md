@@ -27,7 +27,7 @@ With dfrtp_1 and dfrtp_4 in place of dfxtp_1 and dfxtp_4, the tt run gave restar
 
 ## Results
 
-Schematic. The three corners are from `flock /tmp/zintap-signoff.lock signoff sim signoff/zintap.toml outbuf --corner C` for min_pulse_pct, gate margin and restart_pulses, and from `make outbuf CORNER=C` for the clear times. The crossings are from `make outbuf CORNER=ss TEMP=-40` and `make outbuf CORNER=ff VDD=1.71 TEMP=125`.
+Schematic. The three corners are from `signoff sim signoff/zintap.toml outbuf --corner C` for min_pulse_pct, gate margin and restart_pulses, and from `make outbuf CORNER=C` for the clear times. The crossings are from `make outbuf CORNER=ss TEMP=-40` and `make outbuf CORNER=ff VDD=1.71 TEMP=125`.
 
 | Case | min_pulse_pct | gate_margin_ps | restart_pulses | clear time (ns) | input cap (fF) | power (mW) | cpu_s |
 |---|---|---|---|---|---|---|---|

@@ -15,7 +15,7 @@ We changed the layout and the feedback side in steps, each measured with the sam
 | xck1 6/12 um, xck2 8/16 um, xckr 3/6 um | 95 / 95 | 167 |
 | xbf 4/8 um, so that fr can drive the larger xck1 | 95 / 95 | 61 |
 
-The last step was run through the threshold search (`flock /tmp/zintap-signoff.lock signoff sim signoff/tdc.toml tdc --corner tt`). It gave a step of 14.69 ps with no missing code, but an offset of +72 ps (thresholds from +19.6 to +122.4 ps), so the single-query figure does not place the sampling instant exactly. The feedback pull-down xafn then set the offset, each value run through bench/tdc/run.sh at tt on the extraction:
+The last step was run through the threshold search (`signoff sim signoff/tdc.toml tdc --corner tt`). It gave a step of 14.69 ps with no missing code, but an offset of +72 ps (thresholds from +19.6 to +122.4 ps), so the single-query figure does not place the sampling instant exactly. The feedback pull-down xafn then set the offset, each value run through bench/tdc/run.sh at tt on the extraction:
 
 | xafn (um) | offset at tt (ps) |
 |---|---|
