@@ -33,8 +33,8 @@ areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, w
 sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
 those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
 the clean-clone CI run of this revision's circuits (`.ci/run`, both sign-off runs); the loop's
-rows come from runs of the loop bench outside sign-off with the schematic TDC, because that CI
-run's loop had not finished when this table was written. Rows that are
+rows come from runs of the loop bench outside sign-off with the schematic TDC, because in that CI
+run the loop bench did not finish within its 60-minute limit. Rows that are
 not met, or whose part is not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
