@@ -552,3 +552,108 @@ A reviewer with no part in them read the changes made since the review of the re
      - Start-up deck at ss and ff, reading the resistor from ``.op``.
 
 P13 was checked with an operating point of the resistor alone at tt and 0.5 V: the kit's model gives 399 kΩ, so the comment stands. The other findings are open and listed in ``signoff/pending``.
+
+Review of the two-stage filter, the fast TDC search and the other changes of the last revision
+----------------------------------------------------------------------------------------------
+
+The changes to the logic, the model, and the TDC, loop and logic benches since the previous review were read together with their notes. The logic bench was run on the changed RTL, and again in a copy with the loss before the first lock moved to 16 of 16 (RTL on the bench's own plant). The model binary was run in ``signoff`` mode on three earlier fits (tt, ss and ff). No transistor bench was run, so the loop and TDC figures below are quoted from the notes or estimated by hand where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The model agreement is now taken from each loop's own lock point, but the figure is still
+       divided by the bench's 50 ps. The step that both loops actually see is the 50 ps less the
+       transistors' lock point. In the locked tt run of the note on the agreement's lock points
+       that lock point is +39.5 ps, so the step is 10.5 ps and the model is given 10.5 ps as well.
+       The 20% limit then allows 10 ps of averaged difference, which is the whole step. A model
+       that does not respond at all would read about 21% and one that is half wrong about 10%.
+       The same offset means that the transistor run starts about 10 ps from lock, not the 50 ps
+       that the specification's loop run and the locked row's description assume, and a step
+       below one TDC code is the case that R6 found dominated by quantization. The note on the
+       TDC at the loop's timing puts the loop's thresholds about 15 ps later than the TDC bench's
+       on the extraction at tt, so the offset remains tens of ps with the drawn TDC. The note on
+       the drift after the overshoot places the middle TDC boundary of the four-bit tt run near
+       -23 ps instead, so the step from the lock point changes by tens of ps from run to run, and
+       a fixed divisor cannot follow it. The TDC resized in this revision moves the bench's offset
+       at tt from +0.5 to +9.1 ps (ff from +0.7 to +5.5 ps), and the lock point moves with it.
+     - high
+     - Place the step 50 ps from the transistors' own lock point. Take that point before the run,
+       for example from the loop-mode threshold search of paths 3 and 4 beside the preset deck,
+       and move the reference by 50 ps from it. Divide the peak difference by the step from the
+       lock point that was applied (late minus the transistors' lock point), and fail the figure
+       when that step is outside 40 to 60 ps.
+     - The loop bench prints the step from its lock point. The agreement test case rerun with the
+       bench's lock point moved by +40 ps must judge against a 10 ps step and fail.
+   * - Q2
+     - The loop bench still cannot finish within its 60 minutes at ss, estimated by hand from the
+       notes on the loop's run time and the preset search at ss. On the extraction the loop deck
+       runs at about 2 s of CPU a nanosecond on a loaded host, and 1.47 µs are simulated, so about
+       49 min. At ss the preset search simulates 1060 ns of DCO instead of 580 ns, about 17.5 min
+       at the rate of the tt preset deck (9.6 min for 580 ns) and about 15 min with the new save
+       list. That makes about 64 min at ss against the bench's 60 and the plan's 45. At tt the sum
+       is about 57 min, leaving 3 min for the model and the comparison. The TDC search beside the
+       preset deck is off the wall time only when a core is free, and in CI it is a ninth process
+       beside eight jobs. Without a figure at ss, lock_corners, loop_tie and model_agreement have
+       no value there. A limit of 90 min would let the run finish, but the three corners would
+       then take about 180 of CI's 300 CPU minutes, and the ss run alone would hold about 64 of
+       CI's 75 minutes of wall time after the build.
+     - high
+     - Cut the simulated time ahead of the step, which is 495 ns of the 1.47 µs. Registers could,
+       for example, be preset at reset in the co-simulated logic instead of being written over the
+       bus, with the held-code window kept at 100 periods. At ss take over the timed code when a
+       pair moves by one code, as the preset note proposes. Until cpu_s is under 45 min at every
+       corner, the loop rows stay in ``signoff/pending`` with their recorded times.
+     - ``signoff sim signoff/zintap.toml loop --corner ss`` in a copy of the tree, printing
+       cpu_s and wall_s, then the same at tt and ff.
+   * - Q3
+     - P9's fix does not hold with the two-stage filter. In ``preset_far.ff_late80`` the high gear
+       is taken at cycle 31 (phase 44.4 ps), and the phase is in range at cycles 34 (24.4 ps) and
+       35 (-1.3 ps). The sequencer still leaves TRACK for ACQUIRE at cycle 35, because the history
+       of the previous 16 samples holds 14 overflows. The high gear then swings the phase to
+       -166.7 ps and later to ±230 ps, TRACK is entered again at cycle 172 and lock comes at 188
+       (171 cycles after the release). The case passes because it checks only the first sample in
+       range, and the logic notes state "without a loss". With the loss moved to 16 of 16 there is
+       no loss at cycle 35, but the phase still swings from +24.4 ps to -166.7 ps and +163.1 ps,
+       drifts to -49 ps in the low gear, and a loss follows at cycle 113 (lock at 260). The cause
+       is the extra cycle: the slews of two more samples are in flight when the first sample in
+       range is taken, so the overshoot is about twice the -82 ps that the single-stage filter
+       gave in the note on the high gear before the first lock. The same entry occurs in the
+       transistor loop. In the four-bit run at tt (single-stage logic, note on the drift after the
+       overshoot) the 50 ps step gave 12 overflows, and the high gear taken with the phase already
+       within 14 ps swung the TDC to code 0 for five cycles and left the integral 0.1 fine LSB high
+       for the rest of the 50 cycles.
+     - medium
+     - When the high gear sees its first sample in range after slewing, drop the slew steps still
+       in the sample register, or step down to gear 1 at once. Then set the loss before the first
+       lock so that it cannot fire before that sample acts. The case must require TRACK from the
+       release to lock, and the logic notes must give the loss that now occurs.
+     - ``bash bench/logic/run.sh`` (RTL, the bench's own plant), trace
+       ``trace_preset_far_ff_late80.txt``, columns state and error_ps. The 16-of-16 copy also
+       missed ``gear_entry.loss_before_first_lock``, because the high gear is then taken before
+       the loss.
+   * - Q4
+     - The search now reads every decision from the sampling latches. Its only read of q is 12 ns
+       after the reference edge, 2 ns after ckr rises, in a query of one cycle. A retiming stage
+       that lets the new sample through at the fall of ckr, which is P10's hazard on the
+       extraction, holds the same value by then. The ``--check-retiming`` option therefore cannot
+       show P10, and no TDC row moves with it.
+     - low
+     - For P10's test, read q twice in a query of two cycles with opposite decisions, once about
+       0.5 ns after the fall of ckr and once just before its rise. At both reads q must still hold
+       the previous cycle's decision.
+     - The periodic query of P10 on the extraction at ss and ff.
+   * - Q5
+     - In ``zintap_lock_detect`` the comment above the loss still says that the loop is given 12
+       overflows before the first lock, while the code uses 14.
+     - low
+     - Correct the comment.
+     - None needed.
+
+The logic bench passed on the changed RTL with 146 checks, none missed and two listed, a latency of 2 cycles and 48 s of CPU. On the three earlier fits the model agreed with its linear transfer at every ratio. It gave bandwidths of 1.14 to 1.53 MHz and peaking of at most 1.19 dB, with g·K from 1.32 to 1.61 against the target of 1.41. The fits were taken before this revision's fit changes, so these are not the sign-off figures. A linear calculation with 2.5 periods of latency, Kp = 1/16 and Ki/Kp = 2^-6 gives 1.17 MHz and 1.15 dB at g·K = 1.41, and 0.95 to 1.41 MHz at ±15%, which is consistent with the target. What was read is the changes to ``rtl``, ``bench``, ``model``, ``signoff``, ``doc/logic.md`` and the notes changed or added in this revision, against the specification, the architecture, the design review and the tool notes. Of the fit scripts (``bench/model/fit.sh`` and ``fit_dco.py``) only the TDC search call and the tracking-step check were read. The resized TDC (its netlist, layout script and notes) was read as it landed, but none of its figures was rerun, and its mismatch samples at ss and ff are not yet in its notes. Nothing else was read.

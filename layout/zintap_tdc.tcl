@@ -278,14 +278,14 @@ proc path_devices {i w_drive} {
         s2 n hb y w 0.15 0.42 1
         s1 n w clk vss 0.15 0.42 1
         f p y xb vdd 0.15 1 1
-        f n y xb vss 0.15 0.5 1
-        g p y clkb x 0.15 0.5 1
-        g n y clk x 0.15 0.5 1
-        m p xb x vdd 0.3 2 1
-        m n xb x vss 0.3 1 1
-        t p d clk x 0.15 2 1
+        f n y xb vss 0.45 1.5 1
+        g p y clkb x 0.45 1.5 1
+        g n y clk x 0.45 1.5 1
+        m p xb x vdd 0.3 4 1
+        m n xb x vss 0.3 2 1
+        t p d clk x 0.15 4 1
         t n d clkb x 0.15 1 1
-        b p d s vdd 0.5 4 1
+        b p d s vdd 0.65 7 2
         b n d s vss 0.5 2 1
         c n vss s vss 3 6 1
         a p s rb vdd 0.15 1 1
@@ -312,9 +312,9 @@ set feedback_devices {
     {e2 n fbb fbn vss 0.15 6 1}
     {e2 p fbb fbn vdd 0.15 12 3}
     {fbd p vdd fbb vdd 0.15 7 2}
-    {fbd n vss fbb vss 0.3 83.09 14}
+    {fbd n vss fbb vss 0.3 81.2 14}
     {af p sf fbb vdd 0.15 1 1}
-    {af n sf fbb vss 0.3 11.5 2}
+    {af n sf fbb vss 0.3 13.4 2}
     {cf n vss sf vss 3 6 1}
     {bf n fr sf vss 0.5 4 1}
     {bf p fr sf vdd 0.5 8 2}

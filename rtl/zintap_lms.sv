@@ -24,9 +24,11 @@ module zintap_lms (
     output logic               done
 );
 
-    // A code step of g * 85/256 fine LSB held for 6 cycles ramps the phase
-    // by 3 TDC codes when g*K = 1.5 codes a fine LSB a cycle, the gain that
-    // gives the 1.0 MHz closed-loop bandwidth at Kp = 1/16 and Ki/Kp = 2^-6.
+    // A code step of g * 91/256 fine LSB held for 6 cycles ramps the phase
+    // by 3 TDC codes when g*K = 1.41 codes a fine LSB a cycle. With the
+    // filter's two cycles of latency that gain keeps the closed-loop
+    // bandwidth below 1.8 MHz at Kp = 1/16 and Ki/Kp = 2^-6 over the LMS's
+    // spread of g*K.
     // Each update steps out and back, and compares the sum of both moves
     // with 6 codes. A step of 3 codes leaves half a code to the end of the
     // TDC range, so that the phase left by the loop inside the centre code
@@ -34,7 +36,7 @@ module zintap_lms (
     localparam int          SETTLE      = 4;
     localparam int          STEP_CYCLES = 6;
     localparam int          TAIL        = 3;   // latency before the step shows in full
-    localparam logic [7:0]  STEP_CODE   = 8'd85;
+    localparam logic [7:0]  STEP_CODE   = 8'd91;
     localparam logic signed [5:0] TARGET = 6'sd6;
     localparam logic [4:0]  MAX_UPDATES = 5'd24;
     localparam logic [2:0]  K_FIRST     = 3'd3;
@@ -45,10 +47,10 @@ module zintap_lms (
 
     // The count step over 4 bands gives the fine step as a share of the
     // target frequency, taking 31 fine LSB a band and a 32.5-cycle window.
-    // With a TDC step of 12 ps, K = 0.41 * count_step, so g = 3.63 /
-    // count_step, in gain_acc units 29,710 / count_step, then scaled by
+    // With a TDC step of 12 ps, K = 0.41 * count_step, so g = 3.40 /
+    // count_step, in gain_acc units 27,868 / count_step, then scaled by
     // GAIN / 32.
-    localparam logic [15:0] ESTIMATE    = 16'd29710;
+    localparam logic [15:0] ESTIMATE    = 16'd27868;
 
     typedef enum logic [2:0] {IDLE, SETTLING, FIRST, FIRST_TAIL, SECOND, SECOND_TAIL} phase_t;
 
@@ -74,7 +76,16 @@ module zintap_lms (
     end
 
     assign estimated  = reciprocal[count_step];
-    assign scaled     = ({8'd0, estimated} * {16'd0, gain_init}) >> 5;
+
+    // The table and the product take most of a cycle at the slow corner, so
+    // the product is registered. count_step is set two search steps before
+    // the search ends, and GAIN is written only under manual override, so
+    // the register is never stale when the preset is taken.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) scaled <= '0;
+        else        scaled <= ({8'd0, estimated} * {16'd0, gain_init}) >> 5;
+    end
+
     assign gain_estimate = (scaled > 24'(GAIN_MAX)) ? GAIN_MAX :
                            (scaled < 24'(GAIN_MIN)) ? GAIN_MIN : scaled[15:0];
 
@@ -134,11 +145,20 @@ module zintap_lms (
     assign gain_next = (on_target || drifted) ? gain_acc : (too_big ? gain_down : gain_up);
 
     // STEP INJECTION
-    logic [15:0] step_size;
+    // The step size is registered, so that the product is off the path from
+    // inject through the filter's code. g never changes within 4 cycles of a
+    // step, so the register costs nothing.
+    logic [15:0] step_size, step_size_q;
 
     assign step_size = 16'(({8'd0, gain_acc[15:4]} * {12'd0, STEP_CODE}) >> 9);
-    assign inject    = (phase == FIRST)  ? (up_first ? signed'(step_size) : -signed'(step_size)) :
-                       (phase == SECOND) ? (up_first ? -signed'(step_size) : signed'(step_size)) : 16'sd0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) step_size_q <= '0;
+        else        step_size_q <= step_size;
+    end
+
+    assign inject    = (phase == FIRST)  ? (up_first ? signed'(step_size_q) : -signed'(step_size_q)) :
+                       (phase == SECOND) ? (up_first ? -signed'(step_size_q) : signed'(step_size_q)) : 16'sd0;
     assign hold      = (phase == FIRST) || (phase == FIRST_TAIL) || (phase == SECOND) || (phase == SECOND_TAIL);
 
     // SEQUENCE

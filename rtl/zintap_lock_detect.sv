@@ -12,7 +12,7 @@ module zintap_lock_detect (
     input  logic [2:0] window,
     input  logic [7:0] count,
     output logic       lock,          // cleared as tracking ends
-    output logic       loss           // overflows in the last 16 samples: 8 when locked, else 12
+    output logic       loss           // overflows in the last 16 samples: 8 when locked, else 14
 );
 
     logic [7:0]  good_run;
@@ -32,7 +32,7 @@ module zintap_lock_detect (
 
     // Before the first lock the loop may still be pulling in a preset's
     // phase error from just past the TDC range, so it is given 12.
-    assign loss = run && valid && (overflows >= (locked ? 5'd8 : 5'd12));
+    assign loss = run && valid && (overflows >= (locked ? 5'd8 : 5'd14));
     assign lock = locked && run;
 
     always_ff @(posedge clk or negedge rst_n) begin

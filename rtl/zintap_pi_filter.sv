@@ -43,7 +43,7 @@ module zintap_pi_filter #(
     // a fine LSB at 500 MHz on ff), inside 3.5 TDC steps of 7 ps.
     localparam logic signed [17:0] PROP_ACQ = 18'sd32;         // 1/8 fine LSB, code units
     localparam logic signed [24:0] SLEW_ACQ = 25'sh00_4000;    // 1/4 fine LSB a cycle
-    localparam logic [3:0]         ALTERNATION = 4'd10;        // reversals closer than this gear down
+    localparam logic [3:0]         ALTERNATION = 4'd15;        // reversals closer than this gear down
 
     // TDC DECODE
     logic [2:0] lower, upper;
@@ -132,7 +132,29 @@ module zintap_pi_filter #(
     logic               slewing;
 
     assign error_used = fresh ? error : 4'sd0;
-    assign u = 17'(signed'({1'b0, gain})) * 17'(error_used);
+
+    // The multiples of g come from the gain register alone, so that the
+    // sample only selects one and no multiplier follows the decode.
+    logic signed [16:0] gain_1, gain_2, gain_3, gain_4;
+
+    assign gain_1 = 17'(signed'({1'b0, gain}));
+    assign gain_2 = gain_1 <<< 1;
+    assign gain_3 = gain_1 + gain_2;
+    assign gain_4 = gain_1 <<< 2;
+
+    always_comb begin
+        case (error_used)
+            4'sd1:   u = gain_1;
+            4'sd2:   u = gain_2;
+            4'sd3:   u = gain_3;
+            4'sd4:   u = gain_4;
+            -4'sd1:  u = -gain_1;
+            -4'sd2:  u = -gain_2;
+            -4'sd3:  u = -gain_3;
+            -4'sd4:  u = -gain_4;
+            default: u = '0;
+        endcase
+    end
 
     always_comb begin
         unique case (gear)
@@ -156,7 +178,7 @@ module zintap_pi_filter #(
     assign prop_used = slewing ? (error_used[3] ? -PROP_ACQ : PROP_ACQ) : prop;
     assign step_used = slewing ? (error_used[3] ? -slew : slew) : step;
 
-    // INTEGRAL AND CODE
+    // SWING EVENTS
     // In the high gear the slew takes the frequency as far past the target
     // on one side as on the other between crossings of zero phase, and the
     // bounded proportional step is too small to damp that. At a reversal
@@ -168,68 +190,40 @@ module zintap_pi_filter #(
     // away with the sign kept may be a slip or the phase turning back inside
     // half a period, so the integral there is kept until the next outward
     // crossing of half a period, or the reversal, tells which.
-    logic signed [24:0] integ, integ_mark, integ_slip, integ_sum, integ_next, integ_middle;
-    logic signed [18:0] code_sum;
-    logic [13:0]        code, code_next;
-    logic               halve, jumped, inward, outward, slip_seen;
+    logic halve, inward, outward;
 
+    assign halve    = gear == 2'd2 && reversal;
     assign inward   = gear == 2'd2 && fresh && beyond_q && !beyond && !reversal;
     assign outward  = gear == 2'd2 && fresh && !beyond_q && beyond && !reversal;
-
-    // A slip not yet followed by an outward crossing is told from a turn
-    // inside half a period at the reversal: a slip lies nearer the mark than
-    // the integral now, a turn nearer the integral now.
-    logic signed [25:0] from_mark, to_now;
-    logic               slip_start;
-    logic signed [24:0] swing_start;
-
-    assign from_mark    = 26'(integ_slip) - 26'(integ_mark);
-    assign to_now       = 26'(integ) - 26'(integ_slip);
-    assign slip_start   = slip_seen && ((from_mark < 0) == (to_now < 0)) &&
-                          ((from_mark < 0 ? -from_mark : from_mark) < (to_now < 0 ? -to_now : to_now));
-    assign swing_start  = slip_start ? integ_slip : integ_mark;
-
-    assign halve        = gear == 2'd2 && reversal;
-    assign integ_middle = (jumped && !slip_start) ? 25'(26'(integ_mark) + ((26'(integ) - 26'(integ_mark)) >>> 2))
-                                                  : 25'((26'(integ) + 26'(swing_start)) >>> 1);
-    assign integ_sum    = halve ? integ_middle : integ + step_used;
-
-    always_comb begin
-        if (integ_sum < 0)              integ_next = '0;
-        else if (integ_sum > INTEG_MAX) integ_next = INTEG_MAX;
-        else                            integ_next = integ_sum;
-    end
-
-    // During a calibration step the code stays where the loop left it, so
-    // that only the injected step moves the phase.
-    logic [13:0] hold_base;
-
-    assign code_sum = hold ? 19'({5'd0, hold_base}) + 19'(inject)
-                           : 19'(integ_next >>> 8) + 19'(prop_used) + 19'(inject);
-
-    always_comb begin
-        if (load)                        code_next = c0;
-        else if (force_en)               code_next = force_code;
-        else if (!active)                code_next = code;
-        else if (code_sum < 0)           code_next = '0;
-        else if (code_sum > 19'sd16383)  code_next = 14'h3FFF;
-        else                             code_next = code_sum[13:0];
-    end
 
     // GEAR
     // The high gear is taken after 8 overflows in a row, not on a single
     // one, and from the middle gear it goes on with the slew it had. It
     // steps down after its fourth reversal of sign, and at once when the
-    // sign reverses twice within 10 cycles, as in a limit cycle about zero
+    // sign reverses twice within 15 cycles, as in a limit cycle about zero
     // phase. Each gear also steps down after 8 samples in range, counted
     // whether or not they are consecutive.
     // In tracking before the first lock the high gear waits for 12
     // overflows. A loop preset with a phase error just past the TDC range
     // (50 ps at ff) needs about 8 samples in the low gear to come back into
     // range, and the high gear taken then throws it past the other end.
+    // The run is compared with >= so that an entry blocked by an alternation,
+    // or a run already past 8 when the wait ends, still takes the high gear
+    // on the next overflow. Raising the wait clears the run, so that a run
+    // counted against 8 does not cut the 12-sample wait short.
     logic [2:0] in_range;
     logic [3:0] overflow_run;
     logic [3:0] settle_run;
+    logic       wait_q;
+    logic [3:0] run_base, run_limit;
+
+    assign run_base  = (gear_wait && !wait_q) ? 4'd0 : overflow_run;
+    assign run_limit = gear_wait ? 4'd11 : 4'd7;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) wait_q <= 1'b0;
+        else        wait_q <= gear_wait;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -250,7 +244,7 @@ module zintap_pi_filter #(
             if (overflow) begin
                 settle_run <= 4'd0;
                 settled    <= 1'b0;
-                if (overflow_run != 4'd15) overflow_run <= overflow_run + 4'd1;
+                if (run_base != 4'd15) overflow_run <= run_base + 4'd1;
             end else begin
                 overflow_run <= 4'd0;
                 if (gear != 2'd0) begin
@@ -263,7 +257,7 @@ module zintap_pi_filter #(
                 end
             end
 
-            if (overflow && overflow_run == (gear_wait ? 4'd11 : 4'd7) && gear != 2'd2 && !alternating) begin
+            if (overflow && run_base >= run_limit && gear != 2'd2 && !alternating) begin
                 if (gear == 2'd0) slew_level <= 2'd0;
                 gear     <= 2'd2;
                 in_range <= 3'd0;
@@ -279,7 +273,153 @@ module zintap_pi_filter #(
                 in_range <= in_range + 3'd1;
                 if (in_range == 3'd7) gear <= gear - 2'd1;
             end
+        end else if (gear_wait && !wait_q) begin
+            overflow_run <= 4'd0;
         end
+    end
+
+    // SAMPLE REGISTER
+    // The sample's steps and swing events are registered here, and the
+    // integral and the code take them one cycle later, so that neither the
+    // product nor the shifts share a cycle with the sums. A load or a forced
+    // code drops the sample in flight, as the integral it would act on is
+    // replaced.
+    logic signed [17:0] prop_q;
+    logic signed [24:0] step_q;
+    logic               halve_q, inward_q, outward_q, high_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prop_q    <= '0;
+            step_q    <= '0;
+            halve_q   <= 1'b0;
+            inward_q  <= 1'b0;
+            outward_q <= 1'b0;
+            high_q    <= 1'b0;
+        end else if (load || force_en) begin
+            prop_q    <= '0;
+            step_q    <= '0;
+            halve_q   <= 1'b0;
+            inward_q  <= 1'b0;
+            outward_q <= 1'b0;
+            high_q    <= 1'b0;
+        end else begin
+            prop_q    <= prop_used;
+            step_q    <= step_used;
+            halve_q   <= halve;
+            inward_q  <= inward;
+            outward_q <= outward;
+            high_q    <= gear == 2'd2;
+        end
+    end
+
+    // INTEGRAL AND CODE
+    // The code is the new integral plus the registered proportional step, as
+    // in a single stage, so both paths gain the same cycle of latency. Each
+    // candidate is summed from registers in one adder, with the proportional
+    // step included, and the integral's clamp and the halving act by
+    // selecting one.
+    logic signed [24:0] integ, integ_mark, integ_slip, integ_next, integ_middle;
+    logic signed [24:0] plain_sum, code_full;
+    logic signed [18:0] code_sum;
+    logic [13:0]        code, code_next;
+    logic               jumped, slip_seen, below, above;
+
+    // HALVING TARGETS
+    // A slip not yet followed by an outward crossing is told from a turn
+    // inside half a period at the reversal: a slip lies nearer the mark than
+    // the integral now, a turn nearer the integral now. With both distances
+    // of one sign, the sign of their difference tells the nearer one. The
+    // decision and the code at a halving use code units to keep the sums
+    // short, so a tie within 1/256 fine LSB may decide either way, and the
+    // code can sit one unit off the target for that cycle. The integral
+    // itself takes the exact target. All three values lie in 0 to INTEG_MAX.
+    //
+    // Candidates are picked by masks, not multiplexers. Synthesis otherwise
+    // shares one adder among them and puts the selection ahead of it.
+    logic [13:0]        now_units, mark_units, slip_units;
+    logic signed [14:0] from_mark, to_now;
+    logic signed [15:0] difference;
+    logic [24:0]        quarter_sum;
+    logic [22:0]        half_to_mark, half_to_slip;
+    logic signed [18:0] quarter_code, mark_code, slip_code, middle_code;
+    logic               slip_start, take_quarter, take_slip, take_mark;
+
+    assign now_units    = integ[21:8];
+    assign mark_units   = integ_mark[21:8];
+    assign slip_units   = integ_slip[21:8];
+
+    assign from_mark    = signed'({1'b0, slip_units}) - signed'({1'b0, mark_units});
+    assign to_now       = signed'({1'b0, now_units}) - signed'({1'b0, slip_units});
+    assign difference   = signed'({2'd0, now_units}) + signed'({2'd0, mark_units}) - signed'({1'b0, slip_units, 1'b0});
+    assign slip_start   = slip_seen && (from_mark[14] == to_now[14]) &&
+                          (from_mark[14] ? difference < 0 : difference > 0);
+
+    assign quarter_sum  = {3'd0, integ[21:0]} + {3'd0, integ_mark[21:0]} + {2'd0, integ_mark[21:0], 1'b0};
+    assign half_to_mark = ({1'b0, integ[21:0]} + {1'b0, integ_mark[21:0]}) >> 1;
+    assign half_to_slip = ({1'b0, integ[21:0]} + {1'b0, integ_slip[21:0]}) >> 1;
+
+    assign take_quarter = jumped && !slip_start;
+    assign take_slip    = slip_start;
+    assign take_mark    = !jumped && !slip_start;
+
+    assign integ_middle = ({25{take_quarter}} & 25'(quarter_sum >> 2)) |
+                          ({25{take_slip}}    & 25'(half_to_slip)) |
+                          ({25{take_mark}}    & 25'(half_to_mark));
+
+    // Same targets in code units, with the proportional step
+    assign quarter_code = 19'(({5'd0, now_units} + {5'd0, mark_units} + {4'd0, mark_units, 1'b0}) >> 2) + 19'(prop_q);
+    assign mark_code    = 19'(({5'd0, now_units} + {5'd0, mark_units}) >> 1) + 19'(prop_q);
+    assign slip_code    = 19'(({5'd0, now_units} + {5'd0, slip_units}) >> 1) + 19'(prop_q);
+    assign middle_code  = ({19{take_quarter}} & quarter_code) |
+                          ({19{take_slip}}    & slip_code) |
+                          ({19{take_mark}}    & mark_code);
+
+    // INTEGRAL STEP
+    // The clamps are bit tests, as INTEG_MAX and the top code are 2^n - 1.
+    assign plain_sum = integ + step_q;
+    assign below     = plain_sum[24];
+    assign above     = !plain_sum[24] && plain_sum[23:22] != 2'd0;
+
+    always_comb begin
+        if (halve_q)    integ_next = integ_middle;
+        else if (below) integ_next = '0;
+        else if (above) integ_next = INTEG_MAX;
+        else            integ_next = plain_sum;
+    end
+
+    // During a calibration step the code stays where the loop left it, so
+    // that only the injected step moves the phase. The injection is zero
+    // outside the hold, and it reaches the code without the sample
+    // register's cycle, as the calibration's timing expects.
+    logic [13:0]        hold_base;
+    logic signed [18:0] held_sum, low_sum, high_sum;
+    logic               use_held, use_middle, use_low, use_high, use_full;
+
+    assign code_full = integ + step_q + (25'(prop_q) <<< 8);
+    assign held_sum  = 19'({5'd0, hold_base}) + 19'(inject);
+    assign low_sum   = 19'(prop_q);
+    assign high_sum  = 19'(INTEG_MAX >>> 8) + 19'(prop_q);
+
+    assign use_held   = hold;
+    assign use_middle = !hold && halve_q;
+    assign use_low    = !hold && !halve_q && below;
+    assign use_high   = !hold && !halve_q && !below && above;
+    assign use_full   = !hold && !halve_q && !below && !above;
+
+    assign code_sum = ({19{use_held}}   & held_sum) |
+                      ({19{use_middle}} & middle_code) |
+                      ({19{use_low}}    & low_sum) |
+                      ({19{use_high}}   & high_sum) |
+                      ({19{use_full}}   & 19'(code_full >>> 8));
+
+    always_comb begin
+        if (load)                        code_next = c0;
+        else if (force_en)               code_next = force_code;
+        else if (!active)                code_next = code;
+        else if (code_sum[18])           code_next = '0;
+        else if (code_sum[17:14] != 0)   code_next = 14'h3FFF;
+        else                             code_next = code_sum[13:0];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -298,41 +438,70 @@ module zintap_pi_filter #(
             if (force_en || load) integ <= signed'({3'd0, code_next, 8'd0});
             else if (active)      integ <= integ_next;
 
-            if (force_en || load || gear != 2'd2 || (outward && slip_seen)) jumped <= 1'b0;
-            else if (halve)                                                 jumped <= 1'b1;
+            if (force_en || load || !high_q || (outward_q && slip_seen)) jumped <= 1'b0;
+            else if (halve_q)                                            jumped <= 1'b1;
 
-            if (force_en || load || halve || outward) slip_seen <= 1'b0;
-            else if (inward)                          slip_seen <= 1'b1;
+            if (force_en || load || halve_q || outward_q) slip_seen <= 1'b0;
+            else if (inward_q)                            slip_seen <= 1'b1;
 
             // Start of the swing
             if (force_en || load)                  integ_mark <= signed'({3'd0, code_next, 8'd0});
-            else if (halve)                        integ_mark <= integ_next;
-            else if (outward && slip_seen)         integ_mark <= integ_slip;
-            else if (gear != 2'd2 || !active)      integ_mark <= integ;
+            else if (halve_q)                      integ_mark <= integ_next;
+            else if (outward_q && slip_seen)       integ_mark <= integ_slip;
+            else if (!high_q || !active)           integ_mark <= integ;
 
-            if (inward) integ_slip <= integ;
+            if (inward_q) integ_slip <= integ;
         end
     end
 
     // TRACKING SIGMA-DELTA
-    // First order on the bits below the tracking DAC. Its carry is added to
-    // {fine, trk} in the same register stage, so the DAC code changes one
-    // ckr cycle after the edge that retimes q.
+    // First order on the bits below the tracking DAC. It takes the bits of
+    // the registered code, so its carry is ready at the clock edge and is
+    // added to {fine, trk} in the code's own sum. The fraction below the
+    // tracking DAC therefore lags the rest of the code by one cycle, and it
+    // pauses for the cycle of a halving. The DAC code changes two ckr cycles
+    // after the edge that retimes q.
     logic [SD_BITS-1:0]  sd_acc;
     logic [SD_BITS:0]    sd_sum;
-    logic [DAC_BITS:0]   dac_sum;
-    logic [DAC_BITS-1:0] dac_q;
+    logic                carry;
+    logic signed [18:0]  carried, dac_sum, held_carried, low_carried, high_carried;
+    logic signed [24:0]  dac_full;
+    logic [13:0]         code_kept;
+    logic [DAC_BITS:0]   kept_sum;
+    logic [DAC_BITS-1:0] dac_next, dac_q;
 
-    assign sd_sum  = {1'b0, sd_acc} + {1'b0, code_next[SD_BITS-1:0]};
-    assign dac_sum = {1'b0, code_next[13:SD_BITS]} + {{DAC_BITS{1'b0}}, sd_sum[SD_BITS]};
+    assign sd_sum  = {1'b0, sd_acc} + {1'b0, code[SD_BITS-1:0]};
+    assign carry   = sd_sum[SD_BITS] && !halve_q;
+    assign carried = 19'(carry) <<< SD_BITS;
+
+    assign dac_full     = integ + step_q + (25'(prop_q) <<< 8) + (25'(carried) <<< 8);
+    assign held_carried = 19'({5'd0, hold_base}) + carried + 19'(inject);
+    assign low_carried  = low_sum + carried;
+    assign high_carried = high_sum + carried;
+    assign dac_sum      = ({19{use_held}}   & held_carried) |
+                          ({19{use_middle}} & middle_code) |
+                          ({19{use_low}}    & low_carried) |
+                          ({19{use_high}}   & high_carried) |
+                          ({19{use_full}}   & 19'(dac_full >>> 8));
+
+    assign code_kept = load ? c0 : (force_en ? force_code : code);
+    assign kept_sum  = {1'b0, code_kept[13:SD_BITS]} + {{DAC_BITS{1'b0}}, carry};
+
+    // Same clamps as the code, with the carry added above the lower rail
+    always_comb begin
+        if (load || force_en || !active) dac_next = kept_sum[DAC_BITS] ? '1 : kept_sum[DAC_BITS-1:0];
+        else if (code_sum[18])           dac_next = DAC_BITS'(carry);
+        else if (dac_sum[17:14] != 0)    dac_next = '1;
+        else                             dac_next = dac_sum[13:SD_BITS];
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sd_acc <= '0;
             dac_q  <= DAC_BITS'(32) << TRK_BITS;
         end else begin
-            sd_acc <= sd_sum[SD_BITS-1:0];
-            dac_q  <= dac_sum[DAC_BITS] ? '1 : dac_sum[DAC_BITS-1:0];
+            if (!halve_q) sd_acc <= sd_sum[SD_BITS-1:0];
+            dac_q  <= dac_next;
         end
     end
 

@@ -11,7 +11,7 @@ xe2n fbb fbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 xe2p fbb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the reference side
 
 * FEEDBACK LOAD DUMMIES
-xfbdn vss fbb vss vss sky130_fd_pr__nfet_01v8 w=83.09 l=0.3 ad=24.0961 as=24.0961 pd=166.76 ps=166.76 $ rest of the reference-side gate load
+xfbdn vss fbb vss vss sky130_fd_pr__nfet_01v8 w=81.2 l=0.3 ad=23.548 as=23.548 pd=162.98 ps=162.98 $ rest of the reference-side gate load
 xfbdp vdd fbb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven reset pull-up gates
 
 * PATH 0
@@ -19,15 +19,15 @@ xa0n s0 rb vss vss sky130_fd_pr__nfet_01v8 w=16.12 l=0.3 ad=4.6748 as=4.6748 pd=
 xa0p s0 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc0 vss s0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb0n d0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb0p d0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb0p d0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt0n d0 clkb x0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt0p d0 clk x0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm0n xb0 x0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm0p xb0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf0n y0 xb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt0p d0 clk x0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm0n xb0 x0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm0p xb0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf0n y0 xb0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf0p y0 xb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg0n y0 clk x0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg0p y0 clkb x0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg0n y0 clk x0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg0p y0 clkb x0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs0n1 w0 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs0n2 hb0 y0 w0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs0p1 v0 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -60,15 +60,15 @@ xa1n s1 rb vss vss sky130_fd_pr__nfet_01v8 w=14.22 l=0.3 ad=4.1238 as=4.1238 pd=
 xa1p s1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc1 vss s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb1n d1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb1p d1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb1p d1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt1n d1 clkb x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt1p d1 clk x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm1n xb1 x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm1p xb1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf1n y1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt1p d1 clk x1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm1n xb1 x1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm1p xb1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf1n y1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf1p y1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg1n y1 clk x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg1p y1 clkb x1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg1n y1 clk x1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg1p y1 clkb x1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs1n1 w1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs1n2 hb1 y1 w1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs1p1 v1 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -101,15 +101,15 @@ xa2n s2 rb vss vss sky130_fd_pr__nfet_01v8 w=12.68 l=0.3 ad=3.6772 as=3.6772 pd=
 xa2p s2 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc2 vss s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb2n d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb2p d2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb2p d2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt2n d2 clkb x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt2p d2 clk x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm2n xb2 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm2p xb2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf2n y2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt2p d2 clk x2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm2n xb2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm2p xb2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf2n y2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf2p y2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg2n y2 clk x2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg2p y2 clkb x2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg2n y2 clk x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg2p y2 clkb x2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs2n1 w2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs2n2 hb2 y2 w2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs2p1 v2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -142,15 +142,15 @@ xa3n s3 rb vss vss sky130_fd_pr__nfet_01v8 w=11.42 l=0.3 ad=3.3118 as=3.3118 pd=
 xa3p s3 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc3 vss s3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb3n d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb3p d3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb3p d3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt3n d3 clkb x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt3p d3 clk x3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm3n xb3 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm3p xb3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf3n y3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt3p d3 clk x3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm3n xb3 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm3p xb3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf3n y3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf3p y3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg3n y3 clk x3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg3p y3 clkb x3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg3n y3 clk x3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg3p y3 clkb x3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs3n1 w3 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs3n2 hb3 y3 w3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs3p1 v3 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -183,15 +183,15 @@ xa4n s4 rb vss vss sky130_fd_pr__nfet_01v8 w=10.36 l=0.3 ad=3.0044 as=3.0044 pd=
 xa4p s4 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc4 vss s4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb4n d4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb4p d4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb4p d4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt4n d4 clkb x4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt4p d4 clk x4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm4n xb4 x4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm4p xb4 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf4n y4 xb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt4p d4 clk x4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm4n xb4 x4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm4p xb4 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf4n y4 xb4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf4p y4 xb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg4n y4 clk x4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg4p y4 clkb x4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg4n y4 clk x4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg4p y4 clkb x4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs4n1 w4 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs4n2 hb4 y4 w4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs4p1 v4 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -224,15 +224,15 @@ xa5n s5 rb vss vss sky130_fd_pr__nfet_01v8 w=9.52 l=0.3 ad=2.7608 as=2.7608 pd=1
 xa5p s5 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc5 vss s5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb5n d5 s5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb5p d5 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb5p d5 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt5n d5 clkb x5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt5p d5 clk x5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm5n xb5 x5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm5p xb5 x5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf5n y5 xb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt5p d5 clk x5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm5n xb5 x5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm5p xb5 x5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf5n y5 xb5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf5p y5 xb5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg5n y5 clk x5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg5p y5 clkb x5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg5n y5 clk x5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg5p y5 clkb x5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs5n1 w5 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs5n2 hb5 y5 w5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs5p1 v5 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -265,15 +265,15 @@ xa6n s6 rb vss vss sky130_fd_pr__nfet_01v8 w=8.72 l=0.3 ad=2.5288 as=2.5288 pd=1
 xa6p s6 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc6 vss s6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb6n d6 s6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb6p d6 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb6p d6 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt6n d6 clkb x6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt6p d6 clk x6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm6n xb6 x6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm6p xb6 x6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf6n y6 xb6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt6p d6 clk x6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm6n xb6 x6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm6p xb6 x6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf6n y6 xb6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf6p y6 xb6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg6n y6 clk x6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg6p y6 clkb x6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg6n y6 clk x6 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg6p y6 clkb x6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs6n1 w6 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs6n2 hb6 y6 w6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs6p1 v6 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -306,15 +306,15 @@ xa7n s7 rb vss vss sky130_fd_pr__nfet_01v8 w=8.02 l=0.3 ad=2.3258 as=2.3258 pd=1
 xa7p s7 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, 10 ns available
 xc7 vss s7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load gate, large for matching
 xb7n d7 s7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, threshold matches at slow input
-xb7p d7 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, threshold matches at slow input
+xb7p d7 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.65 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ long for matching, sets when d rises
 xt7n d7 clkb x7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sampling gate, transparent while fb low
-xt7p d7 clk x7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to match turn-off instant
-xm7n xb7 x7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decision inverter, matched
-xm7p xb7 x7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, matched
-xf7n y7 xb7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, weak
+xt7p d7 clk x7 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matching
+xm7n xb7 x7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision inverter, wide for matching
+xm7p xb7 x7 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision inverter, wide for matching
+xf7n y7 xb7 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak feedback, long for matching
 xf7p y7 xb7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, weak
-xg7n y7 clk x7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
-xg7p y7 clkb x7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closes loop while fb high
+xg7n y7 clk x7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
+xg7p y7 clkb x7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closes loop while fb high, long for matching
 xs7n1 w7 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs7n2 hb7 y7 w7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input, timing not critical
 xs7p1 v7 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input, timing not critical
@@ -343,11 +343,11 @@ xr7p6 nj7 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr7p7 n7 q7 nj7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while ckr low
 
 * FEEDBACK PATH
-xafn sf fbb vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.3 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ sets the feedback delay against the drawn clock wiring
+xafn sf fbb vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=0.3 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ sets the feedback delay against the drawn clock wiring
 xafp sf fbb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the delay paths
 xcf vss sf vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same load as the delay paths
-xbfn fr sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the delay paths, drives the larger clock inverter
-xbfp fr sf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the delay paths, drives the larger clock inverter
+xbfn fr sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the larger clock inverter
+xbfp fr sf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the larger clock inverter
 xck1n clkb fr vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the drawn clkb tree, about 95 fF
 xck1p clkb fr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the drawn clkb tree, about 95 fF
 xck2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the drawn clk tree, about 95 fF

@@ -66,12 +66,14 @@ else
 fi
 
 mkdir -p "$RUN_DIR"
-cat > "$RUN_DIR/.spiceinit" <<INIT
+# Replaced in one step, because two benches can share a run folder and start ngspice at once
+cat > "$RUN_DIR/.spiceinit.$$" <<INIT
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
 INIT
+mv -f "$RUN_DIR/.spiceinit.$$" "$RUN_DIR/.spiceinit"
 
 # ngspice in the run folder, so that .spiceinit applies; its log stays there
 run_ngspice() {

@@ -219,6 +219,17 @@ EOF
         echo "option temp=$temp"
         fine_point "drift_${temp/-/m}" 0 0 "1.3*\$f_lock" "0.7*\$f_lock" 24
     done
+
+    # DISABLED SUPPLY CURRENT
+    # At 125 C, where the wide lvt devices leak most, with the codes held at the lock point
+    cat <<EOF
+option temp=125
+alter vhigh dc=0
+let disabled = 1e9
+op
+let disabled = -i(vdco)
+echo "DISABLED \$&disabled"
+EOF
     echo ".endc"
     echo ".end"
 } > "$deck"
@@ -229,6 +240,8 @@ selected=$(awk '/^SELECT/ { print $2, $3 }' "$RUN_DIR/dco.log")
 read -r lock_band lock_fine <<< "$selected"
 f_lock_estimate=$(awk '/^LOCK/ { print $2 }' "$RUN_DIR/dco.log")
 [ -n "$f_lock_estimate" ] || die "no frequency at the code near $target Hz (see $RUN_DIR/dco.log)"
+disabled=$(awk '/^DISABLED/ && $2 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && $2 + 0 != 1e9 { print $2 }' "$RUN_DIR/dco.log")
+[ -n "$disabled" ] || die "no disabled supply current (see $RUN_DIR/dco.log)"
 
 # CODE ACTIVITY DECK
 # At the band near 750 MHz: fine 31 and 32 held and toggled every 10 ns, the
@@ -304,16 +317,22 @@ first_edge() {
     "$ZMEAS" edges "$1" 'v(dco_out)' --level "$half" | sed -n "$2p"
 }
 
+# Mean frequency from the given edge to 3 ns before the end of the run, with the phase at
+# the end interpolated between edges. The ring is still speeding up in these windows, so a
+# count of whole edges would jump by up to 0.5% with an edge that falls just inside the end.
 frequency() {
-    local file=$RUN_DIR/point_$1.txt skip=${2:-4} edges=${3:-21} start out value
+    local file=$RUN_DIR/point_$1.txt skip=${2:-4} edges=${3:-21} stop all
     [ -s "$file" ] || die "missing waveform $file"
-    start=$(first_edge "$file" "$skip") || die "zmeas edges failed on $file"
-    [ -n "$start" ] || die "too few edges in $file"
-    out=$("$ZMEAS" period "$file" 'v(dco_out)' --level "$half" --from "$start" --min-edges "$edges") ||
-        die "zmeas period failed on $file"
-    value=$(awk '$1 == "freq_hz" { print $3 }' <<< "$out")
-    [ -n "$value" ] || die "no frequency in $file"
-    echo "$value"
+    stop=$(tail -n 1 "$file" | awk '{ print $1 }')
+    all=$("$ZMEAS" edges "$file" 'v(dco_out)' --level "$half") || die "zmeas edges failed on $file"
+    awk -v end="$stop" -v skip="$skip" -v least="$(( (edges - 1) / 2 ))" '
+        { t[NR] = $1 }
+        END {
+            to = end - 3e-9
+            for (i = 1; i < NR; i++) if (t[i] <= to && t[i + 1] > to) b = i + (to - t[i]) / (t[i + 1] - t[i])
+            if (NR < skip || !b || b - skip < least) exit 1
+            printf "%.9e\n", (b - skip) / (to - t[skip])
+        }' <<< "$all" || die "too few edges in $file"
 }
 
 # Mean frequency over three whole toggle periods, 30 to 90 ns: the phase at each
@@ -450,9 +469,13 @@ echo "drift_pct = $drift"
 value=$(awk '$1 == "power_mw" { print $3 }' <<< "$power")
 [ -n "$value" ] || die "zmeas power gave no power_mw"
 echo "power_mw = $value"
+awk -v i="$disabled" 'BEGIN { printf "disabled_ua = %.3g\n", i * 1e6 }'
 
 awk -v b="$lock_band" -v c="$lock_fine" -v f="$f_lock" \
     'BEGIN { printf "code near 750 MHz: band %d fine %d trk 0 gives %.3f MHz\n", b, c, f / 1e6 }' >&2
+
+# START-UP
+bash "$(dirname "$0")/startup.sh" | grep -v '^startup_cpu_s' || die "start-up deck failed"
 
 # RUN TIME
 # CPU of this script and every process that it waited for

@@ -41,12 +41,15 @@ set_input_transition -min $pfd_slew_min $pfd_outputs
 set_input_transition -max $pfd_slew_max $pfd_outputs
 
 # REGISTER BUS
+# The host is a register on ckr beside the IP, so its clock-to-output and wire take about 3 ns
+# at ss, and the read data must reach its flop about 3 ns before the next edge. That leaves
+# 14 ns for the read multiplexer.
 set bus_inputs [get_ports {bus_we bus_addr[*] bus_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $bus_inputs
 set_input_delay -clock ckr -min 0 $bus_inputs
-set_input_delay -clock ckr -max 10 $bus_inputs
+set_input_delay -clock ckr -max 3 $bus_inputs
 set_output_delay -clock ckr -min 0 [get_ports {bus_rdata[*] lock state[*]}]
-set_output_delay -clock ckr -max 10 [get_ports {bus_rdata[*] lock state[*]}]
+set_output_delay -clock ckr -max 3 [get_ports {bus_rdata[*] lock state[*]}]
 
 # RESET
 # rst_n asserts asynchronously and is released through the two-flop synchroniser.

@@ -18,7 +18,7 @@ fi
 rm -rf "$WORK"
 mkdir -p "$WORK"
 
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$bench/config.mk" WORK_HOME="$WORK" NUM_CORES=2)
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$bench/config.mk" WORK_HOME="$WORK" NUM_CORES="${FLOW_CORES:-4}")
 
 # FLOW
 if ! /usr/bin/time -f '%e %U %S' -o "$WORK/time.txt" "${flow[@]}" finish > "$WORK/flow.log" 2>&1; then
@@ -45,6 +45,8 @@ for figure in $figures; do
         die "the figures script gave no $figure (see $WORK/figures.log)"
     echo "$line"
 done
-read -r wall user system < "$WORK/time.txt" || die "no time for the flow"
+read -r wall user kernel < "$WORK/time.txt" || die "no time for the flow"
 echo "flow_wall_s = ${wall%.*}"
-echo "flow_cpu_s = $(awk -v user="$user" -v system="$system" 'BEGIN { printf "%.0f", user + system }')"
+cpu=$(awk -v user="$user" -v kernel="$kernel" 'BEGIN { printf "%.0f", user + kernel }')
+echo "flow_cpu_s = $cpu"
+echo "cpu_s = $cpu"

@@ -1,5 +1,7 @@
 #include "Vzintap_logic.h"
 #include "Vzintap_logic___024root.h"
+#include "fit.hpp"
+#include "loop.hpp"
 #include "verilated.h"
 
 #include <cmath>
@@ -21,6 +23,7 @@ namespace {
 
 constexpr double kRefPeriod = 20e-9;
 constexpr double kFineStep = 1.5e6;   // 40 ps a cycle at 750 MHz, 2.0 band steps of fine range
+constexpr double kLoopGain = 3 * 256 / (6 * 91.0);   // g*K that the LMS aims at, TDC codes a fine LSB a cycle
 constexpr int kStateSearch = 2, kStateAcquire = 3, kStateCalibrate = 4, kStateTrack = 5;
 
 // PLANT
@@ -90,6 +93,7 @@ struct Bench {
     std::deque<std::pair<int, uint16_t>> writes;
     bool q_override = false;
     uint8_t q_forced = 0x0F;
+    bool pfd_quiet = false;      // with q_override: up, dn and lead held low
     FILE* trace = nullptr;
 
     explicit Bench(const std::string& trace_path) {
@@ -161,6 +165,13 @@ struct Bench {
         return std::ldexp(root->zintap_logic__DOT__u_lms__DOT__gain_acc, -root->zintap_logic__DOT__u_lms__DOT__gain_fraction);
     }
 
+    int gear() const { return dut->rootp->zintap_logic__DOT__gear; }
+    // Out of range as the filter decodes it: 0 or 8, or more long delays set than short ones
+    bool overflow() const {
+        int lower = popcount(dut->q & 0x0F), upper = popcount(dut->q & 0xF0);
+        return lower + upper == 0 || lower + upper == 8 || upper > lower;
+    }
+
     int popcount(uint8_t q) const { int n = 0; for (int i = 0; i < 8; i++) n += (q >> i) & 1; return n; }
 
     // One reference period: reference edge (ckr falls), half a period,
@@ -192,9 +203,9 @@ struct Bench {
 
         // retiming flops on ckr
         dut->q = q_override ? q_forced : p.sampled;
-        dut->up = p.pfd == 1;
-        dut->dn = p.pfd == -1;
-        dut->lead = p.lead;
+        dut->up = !pfd_quiet && p.pfd == 1;
+        dut->dn = !pfd_quiet && p.pfd == -1;
+        dut->lead = !pfd_quiet && p.lead;
         dut->eval();
         p.freq = dut->dco_en ? p.frequency(dut->band, dut->fine, dut->trk) : 0;
 
@@ -251,9 +262,9 @@ struct Results {
 
 std::string run_dir = ".";
 
-// g that gives g*K = 1.5 TDC codes a fine LSB a cycle
+// g that gives the LMS's target g*K
 double ideal_gain(const Plant& p) {
-    return 1.5 * p.ratio * 2.5e15 * p.tdc_step / p.fine_step;
+    return kLoopGain * p.ratio * 2.5e15 * p.tdc_step / p.fine_step;
 }
 
 // Fine code, with fraction, that puts the DCO exactly on N * f_ref in a band
@@ -417,7 +428,7 @@ void ratio_case(Results& r) {
 int calibration_fail_case(Results& r) {
     struct Case { const char* name; double tdc; double band_step; int gain; double rail; };
     int flagged = 1;
-    for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 7, 1.0 / 16},
+    for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 8, 1.0 / 16},
                           Case{"lms_fail.g_above_rail", 300e-12, 23.5e6, 255, 255 / 32.0}}) {
         std::string name = c.name;
         Bench b(run_dir + "/trace_" + name.substr(9) + ".txt");
@@ -485,8 +496,106 @@ int latency_case(Results& r) {
     long retimed = b.cycle;
     long changed = b.run_until(8, [&] { return (b.dut->fine << TRK_BITS) + b.dut->trk != before; });
     int latency = changed > 0 ? int(changed - retimed) - 1 : -1;
-    r.expect(latency == 1, "latency.one_cycle", std::to_string(latency) + " cycles");
+    r.expect(latency == 2, "latency.two_cycles", std::to_string(latency) + " cycles");
     return latency;
+}
+
+// HIGH GEAR ENTRY
+// TDC codes forced with up and dn low, from a preset in tracking at the
+// centre code. Each case checks that the high gear follows within two
+// samples once a run of overflows has passed the active threshold.
+constexpr uint8_t kCodeLow = 0x07, kCodeCentre = 0x0F, kCodeOver = 0xFF, kCodeUnder = 0x00;
+
+void forced_preset(Bench& b) {
+    b.q_override = true;
+    b.pfd_quiet = true;
+    b.q_forced = kCodeCentre;
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, 7);
+    b.write(3, 0x2000);
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    b.run_until(40, [&] { return !b.dut->div_rst; });
+}
+
+// Samples after the current one until gear 2, or -1
+int samples_to_high_gear(Bench& b, uint8_t code, int limit) {
+    b.q_forced = code;
+    for (int i = 0; i <= limit; i++) {
+        b.step();
+        if (b.gear() == 2) return i;
+    }
+    return -1;
+}
+
+// After lock the sign reverses on the eighth overflow, within the
+// alternation window of the reversal that began the run. The entry on
+// that sample is refused, and the next overflow must take it.
+void gear_after_reversal_case(Results& r) {
+    Bench b(run_dir + "/trace_gear_after_reversal.txt");
+    forced_preset(b);
+    long locked = b.run_until(60, [&] { return b.dut->lock; });
+    b.q_forced = kCodeLow;
+    b.step();
+    b.q_forced = kCodeOver;
+    for (int i = 0; i < 7; i++) b.step();
+    int gear_before = b.gear();
+    int after = samples_to_high_gear(b, kCodeUnder, 8);
+    r.expect(locked > 0 && gear_before == 0 && after >= 0 && after <= 2, "gear_entry.reversal_on_eighth_overflow",
+             after >= 0 ? "gear 2 " + std::to_string(after) + " samples after the reversal" : "no high gear");
+}
+
+// Before the first lock, four overflows, one sample in range and a run of
+// overflows give a loss before the run reaches 12. Acquisition starts
+// with the run already past 8, so the high gear must follow at once.
+void gear_after_early_loss_case(Results& r) {
+    Bench b(run_dir + "/trace_gear_after_early_loss.txt");
+    forced_preset(b);
+    for (int i = 0; i < 3; i++) b.step();
+    b.q_forced = kCodeOver;
+    for (int i = 0; i < 4; i++) b.step();
+    b.q_forced = kCodeCentre;
+    b.step();
+    b.q_forced = kCodeOver;
+    long lost = b.run_until(20, [&] { return b.dut->state == kStateAcquire; });
+    bool early = !b.dut->lock && b.gear() == 0;
+    int after = samples_to_high_gear(b, kCodeOver, 8);
+    r.expect(lost > 0 && early && after >= 0 && after <= 2, "gear_entry.loss_before_first_lock",
+             lost > 0 ? (after >= 0 ? "gear 2 " + std::to_string(after) + " samples after the loss" : "no high gear")
+                      : "no loss");
+}
+
+// A preset 80 ps late at ff, past the TDC range, from the gain the LMS
+// aims at. Before the first lock the high gear is taken on the twelfth
+// overflow and must bring the phase into range before the loss at 14 of
+// 16. The trace logs gear and state at every sample.
+void preset_far_case(Results& r) {
+    Bench b(run_dir + "/trace_preset_far_ff_late80.txt");
+    b.plant.ratio = 15;
+    b.plant.tdc_step = 9.9e-12;
+    b.plant.fine_step = 50.8e-12 / kRefPeriod * 750e6;
+    b.plant.f0 = 750e6 - 7 * b.plant.band_step - 29.4 * b.plant.fine_step;
+    b.plant.release_offset = 80e-12;
+    uint16_t fine = uint16_t(std::lround(lock_code(b.plant, 7) * 256));
+    b.write(0, ctrl_word(false, false, true, false, 15, 4));
+    b.write(2, 7);
+    b.write(3, fine);
+    b.write(4, uint16_t(std::lround(32 * ideal_gain(b.plant))));
+    b.write(6, 0x1001);
+    b.write(0, ctrl_word(true, true, false, true, 15, 4));
+    long release = b.run_until(40, [&] { return !b.dut->div_rst; });
+    long high = b.run_until(40, [&] { return b.gear() == 2 || b.dut->state != kStateTrack; });
+    bool in_track = high > 0 && b.dut->state == kStateTrack;
+    long back = b.run_until(40, [&] { return !b.overflow() || b.dut->state != kStateTrack; });
+    bool recovered = in_track && back > 0 && b.dut->state == kStateTrack;
+    r.expect(recovered, "preset_far.ff_late80_high_gear_recovers",
+             in_track ? (recovered ? "in range " + std::to_string(back - high) + " samples after the high gear"
+                                   : std::string("loss before the phase came into range"))
+                      : std::string("no high gear in tracking"));
+    long locked = b.run_until(1000, [&] { return b.dut->lock; });
+    long after = locked - release;
+    r.expect(release > 0 && locked > 0 && after <= 500, "preset_far.ff_late80_locks",
+             locked > 0 ? "lock " + std::to_string(after) + " cycles after release" : std::string("no lock"));
 }
 
 // Loss of lock forced by a 400 ps phase step from a preset in tracking, at
@@ -636,7 +745,8 @@ void survey_misses_case(Results& r) {
         {7e-12, 0.7, 10, 0.3},   {7e-12, 1.0, 12, 0.2},   {7e-12, 1.0, 14, 0.4},   {7e-12, 1.35, 13, 0.7},
         {7e-12, 1.35, 14, 0.4},  {12e-12, 1.35, 12, 0.5},
         {21e-12, 1.0, 10, 0.2},  {21e-12, 1.0, 15, 0.3},  {21e-12, 1.0, 15, 0.7},  {21e-12, 0.7, 11, 0.3},
-        {21e-12, 1.35, 11, 0.1}, {21e-12, 1.35, 12, 0.5}, {21e-12, 1.35, 13, 0.6}, {21e-12, 1.35, 14, 0.1}};
+        {21e-12, 1.35, 11, 0.1}, {21e-12, 1.35, 12, 0.5}, {21e-12, 1.35, 13, 0.6}, {21e-12, 1.35, 14, 0.1},
+        {7e-12, 1.0, 14, 0.2},   {7e-12, 1.0, 13, 0.3},   {7e-12, 1.35, 15, 0.3}};
     for (const Start& c : starts) {
         Bench b("/dev/null");
         b.plant.ratio = c.ratio;
@@ -655,6 +765,71 @@ void survey_misses_case(Results& r) {
         std::snprintf(detail, sizeof detail, "%s at %.2f us, g %.2f of ideal", failed ? "calibration failed" : "lock",
                       locked * 0.02, gain);
         r.expect_listed(locked > 0 && locked <= 1000 && !failed && std::abs(gain - 1) <= 0.2, name, detail);
+    }
+}
+
+// LOOPS AROUND THE MODEL
+// The same logic on the loop model's plant: an event-driven DCO on a
+// fitted law, the divider with its delay, the TDC's thresholds and the
+// BB-PFD with its arbiter. The law is the model's straight one, scaled
+// over the spread of DCO gain, with the targets at a given position in a
+// band.
+zintap::Fit model_fit(double tdc, double scale, double shift) {
+    zintap::Fit f = zintap::Fit::ideal(TRK_BITS);
+    double band_step = 47e6 * scale, fine_step = kFineStep * scale;
+    double base = 370e6 + shift * band_step;
+    for (int band = 0; band < 16; band++)
+        f.bands_hz[size_t(band)] = {base + band * band_step, base + band * band_step + 63 * fine_step};
+    for (int i = 0; i < 8; i++) f.thresholds[size_t(i)] = (i - 3.5) * tdc;
+    return f;
+}
+
+double model_gain(zintap::Loop& loop) {
+    auto* root = loop.logic().rootp;
+    return std::ldexp(root->zintap_logic__DOT__u_lms__DOT__gain_acc, -root->zintap_logic__DOT__u_lms__DOT__gain_fraction);
+}
+
+// g*K in TDC codes a fine LSB a cycle at the code in force
+double model_loop_gain(zintap::Loop& loop) {
+    double slope = loop.fit().slope(loop.band(), loop.code());
+    return model_gain(loop) * kRefPeriod * kRefPeriod / loop.ratio() * slope / loop.fit().tdc_step();
+}
+
+// Cold starts at every ratio: lock within 20 us and g*K within 20% of the target
+void model_cold_start_case(Results& r) {
+    struct Spread { double tdc, scale, shift; };
+    for (const Spread& p : {Spread{12e-12, 1.0, 0.4}, Spread{7e-12, 1.35, 0.1}, Spread{21e-12, 0.7, 0.7}})
+        for (int ratio = 10; ratio <= 15; ratio++) {
+            zintap::Fit fit = model_fit(p.tdc, p.scale, p.shift);
+            zintap::Loop loop(fit, uint32_t(ratio));
+            long start = loop.cycle();
+            loop.write(0, zintap::ctrl_word(true, true, false, false, ratio, 50));
+            long locked = loop.run_until(1000, [&] { return loop.lock(); });
+            double gk = model_loop_gain(loop);
+            char name[80], detail[96];
+            std::snprintf(name, sizeof name, "model.cold_n%d_tdc%.0f_dco%.2f", ratio, p.tdc * 1e12, p.scale);
+            std::snprintf(detail, sizeof detail, "lock %.2f us, g*K %.2f", (locked - start) * 0.02, gk);
+            r.expect(locked > 0 && std::abs(gk / kLoopGain - 1) <= 0.2, name, detail);
+        }
+}
+
+// A 400 ps step of the reference after lock at N = 10 and 15: loss of
+// lock, and lock again within 20 us
+void model_relock_case(Results& r) {
+    for (int ratio : {10, 15}) {
+        zintap::Fit fit = model_fit(12e-12, 1.0, 0.4);
+        zintap::Loop loop(fit, 7);
+        loop.write(0, zintap::ctrl_word(true, true, false, false, ratio, 50));
+        long locked = loop.run_until(1000, [&] { return loop.lock(); });
+        for (int i = 0; i < 50; i++) loop.step();
+        long step = loop.cycle() + 2;
+        loop.ref_offset = [step](long k) { return k >= step ? 400e-12 : 0.0; };
+        long lost = loop.run_until(40, [&] { return loop.state() == zintap::kAcquire; });
+        long again = loop.run_until(1000, [&] { return loop.lock(); });
+        std::string name = "model.relock_n" + std::to_string(ratio);
+        r.expect(locked > 0 && lost > 0 && again > 0, name,
+                 again > 0 ? "lock " + std::to_string(again - lost) + " cycles after the loss"
+                           : std::string(lost > 0 ? "no lock after the loss" : "no loss"));
     }
 }
 
@@ -688,10 +863,10 @@ void survey(int argc, char** argv) {
                     uint16_t status = b.read(1);
                     double f = b.plant.frequency(b.dut->band, b.dut->fine, b.dut->trk);
                     std::printf("tdc %2.0f fine %.2f N %d shift %.2f: lock %6.2f us search %3ld acquire %4ld "
-                                "calibrate %4ld band %2d fine %2d g %3d ideal %5.1f status %04x f_err %.3f%%\n",
+                                "calibrate %4ld band %2d fine %2d g %5.1f ideal %5.1f status %04x f_err %.3f%%\n",
                                 tdc * 1e12, fine_scale, ratio, shift, locked * 0.02,
                                 t_acquire - t_search, t_calibrate - t_acquire, t_track - t_calibrate,
-                                b.dut->band, b.dut->fine, b.read(4) >> 8,
+                                b.dut->band, b.dut->fine, 32 * b.gain(),
                                 32 * ideal_gain(b.plant), status,
                                 (f / (ratio * 50e6) - 1) * 100);
                 }
@@ -720,6 +895,9 @@ int main(int argc, char** argv) {
     ratio_case(r);
     int flagged = calibration_fail_case(r);
     int latency = latency_case(r);
+    gear_after_reversal_case(r);
+    gear_after_early_loss_case(r);
+    preset_far_case(r);
     drift_case(r);
     relock_case(r, "relock_tt_n15", 15, 28e-12, 12e-12, 32);
     relock_case(r, "relock_ff_n10", 10, 80e-12, 7e-12, 4);
@@ -730,6 +908,8 @@ int main(int argc, char** argv) {
     search_case(r);
     spread_case(r);
     survey_misses_case(r);
+    model_cold_start_case(r);
+    model_relock_case(r);
     std::fprintf(stderr, "%d checks, %zu missed, %zu listed misses\n", r.checks, r.misses.size(), r.listed.size());
     for (const auto& m : r.misses) std::fprintf(stderr, "missed: %s\n", m.c_str());
     for (const auto& m : r.listed) std::fprintf(stderr, "listed miss: %s\n", m.c_str());

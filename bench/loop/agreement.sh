@@ -97,22 +97,44 @@ PY
 echo "agreement: band $band, FINE $fine_code, GAIN $gain, ${held_hz:-no held} Hz at the preset," \
     "thresholds ${thresholds:-of equal ${tdc_step_ps} ps steps}" >&2
 
-# MODEL STEP
+# LOCK POINTS
+# Each loop settles where its own TDC balances, which for the transistors lies tens of ps from
+# the aligned edges that the bench's step is taken from. Each error is therefore taken from its
+# own loop's lock point (the mean of its last 10 cycles), and the model is given the same step
+# from its lock point as the transistors had from theirs.
 late_ps=$(awk -v x="$late" 'BEGIN { printf "%.3f", x * 1e12 }')
-"$MODEL" step --fit "$fit" --band "$band" --fine-code "$fine_code" --gain "$gain" --late-ps "$late_ps" --cycles 30 \
-    > "$run_dir/agreement_model.txt" 2> "$run_dir/agreement_model.err" ||
-    die "the model's step failed (see $run_dir/agreement_model.err)"
+bench_lock=$(awk -F, 'FNR > 1 && $1 ~ /^[0-9]+$/ && $3 != "" { e[$1] = $3; if ($1 + 0 > last) last = $1 + 0; n++ }
+    END { if (n < 30) exit 1; for (k = last - 9; k <= last; k++) { if (!(k in e)) exit 1; s += e[k] } printf "%.3f", s / 10 }' \
+    "$cycles") || die "fewer than 30 cycles, or a gap in the last 10, in $cycles"
+model_step() {     # late_ps cycles output
+    "$MODEL" step --fit "$fit" --band "$band" --fine-code "$fine_code" --gain "$gain" --late-ps "$1" --cycles "$2" \
+        > "$3" 2> "$3.err" || die "the model's step failed (see $3.err)"
+}
+model_step "$late_ps" 80 "$run_dir/agreement_lock.txt"
+model_lock=$(awk '/^[0-9]/ { e[$1] = $2; n++ } END { if (n < 80) exit 1; for (k = 70; k < 80; k++) s += e[k]; printf "%.3f", s / 10 }' \
+    "$run_dir/agreement_lock.txt") || die "the model's lock run is short (see $run_dir/agreement_lock.txt)"
+model_late=$(awk -v l="$late_ps" -v b="$bench_lock" -v m="$model_lock" 'BEGIN { printf "%.3f", l - b + m }')
+applied_ps=$(awk -v l="$late_ps" -v b="$bench_lock" 'BEGIN { printf "%.3f", l - b }')
+awk -v a="$applied_ps" 'BEGIN { exit !(a > 0) }' ||
+    die "the transistors' lock point ($bench_lock ps) is not before the step ($late_ps ps), so no step was applied"
+echo "agreement: lock points $bench_lock ps (transistors) and $model_lock ps (model), step applied $applied_ps ps," \
+    "model step from $model_late ps" >&2
+
+# MODEL STEP
+model_step "$model_late" 30 "$run_dir/agreement_model.txt"
 
 # COMPARISON
-# Each error averaged over the 8 cycles ending at each cycle from 7 to 29; peak difference over the step.
-awk -v late="$late_ps" -v table="$run_dir/agreement.txt" '
+# Each error from its own lock point, averaged over the 8 cycles ending at each cycle from 7 to 29;
+# peak difference as a share of the step applied from the lock point. The bench's cycle 0 is the
+# feedback edge against the reference before it was moved, so its cycle k + 1 is the model's k.
+awk -v late="$applied_ps" -v table="$run_dir/agreement.txt" -v bench_lock="$bench_lock" -v model_lock="$model_lock" '
     FNR == 1 { file++ }
-    file == 1 && /^[0-9]/ { model[$1] = $2; nm++ }
-    file == 2 && FNR > 1 { split($0, f, ","); if (f[1] ~ /^[0-9]+$/ && f[3] != "") { bench[f[1]] = f[3]; nb++ } }
+    file == 1 && /^[0-9]/ { model[$1] = $2 - model_lock; nm++ }
+    file == 2 && FNR > 1 { split($0, f, ","); if (f[1] ~ /^[0-9]+$/ && f[1] > 0 && f[3] != "") { bench[f[1] - 1] = f[3] - bench_lock; nb++ } }
     END {
         for (k = 0; k < 30; k++)
             if (!(k in model) || !(k in bench)) { printf "agreement: cycle %d is missing (model %d, bench %d cycles)\n", k, nm, nb > "/dev/stderr"; exit 1 }
-        print "# cycle model_ps bench_ps model_mean8_ps bench_mean8_ps" > table
+        print "# cycle model_ps bench_ps model_mean8_ps bench_mean8_ps, each from its own lock point" > table
         peak = 0
         for (k = 0; k < 30; k++) {
             line = k " " model[k] " " bench[k]

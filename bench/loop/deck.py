@@ -251,6 +251,7 @@ def dco_deck(args):
     sources = {name: pwl_line(name, f"{name}_s", points) for name, points in bits.items()}
     lines = dco_lines(args, "* Zintap DCO at preset codes, with the loop's loads", sources) + [
         *CONTROL_START,
+        "save v(dco_out)",
         f"tran {args.tmax} {time:.6e} 0 {args.tmax}",
         f"wrdata {args.wrdata} v(dco_out)",
         "quit",
@@ -330,8 +331,9 @@ def preset_deck(args):
             sources[f"band{bit}"] = f"vband{bit} band{bit}_s 0 dc {args.vdd}"
     sources["fine5"] = f"vfine5 fine5_s 0 dc {args.vdd}"
     search = Preset(args)
+    # Only the DCO's output is kept, since storing every node costs about 15% of the run.
     lines = dco_lines(args, "* Zintap DCO preset search, with the loop's loads", sources) + [
-        *CONTROL_START]
+        *CONTROL_START, "save v(dco_out)"]
     total = (FIRST_SETTLE + len(SCAN_BANDS) * SCAN[0] + 4 * SLOPE[0] + 3 * PAIR_TRIES * PAIR[0])
     search.put(f"let target = {args.target}", "let failed = 0", "let t_end = 0",
                f"let t_stop = {total + 10e-9:.6e}")

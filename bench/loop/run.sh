@@ -13,7 +13,7 @@ WAIT_CYCLES=2
 HOLD_CYCLES=4
 FIRST_WRITE_CYCLE=3
 LOCK_COUNT=16
-GAIN_TARGET=1.5         # g*K in TDC codes per fine LSB a cycle, as the LMS aims
+GAIN_TARGET=1.41        # g*K in TDC codes per fine LSB a cycle, as the LMS aims
 # One step limit for the preset and the whole loop, 50 points a 750 MHz cycle (see the run-time note)
 TMAX=${TMAX:-26.7p}
 LEVEL=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
@@ -29,6 +29,7 @@ COSIM=$RUN_DIR/zintap_cosim.so
 cp "$ROOT/bench/loop/deck.py" "$RUN_DIR/deck.py"
 cp "$ROOT/spice/zintap_top.spice" "$RUN_DIR/zintap_top.spice"
 tdc_script=$(< "$ROOT/bench/tdc/run.sh")
+cp "$ROOT/bench/tdc/search.py" "$RUN_DIR/tdc_search.py"
 
 # STAND-INS
 # Outside signoff, BEHAVIOURAL names leaf cells to take from bench/behavioural.
@@ -50,6 +51,14 @@ deck() { python3 "$RUN_DIR/deck.py" "$@" --header "$HEADER" --stdcells "$STDCELL
 printed() { awk -v name="$2" '{ sub(/^[a-z0-9]*\./, "", $1) } $1 == name { print $3 }' "$1"; }
 
 mhz() { awk -v f="$1" 'BEGIN { printf "%.3f", f / 1e6 }'; }
+
+# TDC SEARCH
+# Runs beside the preset search, since neither needs the other until the gain is set.
+RUN_TAG="loop${RUN_TAG:+_$RUN_TAG}" TDC_SEARCH_SCRIPT="$RUN_DIR/tdc_search.py" TDC_SEARCH_MODE=${LOOP_TDC_MODE:-bench} \
+    bash -c "$tdc_script" "$ROOT/bench/tdc/run.sh" > "$RUN_DIR/tdc_figures.txt" &
+tdc_search=$!
+stop_tree() { local child; for child in $(ps -o pid= --ppid "$1" 2>/dev/null); do stop_tree "$child"; done; kill "$1" 2>/dev/null || true; }
+trap '[ -z "$tdc_search" ] || stop_tree "$tdc_search"' EXIT
 
 # PRESET CODES
 # One transient of the DCO with the loop's loads: band scan, fine slope, then the two integer
@@ -87,8 +96,11 @@ awk -v b="$BAND" -v x="$PRESET_FRACTION" -v low="$(printed "$result" f_low)" -v 
 # to 48 at the preset band, since a carry inside the pair can step by several mean codes. The
 # TDC step comes from the TDC bench's own threshold search on this corner's TDC, since benches
 # share no results.
-tdc_figures=$(RUN_TAG="loop${RUN_TAG:+_$RUN_TAG}" bash -c "$tdc_script" "$ROOT/bench/tdc/run.sh") ||
-    die "the TDC step search failed"
+search_status=0
+wait $tdc_search || search_status=$?
+tdc_search=
+[ $search_status = 0 ] || die "the TDC step search failed"
+tdc_figures=$(< "$RUN_DIR/tdc_figures.txt")
 TDC_STEP_PS=$(awk -F' = ' '$1 == "step_ps" { print $2 }' <<< "$tdc_figures")
 [ -n "$TDC_STEP_PS" ] || die "the TDC step search printed no step_ps"
 # Outside signoff the search has its own run folder, and the model's comparison reads its thresholds here.

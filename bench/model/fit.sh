@@ -35,10 +35,11 @@ python3 "$here/fit_dco.py" bands --plan "$RUN_DIR/dco_bands.cir.json" --folder "
     --output "$RUN_DIR/dco_bands.json" || die "DCO band fit failed"
 
 # DCO DETAIL
-# At the band nearest 750 MHz: five fine codes, the operating code with the tracking DAC at
-# its top code and at zero, the next fine code, and a fine step of 8 LSB from the operating
-# code whose periods give the settling and the divider delay. The drift points (the same code at the temperature extremes other than the
-# corner's) serve the temperature ramp only, and FIT_DRIFT=0 leaves them out.
+# At the band nearest 750 MHz: five fine codes, then one timed run through the operating
+# code, its top tracking code and the next fine code, ending in a fine step of 8 LSB whose
+# periods give the settling and the divider delay. The drift points (the same code at the
+# temperature extremes other than the corner's) serve the temperature ramp only, and
+# FIT_DRIFT=0 leaves them out.
 read -r band fine < <(python3 -c "import json, sys; d = json.load(open(sys.argv[1])); print(d['detail_band'], d['detail_fine'])" \
     "$RUN_DIR/dco_bands.json")
 dco_deck detail --band "$band" --fine "$fine"
@@ -51,111 +52,16 @@ python3 "$here/fit_dco.py" detail --plan "$RUN_DIR/dco_detail.cir.json" --bands 
     --folder "$RUN_DIR" "${drift_args[@]}" --output "$RUN_DIR/dco.json" || die "DCO detail fit failed"
 
 # TDC THRESHOLDS
-# Bisection of the feedback delay path by path to 0.5 ps, as in the TDC bench and with its
-# drivers and loads, every query narrowing every path that it informs. ckr comes from a source
-# of its own 1.2 ns after the reference rather than 10 ns, so that a query ends at 4.5 ns; the
-# reference still drives the inverter that makes ckr in the TDC bench. The drawn TDC at ss needs
-# more than 1.1 ns from ckr to a settled q, and a query that ends at 2.6 ns reads the old q.
-tdc_window=150e-12
-read_q=""
-update=""
-for i in 0 1 2 3 4 5 6 7; do
-    read_q+="  let q[$i] = v(q$i)[length(time) - 1]"$'\n'
-    read_q+="  if abs(q[$i] - $VDD / 2) < 0.3 * $VDD"$'\n'"    echo \"unresolved q$i\""$'\n'"    quit 1"$'\n'"  end"$'\n'
-    update+="  if q[$i] > $VDD / 2"$'\n'"    if x < hi[$i]"$'\n'"      let hi[$i] = x"$'\n'"    end"$'\n'
-    update+="  else"$'\n'"    if x > lo[$i]"$'\n'"      let lo[$i] = x"$'\n'"    end"$'\n'"  end"$'\n'
-done
-cat > "$RUN_DIR/tdc_search.cir" <<EOF
-* zintap_tdc threshold search for the model
-.include $HEADER
-.include $NETLIST
-.include $STDCELLS
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vtdc vdd_tdc 0 {vdd}
-vss vss 0 0
-
-* REFERENCE SIDE
-vref ref_src 0 pulse(0 {vdd} 0.3n 100p 100p 9.9n 20n)
-rref ref_src ref_in 50
-xrefdrv ref_in vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
-xref_load ref vss vss vdd vdd ref_load sky130_fd_sc_hd__clkinv_2
-vckr ckr_src 0 pulse(0 {vdd} 1.5n 100p 100p 9.9n 20n)
-rckr ckr_src ckr_in 50
-xckrdrv ckr_in vss vss vdd vdd ckr sky130_fd_sc_hd__clkbuf_2
-cw_ref ref vss 15f
-cw_ckr ckr vss 10f
-
-* FEEDBACK SIDE
-vfb fb_src 0 pulse(0 {vdd} 0.3n 100p 100p 14.9n 20n)
-rfb fb_src fb_in 50
-xfbdrv fb_in vss vss vdd vdd fb sky130_fd_sc_hd__buf_2
-cw_fb fb vss 12f
-
-* DEVICE UNDER TEST
-xtdc vdd_tdc vss ref fb ckr q0 q1 q2 q3 q4 q5 q6 q7 zintap_tdc
-
-* LOGIC INPUTS
-$(for i in 0 1 2 3 4 5 6 7; do
-    echo "xload$i q$i vss vss vdd vdd logic$i sky130_fd_sc_hd__buf_1"
-    echo "cw_q$i q$i vss 3f"
-done)
-
-.options method=trap
-.options trtol=1 reltol=3e-4 klu
-.control
-option numdgt=12
-let lo = unitvec(8) * (-$tdc_window)
-let hi = unitvec(8) * $tdc_window
-let q = unitvec(8)
-let x = 0
-let td = 0
-let runs = 0
-let j = 0
-
-* port skew at zero source delay
-tran 1p 1.5n 0 250p
-meas tran tref when v(ref)=$half rise=1
-meas tran tfb when v(fb)=$half rise=1
-let skew = tfb - tref
-echo "port_skew_s \$&skew"
-destroy all
-
-while j < 8
-  while hi[j] - lo[j] > 0.5e-12
-    let x = (hi[j] + lo[j]) / 2
-    let td = 0.3e-9 + x
-    alter @vfb[pulse] = [ 0 $VDD \$&td 1e-10 1e-10 14.9e-9 2e-8 ]
-    tran 1p 4.5n 0 250p
-$read_q
-    destroy all
-$update
-    let runs = runs + 1
-    if runs > 120
-      echo "search_aborted"
-      quit 1
-    end
-  end
-  let j = j + 1
-end
-
-let k = 0
-while k < 8
-  let mid = (lo[k] + hi[k]) / 2
-  echo "threshold_src \$&k \$&mid"
-  let k = k + 1
-end
-echo "search_runs \$&runs"
-.endc
-.end
-EOF
-run_ngspice tdc_search.cir
-thresholds=$(awk -v w="$tdc_window" '$1 == "port_skew_s" && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { skew = $2; s++ }
-    $1 == "threshold_src" { if ($3 < -0.99 * w || $3 > 0.99 * w) edge = 1; t[$2] = $3; n++ }
-    END { if (s != 1 || n != 8 || edge) exit 1; for (k = 0; k < 8; k++) printf "%s%.4e", (k ? "," : ""), t[k] + skew }' \
-    "$RUN_DIR/tdc_search.log") || die "no eight TDC thresholds inside the window (see $RUN_DIR/tdc_search.log)"
-echo "fit: TDC thresholds $thresholds s from $(awk '$1 == "search_runs" { print $2 }' "$RUN_DIR/tdc_search.log") queries" >&2
+# The TDC bench's own search, port-referred (FIT_TDC_MODE=loop takes the loop's timing), to
+# 0.5 ps, which is a twentieth of the narrowest step and saves about a query a path.
+mkdir -p "$RUN_DIR/tdc"
+python3 "$ROOT/bench/tdc/search.py" --header "$HEADER" --netlist "$NETLIST" --stdcells "$STDCELLS" --vdd "$VDD" \
+    --folder "$RUN_DIR/tdc" --mode "${FIT_TDC_MODE:-bench}" --resolution 0.5e-12 --no-power > "$RUN_DIR/tdc/search.txt" ||
+    die "the TDC threshold search failed (see $RUN_DIR/tdc/tdc_search.log)"
+thresholds=$(awk '$1 ~ /^[0-7]$/ && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { t[$1] = $2; n++ }
+    END { if (n != 8) exit 1; for (k = 0; k < 8; k++) printf "%s%.4e", (k ? "," : ""), t[k] }' "$RUN_DIR/tdc/thresholds.txt") ||
+    die "no eight TDC thresholds in $RUN_DIR/tdc/thresholds.txt"
+echo "fit: TDC thresholds $thresholds s from $(awk '$1 == "queries" { print $2 }' "$RUN_DIR/tdc/search.txt") queries" >&2
 
 # BB-PFD ARBITER OFFSET
 # Bisection of the feedback delay at which the retimed lead changes, both

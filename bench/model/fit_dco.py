@@ -37,9 +37,32 @@ def code_widths(ports):
 # Each point starts from its own operating point with the ring kicked and is
 # read from 10 to 20 ns. A sweep through the codes in one transient was
 # tried and reads the steps unsettled (see the fit note), while two points
-# started alike creep alike, so their difference is sound. The point at the
-# operating code then takes the fine step whose periods give the settling.
+# started alike creep alike, so their difference is sound.
 WINDOW = (10e-9, 20e-9)
+
+# TIMED RUN
+# The tracking span and the local fine LSB are differences of about 0.2% of
+# the frequency, so they are read in one transient after the start-up creep,
+# which moves the operating code by about 1 MHz and lasts until about 90 ns
+# at tt. A code change leaves a tail of about 0.1 MHz for 10 to 15 ns, and
+# the periods scatter by about 0.1 MHz, so each code is held for 45 ns and
+# read over its last 30. Both are taken against the operating code read
+# last, after the creep. The fine step then gives the settling and is read
+# for long enough that a DAC several times slower than the nominal one
+# still shows its time constant.
+TIMED = (           # name, end of the segment, length of its read
+    ("t_base", 70e-9, 25e-9),
+    ("t_trk", 115e-9, 30e-9),
+    ("t_next", 160e-9, 30e-9),
+    ("t_again", 190e-9, 18e-9),
+)
+STEP_READ = 40e-9
+
+# The tracking step may differ from 1/16 of the local fine LSB by this share.
+# The local LSB changes with the code (the step is +0.8% from 1/16 at tt and
+# ss and -1.6% at ff at the fit's codes, against -0.2% at the DCO bench's fine
+# 31), and the read scatters by about 0.5%, so 0.5% would fail sound fits.
+TRK_TOLERANCE = 0.03
 
 
 def band_subset(count, every):
@@ -77,8 +100,6 @@ def deck(args):
     elif args.kind == "detail":
         for fine in DETAIL_CODES:
             points.append((f"d_f{fine}", args.band, fine, 0, args.temp))
-        points.append(("d_trk", args.band, args.fine, trk_max, args.temp))
-        points.append(("d_next", args.band, args.fine + 1, 0, args.temp))
     elif args.kind == "drift":
         for name, temp in (("d_ref", args.temp), ("d_cold", -40.0), ("d_hot", 125.0)):
             if name == "d_ref" or abs(temp - args.temp) > 0.5:
@@ -92,16 +113,35 @@ def deck(args):
            f".include {args.stdcells}", "", "* SUPPLIES", "vsup vdd 0 {vdd}", "",
            "* CODES AND ENABLES", "* Static levels through 1 kOhm",
            "xon vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2", "xoff 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2"]
-    step_start = levels(args.band, args.fine, 0)
-    step_end = levels(args.band, args.fine + args.step, 0)
-    stepped = args.kind == "detail"
-    # A stepped bit adds a PWL source in series, which stays at zero before the step, so the
-    # static points (all shorter than step_at) see their altered levels alone.
+    # timed run: name, start, fine, trk, read from, read to
+    timed = args.kind == "detail"
+    segments = []
+    if timed:
+        codes = {"t_base": (args.fine, 0), "t_trk": (args.fine, trk_max), "t_next": (args.fine + 1, 0),
+                 "t_again": (args.fine, 0)}
+        start = 0.0
+        for name, end, length in TIMED:
+            segments.append((name, start, *codes[name], end - length, end))
+            start = end
+        step_at = segments[-1][5]
+        segments.append(("t_step", step_at, args.fine + args.step, 0, step_at, step_at + STEP_READ))
+
+    # A timed bit adds a PWL source in series, which stays at zero until the first change,
+    # so the static points (all shorter than the first segment) see their altered levels alone.
+    first = levels(args.band, args.fine, 0)
     for p in code_ports:
-        if stepped and step_start[p] != step_end[p]:
-            swing = args.vdd * (step_end[p] - step_start[p])
+        wave = []
+        for _, start, fine, trk, _, _ in segments[1:]:
+            level = args.vdd * (levels(args.band, fine, trk)[p] - first[p])
+            previous = wave[-1][2] if wave else 0.0
+            if level != previous:
+                wave.append((start, previous, level))
+        if wave:
+            corners = ["0 0"]
+            for start, previous, level in wave:
+                corners += [f"{start:.4e} {previous}", f"{start + 100e-12:.4e} {level}"]
             out.append(f"v{p} {p}_m 0 dc 0")
-            out.append(f"vstep_{p} {p}_s {p}_m pwl(0 0 {args.step_at:.4e} 0 {args.step_at + 100e-12:.4e} {swing})")
+            out.append(f"vtimed_{p} {p}_s {p}_m pwl({' '.join(corners)})")
         else:
             out.append(f"v{p} {p}_s 0 dc 0")
         out.append(f"r{p} {p}_s {p} 1k")
@@ -115,17 +155,15 @@ def deck(args):
                 f"wrdata point_{name}.txt v(dco_out)", "destroy all"]
         plan_points.append([name, band, fine, trk, WINDOW[0], WINDOW[1], 0.0, f"point_{name}.edges", temp])
         waves.append([f"point_{name}.txt", "v(dco_out)", f"point_{name}.edges"])
-    if stepped:
-        # the operating code, then the fine step at step_at
-        for p, level in step_start.items():
+    if timed:
+        for p, level in first.items():
             out.append(f"alter v{p} dc={args.vdd if level else 0}")
-        out += [f"option temp={args.temp}", f"tran {args.tmax} {args.step_at + args.step_length:.4e} 0 {args.tmax}",
-                "wrdata point_d_base.txt v(dco_out) v(fb)", "destroy all"]
-        plan_points.append(["d_base", args.band, args.fine, 0, WINDOW[0], WINDOW[1], 0.0, "point_d_base.edges", args.temp])
-        plan_points.append(["d_step", args.band, args.fine + args.step, 0, args.step_at,
-                            args.step_at + args.step_length, args.step_at, "point_d_base.edges", args.temp])
-        waves += [["point_d_base.txt", "v(dco_out)", "point_d_base.edges"],
-                  ["point_d_base.txt", "v(fb)", "point_d_base.fb"]]
+        out += [f"option temp={args.temp}", f"tran {args.tmax} {segments[-1][5]:.4e} 0 {args.tmax}",
+                "wrdata point_timed.txt v(dco_out) v(fb)", "destroy all"]
+        for name, start, fine, trk, read_from, read_to in segments:
+            plan_points.append([name, args.band, fine, trk, read_from, read_to, start, "point_timed.edges", args.temp])
+        waves += [["point_timed.txt", "v(dco_out)", "point_timed.edges"],
+                  ["point_timed.txt", "v(fb)", "point_timed.fb"]]
     out += ["quit", ".endc", ".end"]
     with open(args.output, "w") as f:
         f.write("\n".join(out) + "\n")
@@ -245,53 +283,71 @@ def analyse_detail(args):
     for b, (low, high) in enumerate(result["ends_hz"]):
         bands_hz.append(detail if b == band else [low + s * (high - low) for s in shape])
 
-    # The tracking step is taken against the fine LSB at the operating code itself, since a
-    # carry moves the frequency by that LSB less the top tracking code.
-    f_trk = point_freq(args.folder, points["d_trk"])
-    f_base = point_freq(args.folder, points["d_base"])
-    fine_lsb = point_freq(args.folder, points["d_next"]) - f_base
+    # TRACKING SPAN AND FINE LSB
+    # The span over all tracking codes is read as the DCO bench reads it.
+    def read(name):
+        return point_freq(args.folder, points[name])
+    f_base, f_again = read("t_base"), read("t_again")
+    trk_max = (1 << plan["widths"]["trk"]) - 1
+    span = read("t_trk") - f_again
+    fine_lsb = read("t_next") - f_again
     if not fine_lsb > 0:
         die(f"fine {result['detail_fine'] + 1} does not lie above fine {result['detail_fine']}")
-    trk_max = (1 << plan["widths"]["trk"]) - 1
+    trk_lsb = span / trk_max / fine_lsb
+    ratio_error = trk_lsb * (trk_max + 1) - 1
+    print(f"fit_dco: tracking step {trk_lsb:.5f} fine LSB ({100 * ratio_error:+.2f}% from 1/{trk_max + 1}), "
+          f"fine LSB {fine_lsb / 1e6:.4f} MHz, creep {(f_base - f_again) / 1e3:+.0f} kHz from the first read to the last", file=sys.stderr)
+    if abs(ratio_error) > TRK_TOLERANCE:
+        die(f"the tracking step is {100 * ratio_error:+.2f}% from 1/{trk_max + 1}, more than "
+            f"{100 * TRK_TOLERANCE:.1f}% (the carry would leave a gap)")
 
-    # Settling: f = f_new + kick * step * exp(-(t - t0) / tau). A plain lag gives kick = -1,
-    # an overshoot a positive kick; tau is fitted from the extreme on, and kick so that the
-    # excess phase over the response is the measured one.
-    step_point = points["d_step"]
+    # SETTLING
+    # f = f_new + kick * step * exp(-(t - t0) / tau). A plain lag gives kick = -1, an
+    # overshoot a positive kick. Over the read, tau, f_new and the amplitude are fitted
+    # together from the extreme on, so the settled value does not come from an unsettled
+    # tail; kick is chosen so that the excess phase, the tail past the read included,
+    # is the fitted one.
+    step_point = points["t_step"]
     edges = edges_of(args.folder, step_point[7])
     t0, t_end = step_point[6], step_point[5]
     after = [t for t in edges if t0 + 2e-9 < t <= t_end]
     if len(after) < 16:
         die(f"{len(after)} edges after the code step, 16 needed")
-    # The size of the step comes from the law of the held codes; the settled value from the last quarter.
-    def law(code):
-        k = 0
-        while k + 2 < len(codes) and code > codes[k + 1]:
-            k += 1
-        return detail[k] + (code - codes[k]) * (detail[k + 1] - detail[k]) / (codes[k + 1] - codes[k])
-    step_hz = law(result["detail_fine"] + plan["step"]) - law(result["detail_fine"])
     times = [(a + b) / 2 - t0 for a, b in zip(after, after[1:])]
     freqs = [1 / (b - a) for a, b in zip(after, after[1:])]
-    tail = freqs[-len(freqs) // 4:]
-    f_new = sum(tail) / len(tail)
-    if not step_hz > 0:
-        die(f"the fine step does not raise the frequency ({step_hz:.4e} Hz)")
-
-    # decay time from the extreme on, excess phase over the whole response
-    peak = max(range(len(freqs)), key=lambda k: abs(freqs[k] - f_new))
+    f_before = f_again
+    rough = sum(freqs[-len(freqs) // 4:]) / (len(freqs) // 4)
+    peak = max(range(len(freqs)), key=lambda k: abs(freqs[k] - rough))
     best = None
     for i in range(1, 400):
         tau = i * 0.25e-9
         x = [math.exp(-(t - times[peak]) / tau) for t in times[peak:]]
-        sxx = sum(v * v for v in x)
-        amplitude = sum(v * (f - f_new) for v, f in zip(x, freqs[peak:])) / sxx
-        residual = sum((f - f_new - amplitude * v) ** 2 for v, f in zip(x, freqs[peak:]))
+        y = freqs[peak:]
+        n, sx, sy = len(x), sum(x), sum(y)
+        sxx, sxy = sum(v * v for v in x), sum(v * w for v, w in zip(x, y))
+        det = n * sxx - sx * sx
+        if det <= 0:
+            continue
+        amplitude = (n * sxy - sx * sy) / det
+        settled = (sy - amplitude * sx) / n
+        residual = sum((w - settled - amplitude * v) ** 2 for v, w in zip(x, y))
         if best is None or residual < best[0]:
-            best = (residual, tau)
-    tau = best[1]
+            best = (residual, tau, settled, amplitude)
+    _, tau, f_new, amplitude = best
+    step_hz = f_new - f_before
+    if not step_hz > 0:
+        die(f"the fine step does not raise the frequency ({step_hz:.4e} Hz)")
+    step_codes = plan["step"]
+    law_step = step_codes * fine_lsb
+    if abs(step_hz / law_step - 1) > 0.2:
+        die(f"the settled step {step_hz / 1e6:.3f} MHz lies more than 20% from {step_codes} fine LSB "
+            f"({law_step / 1e6:.3f} MHz)")
     edges_after = [t for t in edges if t0 < t <= t_end]
     area = sum((1 / (b - a) - f_new) * (b - a) for a, b in zip(edges_after, edges_after[1:]))
+    area += amplitude * tau * math.exp(-(t_end - t0 - times[peak]) / tau)
     kick = area / (tau * step_hz)
+    print(f"fit_dco: settling tau {tau * 1e9:.2f} ns, kick {kick:.3f}, step {step_hz / 1e6:.3f} MHz "
+          f"against {law_step / 1e6:.3f} MHz from the fine LSB", file=sys.stderr)
 
     # divider delay: each feedback edge less the DCO edge before it, over the stepped run
     fb = read_edges(f"{args.folder}/{[w[2] for w in plan['waves'] if w[2].endswith('.fb')][0]}")
@@ -311,7 +367,7 @@ def analyse_detail(args):
         f_ref = at.pop("d_ref")[1]
         drift = [[temp, f / f_ref] for temp, f in at.values()]
     result.update({"drift": drift, "fine_codes": codes, "bands_hz": bands_hz,
-                   "trk_lsb_in_fine": (f_trk - f_base) / trk_max / fine_lsb,
+                   "trk_lsb_in_fine": trk_lsb,
                    "fine_lsb_hz": fine_lsb, "settle_tau_s": tau, "settle_kick": kick, "step_hz": [step_hz, f_new],
                    "divider_delay_s": delays[len(delays) // 2]})
     json.dump(result, open(args.output, "w"), indent=1)
@@ -330,8 +386,6 @@ def main():
     p.add_argument("--band", type=int, default=0)
     p.add_argument("--fine", type=int, default=32)
     p.add_argument("--step", type=int, default=8)
-    p.add_argument("--step-at", type=float, default=30e-9)
-    p.add_argument("--step-length", type=float, default=25e-9)
     p.add_argument("--temp", type=float, default=27.0)
     p = sub.add_parser("bands")
     for name in ("plan", "folder", "output"):

@@ -2,6 +2,8 @@
 set -euo pipefail
 source "$(dirname "$0")/../common/env.sh" model
 
+cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
 MODEL=$ROOT/build/model/zintap_model
 
 # MODEL BUILD
@@ -67,6 +69,7 @@ status=0
 cat "$RUN_DIR/model.err" >&2
 grep '^#' "$RUN_DIR/model.out" >&2 || true
 grep -vE '^#' "$RUN_DIR/model.out" | grep -E '^[a-z_]+ = [-0-9.eE+]+$' || true
+awk -v start="$cpu_start" -v hz="$(getconf CLK_TCK)" '{ printf "cpu_s = %.0f\n", ($14 + $15 + $16 + $17 - start) / hz }' /proc/$$/stat
 case $status in
     0) ;;
     3) echo "model: no random jitter estimate, so rj_ps is not printed" >&2 ;;

@@ -7,8 +7,10 @@ out=$here/../../build/run/tdc/mc_$corner
 mkdir -p "$out"
 rm -f "$out"/seed*.txt
 
+# Every path goes to full resolution here, so that the code widths below are exact.
 run_seed() {
-    CORNER=$corner MC=1 SEED=$1 RUN_TAG=seed$1 bash "$here/run.sh" > "$out/seed$1.txt" 2> "$out/seed$1.log"
+    CORNER=$corner MC=1 SEED=$1 RUN_TAG=seed$1 TDC_FULL_SEARCH=1 \
+        bash "$here/run.sh" > "$out/seed$1.txt" 2> "$out/seed$1.log"
 }
 export -f run_seed
 export here corner out
@@ -27,6 +29,7 @@ cat "$out"/seed*.txt | awk '
     $1 == "step_ps" { if (n == 0 || $3 < smin) smin = $3; if (n == 0 || $3 > smax) smax = $3; n++ }
     $1 == "missing_codes" { if ($3 > miss) miss = $3 }
     $1 == "dnl_max_lsb" { if ($3 > dnl) dnl = $3 }
+    $1 == "cpu_s" { cpu += $3 }
     $1 ~ /^threshold[0-7]_ps$/ {
         i = substr($1, 10, 1)
         if (i > 0 && (wmin == "" || $3 - last < wmin)) wmin = $3 - last
@@ -35,4 +38,5 @@ cat "$out"/seed*.txt | awk '
     END {
         printf "samples = %d\nstep_min_ps = %.3f\nstep_max_ps = %.3f\n", n, smin, smax
         printf "missing_codes = %d\ndnl_max_lsb = %.4f\nwidth_min_ps = %.2f\n", miss, dnl, wmin
+        printf "cpu_s = %.0f\n", cpu
     }'

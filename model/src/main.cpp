@@ -98,12 +98,15 @@ double logic_delay(const Fit& fit) {
     return 0.5 + double(changed - retimed - 1);
 }
 
-LinearLoop linear_of(Loop& loop, double delay) {
+// The TDC and DCO gains default to the mean threshold step and the fitted
+// slope; the sweep passes the gains that the loop saw instead.
+LinearLoop linear_of(Loop& loop, double delay, double tdc_gain = 0, double dco_gain = 0) {
     LinearLoop l;
     const Fit& fit = loop.fit();
     int ratio = loop.ratio();
-    double kdco = fit.slope(loop.band(), loop.code()) * loop.law_scale;
-    l.k = kRefPeriod * kRefPeriod / ratio * kdco / fit.tdc_step();
+    double kdco = dco_gain > 0 ? dco_gain : fit.slope(loop.band(), loop.code()) * loop.law_scale;
+    double codes_per_s = tdc_gain > 0 ? tdc_gain : 1 / fit.tdc_step();
+    l.k = kRefPeriod * kRefPeriod / ratio * kdco * codes_per_s;
     l.gain = loop.gain();
     uint16_t filter = loop.read(5);
     l.kp = std::ldexp(1.0, -int(filter & 0xF));
@@ -118,14 +121,31 @@ LinearLoop linear_of(Loop& loop, double delay) {
 // Sinusoidal phase modulation of the reference, whole periods of the
 // reference rate, 2.5 TDC steps deep; the feedback edges' deviation over
 // the reference's gives H at each frequency.
+// Least-squares slope of y against x
+struct Slope {
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    void add(double x, double y) { n++; sx += x; sy += y; sxx += x * x; sxy += x * y; }
+    double value() const {
+        double var = sxx - sx * sx / n;
+        return n > 2 && var > 0 ? (sxy - sx * sy / n) / var : NAN;
+    }
+};
+
 struct Sweep {
     std::vector<double> f, magnitude;
     Response response;
     long unlocked = 0;   // measured cycles with the lock flag low
+    double tdc_gain = NAN;   // TDC codes a second of feedback delay
+    double dco_gain = NAN;   // Hz a fine LSB of the logic's code
 };
 
+// The thresholds are unevenly spaced and the tracking DAC has a gap at
+// each carry, so the loop gain about the lock point is not the mean one.
+// Both gains are taken as least-squares slopes over the measured cycles.
 Sweep sweep(Loop& loop, double depth_s) {
     Sweep s;
+    Slope tdc, dco;
+    const double trk_unit = 1.0 / (1 << loop.fit().trk_bits);
     const int points = 20;
     for (int i = 0; i < points; i++) {
         int period = int(std::lround(1000 * std::pow(5.0 / 1000, double(i) / (points - 1))));
@@ -148,12 +168,18 @@ Sweep sweep(Loop& loop, double depth_s) {
             std::complex<double> w = std::polar(1.0, -2 * kPi * double(cycle - start) / period);
             x_fb += w * (t - cycle * kRefPeriod);
             x_ref += w * offset(cycle);
+            tdc.add(t - loop.ref_time(cycle), loop.tdc_count());
+            const auto& logic = loop.logic();
+            dco.add(logic.fine + logic.trk * trk_unit, loop.dac_frequency(logic.band, logic.fine, logic.trk));
         }
         s.f.push_back(kRefHz / period);
         s.magnitude.push_back(std::abs(x_fb / x_ref));
     }
     loop.ref_offset = nullptr;
     s.response = summarise(s.f, s.magnitude);
+    s.tdc_gain = tdc.value();
+    s.dco_gain = dco.value();
+    if (!(s.tdc_gain > 0 && s.dco_gain > 0)) throw std::runtime_error("the sweep gave no TDC or DCO gain");
     return s;
 }
 
@@ -181,10 +207,16 @@ int signoff(const Fit& fit, const Options& o) {
             worst_ratio = ratio;
         }
         for (int i = 0; i < 200; i++) loop.step();
-        LinearLoop linear = linear_of(loop, delay);
+        const double gain_before = loop.gain();
         Sweep swept = sweep(loop, o.number("depth", 2.5) * fit.tdc_step());
+        LinearLoop linear = linear_of(loop, delay, swept.tdc_gain, swept.dco_gain);
+        linear.gain = gain_before;
         Response model = swept.response;
-        Response reference = summarise(linear);
+        // The linear transfer is read at the sweep's own frequencies, so that both miss the
+        // top of the peak alike.
+        std::vector<double> linear_magnitude;
+        for (double f : swept.f) linear_magnitude.push_back(std::abs(linear.closed(f)));
+        Response reference = summarise(swept.f, linear_magnitude);
         if (!o.get("sweep").empty()) {
             FILE* table = std::fopen((o.get("sweep") + "_n" + std::to_string(ratio) + ".txt").c_str(), "w");
             if (!table) throw std::runtime_error("cannot write the sweep table");
@@ -202,9 +234,10 @@ int signoff(const Fit& fit, const Options& o) {
         if (swept.unlocked)
             std::printf("# N %d: the lock flag fell for %ld cycles of the sweep\n", ratio, swept.unlocked);
         agree &= ok;
-        std::printf("# N %d: lock %.2f us, band %d, code %.3f, g %.3f, gK %.3f; bandwidth %.3f MHz (linear %.3f), "
-                    "peaking %.2f dB (linear %.2f)%s\n",
+        std::printf("# N %d: lock %.2f us, band %d, code %.3f, g %.3f, gK %.3f (TDC x%.2f, DCO x%.2f); "
+                    "bandwidth %.3f MHz (linear %.3f), peaking %.2f dB (linear %.2f)%s\n",
                     ratio, c.lock_us(), loop.band(), loop.code(), linear.gain, linear.gain * linear.k,
+                    swept.tdc_gain * fit.tdc_step(), swept.dco_gain / fit.slope(loop.band(), loop.code()),
                     model.bandwidth_hz / 1e6, reference.bandwidth_hz / 1e6, model.peaking_db, reference.peaking_db,
                     ok ? "" : " DISAGREE");
         bw_min = std::min(bw_min, model.bandwidth_hz);

@@ -21,3 +21,38 @@ The divider runs used the bench with a 20 ps time step and the release after the
 ## Passives
 
 `bench/common/env.sh` takes the resistor and capacitor corner from the process corner (low with ff, high with ss), and gives no way to choose them apart. None of the four blocks above contains a kit resistor or capacitor (their cw_* loads are plain capacitors), so that choice cannot move their figures, and no run with the passives against the transistors was made. The bias is the block where it matters. A variable such as `PASSIVES` (nom, low or high) in env.sh, applied after the corner's defaults, would allow ss transistors with low passives and ff transistors with high ones.
+
+## DCO
+
+The DCO bench was run once at each crossing on the DCO and bias block of the tree (the committed
+netlists, with the filtered DAC reference), schematic, outside signoff. The resistor and
+capacitor corner follows the process corner as above (high with ss, low with ff), so the bias
+block's resistors sat at their high corner in the cold slow run and at their low corner in the
+hot fast one. No run with the passives against the transistors was made, because
+`bench/common/env.sh` cannot select it.
+
+| Figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|
+| f_low (MHz) | 417.1 | 452.0 |
+| f_high (MHz) | 1022.0 | 1327.5 |
+| overlap (%) | 56.7 | 54.0 |
+| fine span (band steps) | 2.230 | 2.067 |
+| tracking ratio | 0.0623 | 0.0627 |
+| toggle fine 31/32 (fine LSB) | 0.065 | 0.053 |
+| toggle tracking LSB (fine LSB) | 0.004 | 0.001 |
+| settle after a code step (ns) | 5.46 | 17.05 |
+| drift (%) | +3.69 | +2.10 |
+| power (mW) | 2.67 | 2.39 |
+| disabled supply current at 125 °C (uA) | 0.146 | 1.1 |
+| starve node 1 us after enable (fine LSB) | 0.09 | -0.08 |
+| starve node 2 us after enable (fine LSB) | 0.31 | 0.06 |
+| peak supply current after enable (mA) | 6.99 | 12.91 |
+| cpu_s | 675 | 794 |
+
+Every DCO row holds at both crossings except the drift at the cold slow one. There the code
+near 750 MHz gives 760.7 MHz at -40 °C, 788.7 MHz at 27 °C (+3.69%) and 773.9 MHz at 125 °C
+(+1.73%), against the specification's 3%. The slow process bends most between -40 and 27 °C,
+and the ss corner of signoff, at 125 °C, reads the same curve from its other end (+1.97%).
+
+Runs: `CORNER=ss TEMP=-40 bash bench/dco/run.sh` and `CORNER=ff TEMP=125 VDD=1.71 bash
+bench/dco/run.sh`.

@@ -27,3 +27,27 @@ The filter computes the decode, the product, both shifts, two saturating sums an
 ## Fix
 
 The fix belongs to the logic's structure and is not yet made. From the arrival times above, one register stage is not enough: a register on u leaves about 25 ns, and registers on both u and `code_next` leave about 19.5 ns between them. The product and the shifts can leave the path without added latency if the proportional and integral steps for each of the nine error values are formed a cycle earlier from the registered gain, gear and shifts, so that the error only selects one. The two saturating sums then have to be shortened as well, for example by clamping from the carries of the sums rather than by comparing their results. Any added register stage adds a cycle of loop latency, which the loop model and the bandwidth rows must then carry.
+
+## Two-stage filter in the logic
+
+The two-stage filter is now in the logic (`logic-filter-pipeline.md`), and the register bus has a budget of 3 ns in and 3 ns out in `bench/flow/constraint.sdc`, which leaves 14 ns for the read multiplexer. The flow on that logic (`FLOW_CORES=1 RUN_TAG=landed bash bench/flow/run.sh`, one core, on a loaded host) gave these setup figures at the slow corner before routing.
+
+| Stage | Worst setup slack (ns) | Worst endpoint |
+|---|---|---|
+| floorplan, after its repair | -0.011 | `u_lms.gain_acc` |
+| clock tree, after its repair | +0.062 | `band[1]` |
+| global route, after its repair | -0.441 (report -0.60, 47 endpoints) | `u_lms.gain_acc`, from `u_search.count_step` |
+
+The path that remained runs from count_step through the table of ESTIMATE / count_step and the product with GAIN to the LMS's preset of gain_acc. The product is now registered in the LMS, and the synthesized netlist of that logic keeps +1.40 ns at the slow corner after the floorplan's repair (`make floorplan` in $FLOW_HOME with the bench's configuration). The full flow has not been run on it.
+
+The routed layout of the run above (logic without that register) meets every check. These figures come from OpenSTA on the flow's netlist and routed parasitics.
+
+| Figure | Value |
+|---|---|
+| violations (setup, hold, slew, capacitance, antenna, routing DRC) | 0 |
+| worst setup slack, slow and fast corners (ns) | +0.121, +3.221 |
+| worst hold slack, slow and fast corners (ns) | +0.241, +0.081 |
+| detector hold slack (ns) | +0.136 |
+| cells, area | 5667, 50,684.9 µm² |
+| routed power, fast corner (mW) | 12.34 |
+

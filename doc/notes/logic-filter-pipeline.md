@@ -1,6 +1,6 @@
 # Logic: a register stage in the loop filter
 
-The loop filter misses setup at the slow corner by about 17 ns (see `flow-filter-setup.md`), because the TDC decode, the product u = g·e, both shifts, two clamped sums and the sigma-delta run in the one ckr cycle between the edge that retimes q and the edge that loads the DAC code. We split the filter in two stages. The change is not merged, because with the extra cycle the logic bench misses checks that it passes today.
+The loop filter misses setup at the slow corner by about 17 ns (see `flow-filter-setup.md`), because the TDC decode, the product u = g·e, both shifts, two clamped sums and the sigma-delta run in the one ckr cycle between the edge that retimes q and the edge that loads the DAC code. We split the filter in two stages, and lowered the LMS's target g·K from 1.5 to 1.41 so that the extra cycle of latency keeps the bandwidth inside the specification's limit.
 
 ## Structure
 
@@ -83,8 +83,36 @@ The g preset is a change in the LMS and the sequencer, which load the estimate a
 
 The high gear's step of 1/8 fine LSB a cycle is unchanged, so one cycle's kick still moves the phase by less than the TDC range at every corner (design review L16). The relock cases at ff (80 ps a fine LSB, 7 ps TDC step) pass with the two-stage filter and the preset.
 
+## Model bench with the gear fixes
+
+With the gear fixes of `logic-gear-entry.md` and `logic-gear-before-lock.md` in both versions, the logic bench passes with either filter (124 checks, 0 missed; 2 listed misses with one stage, 0 with two). The model bench at tt (`signoff sim signoff/zintap.toml model --corner tt` on a copy of the tree with the two-stage filter, then the model binary on the same fit with the single-stage logic) gives the figures below. Both runs end in the model's disagreement with its linear transfer, which the single stage shows at every ratio and the two stages at N = 10 only.
+
+| Filter | Delay (reference periods) | Bandwidth (MHz) | Peaking (dB) | Cold lock (µs) |
+|---|---|---|---|---|
+| single stage | 1.5 | 1.123 to 1.593 | 1.05 | 16.5 |
+| two stages | 2.5 | 1.272 to 1.811 | 1.09 | 14.8 |
+
+The two-stage filter misses the specification's upper bandwidth of 1.8 MHz by 0.011 MHz at N = 11. There the LMS converged at g·K = 1.77 against its target of 1.5, with the same g under both filters, and the extra cycle raises that ratio's bandwidth from 1.59 to 1.81 MHz. The miss therefore comes from the LMS's spread of g·K (the design review's row N6) as much as from the filter.
+
+## Lower LMS target
+
+The LMS's target is set by its step, g·STEP_CODE/256 fine LSB for 6 cycles, which moves the phase by 3 TDC codes at the target. We tried three smaller targets with the two-stage filter, keeping the comparison with 6 codes and scaling the band search's estimate (ESTIMATE) with the target. The logic bench's ideal g follows the target. The model figures are from the model binary on the tt fit above and on the ss and ff fits of the clean-clone CI run.
+
+| STEP_CODE | Target g·K | Logic bench misses | Model bandwidth at tt (MHz) | Model at ss, ff (MHz) | Peaking, worst (dB) | Cold lock, worst (µs) |
+|---|---|---|---|---|---|---|
+| 85 | 1.50 | 0 | 1.272 to 1.811 | not run | 1.09 (tt) | 14.8 (tt) |
+| 98 | 1.31 | 3 | 1.021 to 1.590 | 1.028 to 1.307, 0.880 to 1.294 | 1.36 | 19.9 (ff) |
+| 94 | 1.36 | 1 | not run | not run | | |
+| 91 | 1.41 | 1, then 0 | 1.149 to 1.725 | 1.100 to 1.412, 1.206 to 1.330 | 1.30 | 19.5 (ff) |
+
+The misses at 1.31 were release_early_ff_late60 (loss of lock), lms_fail.g_below_rail (24 updates spent with g at 0.13, not at the rail) and model.cold_n15_tdc21_dco0.70 (no lock in 20 µs). At 1.36 release_early_ff_late60 still missed. At 1.41 only lms_fail.g_below_rail missed. There the loop limit-cycled at about ±27 ps in ACQUIRE against a TDC range of ±5 ps, as described above for that case, and raising the case's GAIN from 7 to 8 restores the start at twice the target, after which it passes.
+
+The model's start in tracking at N = 15 from 50 ps late with the loop bench's preset g (`zintap_model step`, g for the target from the fit's mean fine step and TDC step) locks 20, 29 and 34 cycles after the release at tt, ss and ff with STEP_CODE 91.
+
+The step size is now registered in the LMS, so that the product of g and STEP_CODE is no longer on the path from inject to the filter's hold_base. g does not change within 4 cycles of a step, so the register does not change the steps.
+
+The flow of that logic (see `flow-filter-setup.md`) then failed setup in the LMS itself, from count_step through the table of ESTIMATE / count_step and the product with GAIN to gain_acc, at -0.60 ns after global route. The product is now registered too. count_step is set two search steps before the preset is taken, so the register changes no result, and the logic bench gives the same figures case by case. With it the worst setup slack of the synthesized netlist at the slow corner, after the floorplan's repair, is +1.40 ns at the filter's hold_base, against -0.011 ns before (`make floorplan` in $FLOW_HOME with this configuration).
+
 ## Status
 
-The single-stage filter stays in place. The two-stage filter with a 15-cycle alternation window meets setup on every filter endpoint after routing at the slow corner, and with g preset at acquisition it does better than the single stage over the 378 survey starts. It cannot be merged while the bench misses any of the cases above. Each of them turns on the g that acquisition and calibration start from, which the LMS sets, not on the filter.
-
-With the g preset now in the LMS (1.5 times the band-search estimate as acquisition starts, and the calibration starting from that g), the two-stage filter passes the logic bench: 119 checks, 0 missed, 0 listed, latency 2 cycles (`RUN_TAG=pre2 bash bench/logic/run.sh` on a copy of the tree with the two-stage filter). The transistor loop and the model bench at every corner have not yet run with it, so the single-stage filter stays until they have.
+The two-stage filter is in the logic with STEP_CODE 91 (g·K target 1.41). The logic bench passes with 146 checks, 0 missed and 2 listed (two survey starts, 20.64 µs and g at 1.20 of ideal), latency 2 cycles (`RUN_TAG=t14 bash bench/logic/run.sh`). The model rows were read from the model binary as described, not from a sign-off run, and every model run still ends in the model's disagreement with its linear transfer at one or two ratios. The flow's figures with this logic are in `flow-filter-setup.md`.

@@ -22,3 +22,9 @@ Fix in the bench:
 The steps and the reversal are the DCO's own, and the DAC redesign of the first-loop review (L1) changes them. The bench's preset gain takes the local step of the pair at the preset codes.
 
 Runs: `CORNER=ss RUN_TAG=b1 bash bench/loop/run.sh`, result in `build/run/loop/ss_b1/preset.result` and the meas lines of `preset.log`.
+
+## Four-bit DCO with the filtered reference
+
+At ss the search on the current DCO needed a second pair (`signoff sim signoff/zintap.toml loop --corner ss` in a copy of the tree). The fine slope at band 8 (fine 16 to 48, 1.292 MHz a code) put the low code at 29, but the target lay above both fine 29 at the top tracking code and fine 30 at tracking 0 (749.685 MHz). The secant then moved the low code to 30, where the target fell at tracking 3.74 (fine 30.2337, tracking step 0.0841 MHz). The search simulated 1060 ns of DCO instead of 580 ns.
+
+The second pair times fine 30 at tracking 0 again, although the first pair's carry segment had just timed the same codes. Taking that value over when a pair moves by one code would save one 160 ns segment at ss, but it has not been made or run.

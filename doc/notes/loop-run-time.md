@@ -13,6 +13,8 @@ The first loop bench took 18 minutes of one core for its preset search (three to
 - The loop runs once, stops at the first feedback edge after the release, moves the reference after its source has fallen and resumes.
 - The preset gain comes from the TDC bench's threshold search at the corner, which costs one to two minutes.
 - The bench prints `cpu_s`, the CPU of its own script and of every process it waited for, and `wall_s`.
+- The preset deck saves only `v(dco_out)`. Storing all 3597 node and branch vectors cost about 15% of a DCO deck (159 s against 134 s of CPU for 160 ns of `deck.py dco` at tt, the same iterations and the same frequency to 0.0001%).
+- The TDC search is the shared one of the TDC bench (`bench/tdc/search.py`, copied into the run folder at the start), which reads the sampling latches and needs far fewer queries. It runs beside the preset deck and is waited for before the gain is set.
 
 ## Measurements
 
@@ -32,6 +34,8 @@ With `xtrtol=7` the steps sit at the 26.7 ps limit (7490 steps would be the mini
 
 We also tried `.options bypass=1`, which skips a device's evaluation while its terminal voltages move less than the Newton tolerance. It cut 20% of the CPU (259 s against 326 s for the same 200 ns) but moved the DCO by 1.0%: band 5, fine 33, tracking 4 read 749.64 MHz without bypass and 742.00 MHz with it (DCO deck of `bench/loop/deck.py dco`, tt, 30 to 110 ns). The bench does not use it.
 
+Looser Newton tolerances (`abstol=1e-9 vntol=1e-4`) cut the Newton iterations of the same 160 ns DCO deck by 7.5% (27912 against 30195) and moved the DCO by +0.0015%, but the CPU did not fall beyond the scatter of a loaded host (134 s, as with the save list alone). The bench keeps the default tolerances.
+
 Whole bench:
 
 | run | preset and TDC search | loop deck | cpu_s |
@@ -41,6 +45,23 @@ Whole bench:
 | transistors at tt, four tracking bits, `RUN_TAG=x3` (load 9 to 15) | about 12 min, 580 ns of DCO | about 43 min | 3363 |
 
 The x2 run had the bus buffers removed, the save list and the shorter prologue, with the DCO of three tracking bits. It still misses the 30 minutes a corner by about half. Its loop deck spent about 1.8 s of CPU for each nanosecond on a loaded host, and 1.47 us must be simulated from the start to the end of the 50 cycles. The preset segments have since been shortened from 660 ns to 580 ns of DCO (band scan 30 ns a band, slope 45 ns a code, 20 ns settling before each 100-period timing, which is ten time constants of the steering DAC). What remains is set by the circuit's size and the step limit: with the steps at the limit and 4.4 Newton iterations a step, the loop deck cannot go below about 55,000 steps.
+
+## Extracted TDC
+
+Under sign-off the loop simulates the TDC's extraction, and the bench did not finish within its 60 minutes of wall time at any corner in the clean-clone CI run. We ran it the same way at tt (`signoff sim signoff/zintap.toml loop --corner tt` in a copy of the tree with `make tdc-layout meas cosim`, four-bit filtered DCO, logic before the gear fixes):
+
+| part | wall time |
+|---|---|
+| preset deck, 580 ns of DCO, every vector saved | 9.6 min |
+| TDC bench's old threshold search on the extraction | 4.4 min |
+| loop deck to the reference step (495 ns) | 18.4 min |
+| loop deck in all, when signoff stopped it | 46 min (about 41 min of CPU) |
+
+Signoff stopped the bench at 60 minutes, so the run gave no figure. The loop deck on the extraction ran at about 2 s of CPU a nanosecond on a host at a load of about 10, against about 1.8 s with the schematic TDC at a load of 9 to 15, so its 1.5 us need about 50 minutes of CPU. The deck's length, not the extraction, sets the bench's time.
+
+With the save list, the shared TDC search beside the preset, the two-stage filter and the extraction, the whole bench at tt took `cpu_s = 4064` and `wall_s = 3974` on a host at a load of about 10 (run outside signoff with its header and extracted netlist, `SIGNOFF_DIR=... bash bench/loop/run.sh`). It locked at cycle 25, but it still needs more than the 60 minutes that CI gives it.
+
+The shared threshold search (`bench/tdc/search.py`) needs 172 s of CPU for all eight thresholds to 0.2 ps on the extraction at tt (56 queries), against 4.4 minutes of wall time for the old one, and gives the same step (12.08 ps) and thresholds within 0.5 ps. Running it beside the preset deck takes it off the bench's wall time.
 
 The step limit of 50 points a cycle holds only if a rerun of the locked window at 200 points a cycle moves the TIE by less than 5 ps. That rerun needs a locked transistor run and has not been made yet, so the figure `tie_schematic_pp_ps` is taken at 50 points a cycle without that check. If the rerun moves the TIE by 5 ps or more, `TMAX` becomes 13.3 ps.
 

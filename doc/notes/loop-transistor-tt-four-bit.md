@@ -11,10 +11,8 @@ The preset was found in one try (band 5, fine 33.5067, tracking step 0.1052 MHz)
 | 23 to 29 | +2.4 to +41.6 ps | 7 and 8 | 33.69 to 33.75 |
 | 30 to 49 | -3.6 falling to -60.6 ps | 6 falling to 1 | 33.63 falling to 33.50 |
 
-The loop pulls in from the step, overshoots to the bottom of the TDC range and back, and then drifts early by about 2.5 ps a cycle while the code falls from 6 to 1. A drift of 2.5 ps a cycle is the DCO 0.0125% fast, about 0.055 fine LSB, yet the fine code sits at 33.50 to 33.56, within 0.06 LSB of the preset that timed 0.0040% slow with the codes held. The DCO therefore runs faster in tracking, with the tracking bits dithering, than at the held codes, and the filter's integral moves too slowly to follow. The same kind of shift was seen with the first DAC (see the note on the preset against the loop deck).
+The loop pulls in from the step, overshoots to the bottom of the TDC range and back, and then drifts early by about 2.5 ps a cycle while the code falls from 6 to 1. A later cycle-by-cycle reading of the same run showed that the DCO follows the held preset within about 0.03 fine LSB, and that the drift comes from the integral left about 0.1 LSB high by the overshoot (see the note on the drift after the overshoot).
 
 In this run the TDC read code 4 at about -34 ps and code 5 from -12 to -21 ps, against the TDC bench's thresholds of -37.8 ps and -27.6 ps for those boundaries, about 10 to 15 ps apart (see the note on the TDC offset for the larger gap at x2).
-
-Not done yet: the DCO deck at band 5, fine 33 with the tracking code dithered as the sigma-delta does, against the held codes, to size the shift at four bits, and the filter's response to a standing drift of this size in the logic bench.
 
 Run: `CORNER=tt RUN_TAG=x3 bash bench/loop/run.sh` with `LOOP_COSIM` set to a build of the tree's logic, table in `build/run/loop/tt_x3/loop.txt.cycles.csv`.

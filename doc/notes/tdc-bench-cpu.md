@@ -53,3 +53,5 @@ The other changes were dropped for these reasons:
 - A first bracket of +-64 ps that widens at its edge took 68 to 70 queries against 66, probably because the bisection points no longer fall where several paths share them.
 
 The search is close to its lower bound in queries. Once the paths are apart, every query halves the bracket of one path, so 0.2 ps from a 12 ps spacing needs about 6 queries a path. A threefold cut therefore needs a different search, for example interpolating a continuous quantity such as the sampling-latch node at the fb edge, which was not tried.
+
+The search has since moved to the sampling latches and to a session that chooses each query from the ones before (see the note on the threshold search on the sampling latches). The short queries described above are no longer used.

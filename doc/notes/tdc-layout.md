@@ -35,16 +35,16 @@ A clock track keeps the tracks on both sides free, which halves its coupling to 
 
 ## Results
 
-`signoff run signoff/tdc.toml` passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction with capacitance only, tdc_step at every corner and the layout fault. The drawn block is 209.8 um by 85.6 um (17,963 um2) and carries 1,375 fF of extracted wiring.
+`signoff run signoff/tdc.toml` passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction with capacitance only, tdc_step at every corner and the layout fault. The drawn block is 210.5 um by 87.6 um (18,440 um2) and carries 1,420 fF of extracted wiring.
 
 | corner | step, extracted (ps) | missing codes | offset, extracted (ps) | step, schematic (ps) | offset, schematic (ps) |
 |---|---|---|---|---|---|
-| tt | 12.08 | 0 | +0.5 | 9.22 | -41.3 |
-| ss | 15.28 | 0 | -16.0 | 12.05 | -51.8 |
-| ff | 9.28 | 0 | +0.7 | 7.56 | -28.6 |
+| tt | 12.11 | 0 | +9.1 | not run | not run |
+| ss | 15.74 | 0 | +0.3 | not run | not run |
+| ff | 9.47 | 0 | +5.5 | not run | not run |
 
-The extracted figures come from the tdc bench under `signoff run signoff/tdc.toml`, the schematic ones from `CORNER=<corner> bash bench/tdc/run.sh` on the schematic without wire loads. A search on the extraction takes about 300 s of CPU at tt against about 185 s on the schematic, both on a host loaded to about 15.
+The extracted figures come from the tdc bench under `signoff run signoff/tdc.toml`, the schematic ones from `CORNER=<corner> bash bench/tdc/run.sh` on the schematic without wire loads. The schematic was not rerun after the resizing for mismatch.
 
-Under mismatch the extraction is not yet clean: one of seven samples at tt has a missing code (see the note on mismatch).
+Under mismatch the extraction has no missing code in 20 samples at tt and at ss, and ff was not run (see the note on sizing for missing codes).
 
-Sizes changed for the layout: the clock drivers xck1 (6/12 um), xck2 (8/16 um), xckr (3/6 um) and the feedback inverter xbf (4/8 um) drive the drawn clock wiring, xafn (11.5 um) centres the offset, the drive widths are narrowed (16.12 to 8.02 um) and xfbdn (83.09 um) keeps fbb loaded like rb. The notes on clock wiring, step spread and retiming read give the runs.
+Sizes changed for the layout: the clock drivers xck1 (6/12 um), xck2 (8/16 um), xckr (3/6 um) and the feedback inverter xbf (4/8 um) drive the drawn clock wiring, xafn (13.4 um) centres the offset, the drive widths are narrowed (16.12 to 8.02 um) and xfbdn (81.2 um) keeps fbb loaded like rb. The sampling latches and the threshold buffer xb p were enlarged for matching. The notes on clock wiring, step spread, retiming read and sizing for missing codes give the runs.
