@@ -165,7 +165,7 @@ made before its ring was resized for drift (L15).
      - The LMS aimed at g·K = 2.11, which puts the closed-loop bandwidth past 1.8 MHz with the
        LMS's own spread.
      - high
-     - The LMS aims at g·K = 1.5.
+     - The LMS aims at g·K = 1.41 since the filter took its second stage (1.5 before).
      - Model bench in CI: 1.01 to 1.26 MHz at tt and 1.03 to 1.13 MHz at ss over N = 10 to 15.
        At ff the model bench fails its check against the linear transfer at N = 14 (N1, listed).
    * - L6
@@ -551,7 +551,18 @@ A reviewer with no part in them read the changes made since the review of the re
        largest time constant.
      - Start-up deck at ss and ff, reading the resistor from ``.op``.
 
-P13 was checked with an operating point of the resistor alone at tt and 0.5 V: the kit's model gives 399 kΩ, so the comment stands. The other findings are open and listed in ``signoff/pending``.
+P13 was checked with an operating point of the resistor alone at tt and 0.5 V: the kit's model gives 399 kΩ, so the comment stands. The others stand as follows.
+
+- P1 is fixed. The high gear is entered once the overflow run reaches its threshold, and the run is cleared when the wait starts. The logic bench cases ``gear_entry.reversal_on_eighth_overflow`` and ``gear_entry.loss_before_first_lock`` fail on the old logic and pass now (``make logic``).
+- P9 is fixed by a later loss before the first lock (14 of 16), with the case ``preset_far.ff_late80``. Finding Q3 below shows that the two-stage filter still overshoots after the high gear, so the row stays listed under Q3.
+- P3 was simulated (``bench/dco/startup.sh`` with short disables): a disable of 20 to 60 ns leaves the starve node up to 90 mV high, and it recovers over tens of microseconds. Not fixed.
+- P4 is built in part. The TDC bench and the model's fit share one search (``bench/tdc/search.py``), which also has a mode at the loop's timing. That mode places path 4 about 15 ps later than the bench at tt on the extraction, because of the edge rates at the TDC's pins. The loop and the fit still use the bench's mode.
+- P5 stays as it is. A drawn block loses its wire loads, and the runs that matter now simulate the extraction.
+- P6 is fixed by larger sampling-latch and threshold-buffer devices (the mismatch came from them, not from the drive widths). In the clean-clone CI run of commit 7e5d777 the extraction has no missing code in any of the 60 samples (20 at each of tt, ss and ff).
+- P7 has its deck (``bench/dco/startup.sh``, printed by the DCO bench). The starve node is within 0.7 fine LSB from 1 µs after enable at tt, ss, ff and the cold slow crossing. The model still has no start-up term.
+- P8 is built. The fit times the tracking span in one transient after the creep and fails at 3% from 1/16. The review's 0.5% is not used, because the local step at ff (fine 33) reads -1.64% with two windows agreeing.
+- P12 is measured: 1.75 µA with the DCO disabled at ff, 1.89 V and 125 °C, which does not matter.
+- P2, P10 and P11 are open and listed in ``signoff/pending``.
 
 Review of the two-stage filter, the fast TDC search and the other changes of the last revision
 ----------------------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ module zintap_lock_detect (
     end
 
     // Before the first lock the loop may still be pulling in a preset's
-    // phase error from just past the TDC range, so it is given 12.
+    // phase error from just past the TDC range, so it is given 14.
     assign loss = run && valid && (overflows >= (locked ? 5'd8 : 5'd14));
     assign lock = locked && run;
 

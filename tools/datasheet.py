@@ -210,7 +210,7 @@ def run_section(report, report_path, tdc_report, tdc_path, values_path, run_name
     return lines
 
 
-def results_section(report, rows, values, run_dir):
+def results_section(report, rows, values, run_dir, reasons=None):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"].get("notes") or []
     lines = ["## Results", ""]
@@ -266,7 +266,7 @@ def results_section(report, rows, values, run_dir):
             status = STATUS_WORDS.get(item["status"], item["status"])
             if item.get("pending"):
                 status += ", open"
-                pending.append((name, item["pending"]))
+                pending.append((name, (reasons or {}).get(name, item["pending"])))
             elif item["status"] in ("fail", "error"):
                 pending.append((name, item["text"] + " (not on the pending list)"))
         elif stretch:
@@ -628,6 +628,8 @@ def main(argv=None):
     parser.add_argument("--liberty", default=None,
                         help="Liberty for kit cell areas (default: the kit's tt Liberty)")
     parser.add_argument("--run-name", default=None, help="how the run is known, when the report is a copy")
+    parser.add_argument("--pending", default=None,
+                        help="the pending list whose reasons replace those recorded in the report")
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args(argv)
 
@@ -655,7 +657,14 @@ def main(argv=None):
         lines += PORTS.splitlines() + [""]
         lines += register_section(ROOT / "rtl/zintap_regs.sv")
         lines += MODES.splitlines() + [""]
-        lines += results_section(report, rows, values, run_dir)
+        reasons = {}
+        if args.pending:
+            # The report keeps the reasons of the list as it stood when the run was made
+            for line in Path(args.pending).read_text().splitlines():
+                key, _, reason = line.partition(" ")
+                if key.startswith("zintap:spec:") and reason.strip():
+                    reasons[key.split(":")[-1]] = reason.strip()
+        lines += results_section(report, rows, values, run_dir, reasons)
         lines += power_section(report, run_dir)
         lines += area_section(tdc_report, ROOT / "spice", cell_areas(liberty))
         lines += INTEGRATION.splitlines() + [""]

@@ -32,46 +32,48 @@ at every corner. "Schematic" means the transistor netlists in `spice/` with esti
 areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, which the
 sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
 those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
-the clean-clone CI run of this revision's circuits (`.ci/run`, both sign-off runs); the loop's
-rows come from runs of the loop bench outside sign-off with the schematic TDC, because in that CI
-run the loop bench did not finish within its 60-minute limit. Rows that are
-not met, or whose part is not built, are listed in `signoff/pending`.
+the clean-clone CI run of commit 7e5d777 (`.ci/run`, both sign-off runs), whose circuits, logic
+and benches are those of this revision. Rows that are not met are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 394.1 (ss 391.9, ff 465.4) | schematic | signoff bench `dco` |
-| Highest frequency of the highest band | ≥ 750 MHz | 1228.0 (ss 1023.1, ff 1475.5) | schematic | signoff bench `dco` |
-| Least overlap of adjacent bands | ≥ 5% | 53.0 (ss 55.7, ff 53.7) | schematic | signoff bench `dco` |
-| Fine span over the band step | ≥ 2 | 2.062 (ss 2.136, ff 2.108) | schematic | signoff bench `dco` |
+| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 390.6 (ss 436.0, ff 461.1) | schematic | signoff bench `dco` |
+| Highest frequency of the highest band | ≥ 750 MHz | 1219.7 (ss 1019.3, ff 1465.9) | schematic | signoff bench `dco` |
+| Least overlap of adjacent bands | ≥ 5% | 55.2 (ss 56.7, ff 53.6) | schematic | signoff bench `dco` |
+| Fine span over the band step | ≥ 2 | 2.156 (ss 2.207, ff 2.095) | schematic | signoff bench `dco` |
 | Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.023 (ss 0.027, ff 0.042) | schematic | signoff bench `dco` |
 | Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.000, ff 0.001) | schematic | signoff bench `dco` |
 | Tracking step over fine step | 1/16 ± 1.5% | 0.0624 (ss 0.0624, ff 0.0623) | schematic | signoff bench `dco` |
-| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.58 (ss +1.99, ff +2.10) | schematic | signoff bench `dco` |
-| DCO supply power at the code nearest 750 MHz | | 2.72 mW (ss 2.25, ff 3.22) | schematic | signoff bench `dco` |
-| Mean TDC step | 7 to 21 ps | 12.08 (ss 15.32, ff 9.29) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
-| Mean TDC step, schematic | | 9.22 (ss 12.05, ff 7.56) | schematic | `CORNER=<corner> bash bench/tdc/run.sh` |
-| Missing TDC codes, 20 mismatch samples | 0 | 1 in 9 of 60 samples (4, 8 and 19 at each corner); 0 in every nominal run | extracted | signoff bench `tdc` |
-| TDC area | | 17,963 µm² (209.8 × 85.6 µm) | extracted | `signoff run signoff/tdc.toml` |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.49 (ss +1.97, ff +2.07) | schematic | signoff bench `dco` |
+| Mean TDC step | 7 to 21 ps | 12.11 (ss 15.74, ff 9.47) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
+| TDC offset at the bench's ports | | +9.13 (ss +0.29, ff +5.47) ps | extracted | signoff bench `tdc` |
+| Mean TDC step and offset, schematic | | 9.83 ps and +8.25 ps at tt | schematic | `CORNER=tt RUN_TAG=sch_final bash bench/tdc/run.sh`, outside sign-off |
+| Missing TDC codes, 20 mismatch samples | 0 | 0 in all 60 samples (20 at each corner) and in every nominal run | extracted | signoff bench `tdc` |
+| TDC area | | 18,440 µm² | extracted | `signoff run signoff/tdc.toml` |
 | Divider's first period after restart, N = 10 and 15 | N | 10 and 15 at tt, ss and ff | schematic | signoff bench `divider` |
 | Shortest output pulse with en swept across the input edge | ≥ 45% | 49.94 (ss 49.60, ff 49.91) | schematic | signoff bench `outbuf` |
 | Output pulses passed after a stopped input, en low | 0 | 0 at tt, ss and ff | schematic | signoff bench `outbuf` |
-| Logic bench failures | 0 | 0 failures, 2 listed cold-start cases over 20 µs, LMS failure flagged, latency 1 cycle | RTL | signoff bench `logic` |
+| Logic bench failures | 0 | 0 failures, 2 listed cases, LMS failure flagged, latency 2 cycles | RTL | signoff bench `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL | `make reset-test` |
-| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.12 to 1.59 (ss 1.04 to 1.22, ff 1.13 to 1.35), but the model's linear check fails at tt and ff | model | signoff bench `model` |
-| Peaking over N = 10 to 15 | ≤ 2 dB | 1.05 (ss 1.37, ff 1.07), linear check as above | model | signoff bench `model` |
-| Cold-start lock, worst ratio | ≤ 20 µs | 16.5 (ss 15.4, ff 18.6), linear check as above | model | signoff bench `model` |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 19.1, DCO noise ruling it | model | signoff bench `model` |
-| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 0 at tt with the four-bit DCO (RUN_TAG=x3); 1 at cycle 16 with the earlier three-bit DCO (RUN_TAG=x2) | schematic | `CORNER=tt RUN_TAG=x3 bash bench/loop/run.sh` |
-| DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0040 (x3), 0.0051 (x2) | schematic | as above |
-| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 6.34 (x2, locked) | schematic | as above |
-| Model against transistors after the step | ≤ 20% | 210 (x3), 98 (x2) | model and schematic | as above |
-| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW | 4.23 (analog 3.45, logic 0.77), x2 | schematic and synthesised logic | as above |
-| Loop bench CPU a corner | | 3363 s (x3), 3452 s (x2), on a loaded host | | as above |
-| Logic's power at 750 MHz, tt Liberty, activity of the locked model | | 0.73 mW (4665 cells) | RTL, synthesised | signoff bench `loop` (`bench/loop/logic_power.sh`) |
-| Flow violations (setup, hold, slew, capacitance, routing DRC, antenna) | 0 | 98 setup endpoints, the rest 0 | routed layout | signoff bench `flow` |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | -17.007 (fast -1.100) | routed layout | signoff bench `flow` |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.075 | routed layout | signoff bench `flow` |
-| Logic's cells and area after routing | | 6438 cells, 54,195 µm² | routed layout | signoff bench `flow` |
+| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.115 to 1.272 (ss 1.040 to 1.277, ff 1.124 to 1.431) | model | signoff bench `model` |
+| Peaking over N = 10 to 15 | ≤ 2 dB | 1.35 (ss 1.16, ff 1.11) | model | signoff bench `model` |
+| Cold-start lock, worst ratio | ≤ 20 µs | 14.6 (ss 14.0, ff 18.7) | model | signoff bench `model` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 19.85, DCO noise ruling it | model | signoff bench `model` |
+| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 24 (ss 25, ff 32) | schematic, TDC extracted | signoff bench `loop` |
+| DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0010 (ss 0.0045, ff 0.0027) | schematic, TDC extracted | signoff bench `loop` |
+| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.89 (ss 4.63, ff 7.18) | schematic, TDC extracted | signoff bench `loop` |
+| Model against transistors after the step | ≤ 20% | 52.05 (ss 20.95, ff 48.03) | model and schematic | signoff bench `loop` |
+| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.34 (analog 5.42, logic 0.92) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
+| Loop bench CPU a corner | | 4184 s (ss 4160, ff 4984) | | signoff bench `loop` |
+| Flow violations (setup, hold, slew, capacitance, routing DRC, antenna) | 0 | 0 | routed layout | signoff bench `flow` |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.305 (fast +3.222) | routed layout | signoff bench `flow` |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.097 | routed layout | signoff bench `flow` |
+| Logic's cells and routed power | | 5701 cells, 9.84 mW (flow's default activity) | routed layout | signoff bench `flow` |
+
+Power by block at tt, 750 MHz: the loop deck's supply over the last 10 cycles gives 5.42 mW for
+the analog blocks with the output buffer into 0.5 pF, and the synthesised logic 0.92 mW (OpenSTA on
+the locked model's activity). The block benches give the DCO about 2.7 mW, the output buffer
+1.74 mW, the TDC 0.54 mW and the divider 0.29 mW, each at its own bench's operating point.
 
 The model's figures come from the model bench's own fit of the schematic blocks and the extracted
 TDC at each corner. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every
@@ -88,6 +90,9 @@ The plots in `doc/plots/` are generated and committed with their generators:
 - `loop_lock_tt_standins.png`, phase error, TDC code and fine code per cycle of the stand-in loop
   at tt, from `make loop-behavioural` then
   `bash bench/loop/plot.sh build/run/loop/tt_behavioural doc/plots/loop_lock_tt_standins.png`
+- `loop_lock_tt.png`, phase error, TDC code and fine code per cycle of the transistor loop at tt
+  with the extracted TDC (run tt3 of the loop bench outside sign-off, with sign-off's header and
+  extraction), from `bash bench/loop/plot.sh RUN_DIR doc/plots/loop_lock_tt.png`
 - `tdc_layout.png`, the drawn TDC, from `make tdc-layout-plot` (`tools/plot_layout.py` on the GDS
   that `make tdc-layout` builds)
 
@@ -107,7 +112,9 @@ datasheet generator):
 
 Other jobs: `make tdc-layout` draws the TDC in Magic under `build/layout/`, `make flow` runs the
 logic through the OpenROAD flow, and `make datasheet` writes `doc/datasheet.md` from the last
-sign-off run's report.
+sign-off run's report. The TDC's thresholds come from one search (`bench/tdc/search.py`), which
+the TDC bench, the model's fit and the loop bench share; its loop mode drives the TDC as the loop
+does.
 
 `signoff` is a tool that the project needs. It is installed on the build machines and run by
 `make signoff` or `signoff run signoff/zintap.toml`, and `signoff run signoff/tdc.toml` for the

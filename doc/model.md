@@ -54,10 +54,10 @@ The tri-state PFD is set by a reference edge (up) or a feedback edge (dn), and t
 | DAC settling | τ, κ | an 8 LSB fine step at that band after 30 ns on the operating code, read for 25 ns: τ from the decay after the extreme, κ so that the excess phase over the whole response is the measured one; the size of the step comes from the five fine codes |
 | drift | - | the operating code at the temperature extremes other than the corner's, as a ratio to the same code at the corner's temperature (for the temperature ramp, `make fit` only) |
 | divider delay | t_div | the same run, each feedback edge less the DCO edge before it, N = 15 |
-| TDC thresholds | θ_0..θ_7 | bisection of the feedback delay to 0.5 ps, with the TDC bench's drivers and loads and ckr 1.2 ns after the reference |
+| TDC thresholds | θ_0..θ_7 | the TDC bench's own search (`bench/tdc/search.py`, bench mode) to 0.5 ps |
 | arbiter offset | θ_arb | bisection of the feedback delay at which the retimed lead changes, ckr 2 ns after the pair |
 
-Each DCO point starts from its own operating point with the ring kicked and is read from 10 to 20 ns. The ring's frequency still creeps by 1 to 2% over that time after a start, but points a fine LSB apart creep alike, so the tracking step from their differences is sound, while the band law reads a little low. A sweep through the codes in one transient reads the steps unsettled (`notes/model-fit-cpu.md`). The DCO is loaded by the divider and the output buffer into 0.5 pF, as in the loop. The decks carry shunts of 1 TΩ on every node (`rshunt`), without which the operating point fails to converge at ff at some codes. In the TDC and arbiter searches ckr has a source of its own soon after the edges, so that a query ends within 3 ns rather than after the 10 ns half period. The fit is written to `build/fit/<corner>.json` and is never committed. Under signoff the model bench makes its own fit in its run folder, without the drift points, in 420 to 550 s of CPU a corner with the machine loaded (`notes/model-fit-cpu.md`).
+The band law's points each start from their own operating point with the ring kicked and are read from 10 to 20 ns, where the ring still creeps by 1 to 2%, so the law reads a little low. The tracking span, the local fine step, the DAC settling and the divider delay come instead from one timed transient at the operating code, read after the creep: the tracking code is stepped from 0 to 15, the settling is read for 40 ns with its time constant, amplitude and settled value fitted together, and the fit fails when the tracking ratio lies more than 3% from 1/16. A sweep through the codes in one transient reads the steps unsettled (`notes/model-fit-cpu.md`). The DCO is loaded by the divider and the output buffer into 0.5 pF, as in the loop. The decks carry shunts of 1 TΩ on every node (`rshunt`), without which the operating point fails to converge at ff at some codes. In the arbiter search ckr has a source of its own soon after the edges, so that a query ends within 3 ns rather than after the 10 ns half period. The fit is written to `build/fit/<corner>.json` and is never committed. Under signoff the model bench makes its own fit in its run folder, without the drift points, in 420 to 550 s of CPU a corner with the machine loaded (`notes/model-fit-cpu.md`).
 
 ## Linear transfer
 
@@ -69,7 +69,7 @@ C(z) = g·(Kp + Ki/(1 - z^-1))·E(z)
 
 H(z) = A(z)/(1 + A(z)), A(z) = K·g·(Kp + Ki/(1 - z^-1))·(a·z^-(n+1) + b·z^-(n+2))/(1 - z^-1)
 
-where K = T²·K_DCO/(N·Δ) is the phase moved in TDC codes by one fine LSB held for a cycle, K_DCO is the slope of the band law at the locked code and Δ the mean TDC step. The DAC's response is carried exactly: a code held for one period from the DAC change adds by the m-th feedback edge the phase q_m = S(m - D) - S(m - D - 1) periods, with S(x) = x + κ(τ/T)(1 - exp(-xT/τ)) the integral of the step response, and the sum of q_m·z^-m takes the place of the hold above. The DAC changes D = n + b reference periods after the feedback edge that the TDC sampled (a = 1 - b), and the code of a cycle therefore acts on two successive feedback intervals. D is measured on the logic in each run by forcing a TDC step and counting ckr edges to the DAC change. It is 1.5 periods with the present logic (half a period to the retiming edge, one cycle in the filter). Kp and Ki are read from the FILTER register after convergence, and g from the LMS accumulator itself, since GAIN holds only 5 of its fraction bits.
+where K = T²·K_DCO/(N·Δ) is the phase moved in TDC codes by one fine LSB held for a cycle. For the check against the sweep, K_DCO and Δ are the DCO slope and TDC step that the loop saw during the sweep, since the thresholds are not evenly spaced and the local fine step differs from the band law's mean. The DAC's response is carried exactly: a code held for one period from the DAC change adds by the m-th feedback edge the phase q_m = S(m - D) - S(m - D - 1) periods, with S(x) = x + κ(τ/T)(1 - exp(-xT/τ)) the integral of the step response, and the sum of q_m·z^-m takes the place of the hold above. The DAC changes D = n + b reference periods after the feedback edge that the TDC sampled (a = 1 - b), and the code of a cycle therefore acts on two successive feedback intervals. D is measured on the logic in each run by forcing a TDC step and counting ckr edges to the DAC change. It is 2.5 periods with the present logic (half a period to the retiming edge, two cycles in the filter). Kp and Ki are read from the FILTER register after convergence, and g from the LMS accumulator itself, since GAIN holds only 5 of its fraction bits.
 
 ## Figures
 

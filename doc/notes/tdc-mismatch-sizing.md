@@ -92,3 +92,5 @@ The offset of the drawn netlist came out 11.6 ps later than in try f, whose edit
 | ff | 9.60 | -2.38 |
 
 Its mismatch row has not been run. The extraction numbers its devices afresh whenever the drawing changes, so the same seeds give other draws and the result at 13.4 um does not carry over sample by sample.
+
+In the clean-clone CI run of commit 7e5d777 the drawn TDC with these sizes had no missing code in any of the 60 mismatch samples (20 at each of tt, ss and ff), with nominal steps of 12.11, 15.74 and 9.47 ps and offsets of +9.13, +0.29 and +5.47 ps.
