@@ -107,12 +107,9 @@ def logic_inputs(names, cell):
     return [f"xin_{name} {name} vss vss vdd vdd {name}_l sky130_fd_sc_hd__{cell}" for name in names]
 
 
-def deck_bench(args):
-    loads = []
-    for i in range(PATHS):
-        loads += [f"xload{i} q{i} vss vss vdd vdd logic{i} sky130_fd_sc_hd__buf_1", f"cw_q{i} q{i} vss 3f"]
+def preamble(args, title):
     return [
-        "* zintap_tdc threshold search",
+        title,
         f".include {args.header}",
         f".include {args.netlist}",
         f".include {args.stdcells}",
@@ -122,6 +119,15 @@ def deck_bench(args):
         "vtdc vdd_tdc 0 {vdd}",
         "vss vss 0 0",
         "",
+    ]
+
+
+def deck_bench(args):
+    loads = []
+    for i in range(PATHS):
+        loads += [f"xload{i} q{i} vss vss vdd vdd logic{i} sky130_fd_sc_hd__buf_1", f"cw_q{i} q{i} vss 3f"]
+    return [
+        *preamble(args, "* zintap_tdc threshold search"),
         "* REFERENCE SIDE",
         "* 50 MHz, rising at 0.3 ns and falling 10 ns later, so that ckr rises 10 ns after ref",
         "vref ref_src 0 pulse(0 {vdd} 0.3n 100p 100p 9.9n 20n)",
@@ -235,16 +241,7 @@ def deck_loop(args, pulse=None):
     if pulse is not None and parts.get("fb") != "bench":
         feedback.append("cw_fb fb vss 15f")
     return [
-        "* zintap_tdc threshold search at the loop's timing",
-        f".include {args.header}",
-        f".include {args.netlist}",
-        f".include {args.stdcells}",
-        "",
-        "* SUPPLIES",
-        "vdd vdd 0 {vdd}",
-        "vtdc vdd_tdc 0 {vdd}",
-        "vss vss 0 0",
-        "",
+        *preamble(args, "* zintap_tdc threshold search at the loop's timing"),
         *reference,
         "",
         *feedback,
