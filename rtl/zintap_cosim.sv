@@ -2,26 +2,25 @@
 `timescale 1ns/1ps
 
 module zintap_cosim (
-    input  logic [26:0] din,
+    input  logic [13:0] din,
+    input  logic [19:0] din_bus,
+    input  logic [14:0] din_hold,
     output logic [24:0] dout
 );
 
-    logic       rst_n, ckr, fb, up, dn, lead;
-    logic [7:0] q;
-    logic       bus_we, bus_hi;
-    logic [2:0] bus_addr;
-    logic [7:0] bus_byte;
+    logic        rst_n, ckr, fb, up, dn, lead;
+    logic [7:0]  q;
+    logic        bus_we;
+    logic [2:0]  bus_addr;
+    logic [15:0] bus_wdata;
+    logic        hold;
+    logic [3:0]  hold_band;
+    logic [5:0]  hold_fine;
+    logic [3:0]  hold_trk;
 
-    assign {rst_n, ckr, fb, q, up, dn, lead, bus_we, bus_hi, bus_addr, bus_byte} = din;
-
-    // BYTE BUS
-    // bus_hi = 1 stores the high byte; bus_hi = 0 writes the whole word.
-    logic [7:0] high_byte;
-
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)                high_byte <= 8'd0;
-        else if (bus_we && bus_hi) high_byte <= bus_byte;
-    end
+    assign {rst_n, ckr, fb, q, up, dn, lead} = din;
+    assign {bus_we, bus_addr, bus_wdata} = din_bus;
+    assign {hold, hold_band, hold_fine, hold_trk} = din_hold;
 
     logic [3:0]  band;
     logic [5:0]  fine;
@@ -38,9 +37,9 @@ module zintap_cosim (
         .up        (up),
         .dn        (dn),
         .lead      (lead),
-        .bus_we    (bus_we && !bus_hi),
+        .bus_we    (bus_we),
         .bus_addr  (bus_addr),
-        .bus_wdata ({high_byte, bus_byte}),
+        .bus_wdata (bus_wdata),
         .bus_rdata (bus_rdata),
         .band      (band),
         .fine      (fine),
@@ -54,7 +53,18 @@ module zintap_cosim (
         .state     (state)
     );
 
-    assign dout = {band, fine, trk, div_p, div_rst, bias_en, dco_en, out_en, lock, state};
+    // DAC CODES
+    // While hold is high the bench drives the DCO's codes itself, so that the DCO starts at its
+    // preset from the operating point before the logic has left reset.
+    logic [3:0] band_out;
+    logic [5:0] fine_out;
+    logic [3:0] trk_out;
+
+    assign band_out = hold ? hold_band : band;
+    assign fine_out = hold ? hold_fine : fine;
+    assign trk_out  = hold ? hold_trk  : trk;
+
+    assign dout = {band_out, fine_out, trk_out, div_p, div_rst, bias_en, dco_en, out_en, lock, state};
 
     logic unused;
     assign unused = ^bus_rdata;

@@ -9,7 +9,7 @@ PRESET_WRITE = 90      # ckr edge of the last preset write
 
 
 def bus_schedule():
-    """(cycle, we, hi, addr, byte) for each ckr rising edge that writes."""
+    """(cycle, addr, word) for each ckr rising edge that writes, one write every second cycle."""
     groups = [
         (4, [(0, 0x04F4),     # CTRL: manual override, N 15, wait 4
              (2, 0x0007),     # BAND 7
@@ -24,10 +24,14 @@ def bus_schedule():
     rows = []
     for cycle, writes in groups:
         for addr, word in writes:
-            rows.append((cycle, 1, 1, 0, word >> 8))
-            rows.append((cycle + 1, 1, 0, addr, word & 0xFF))
+            rows.append((cycle + 1, addr, word))
             cycle += 2
     return rows
+
+
+# Codes that the bench holds on the DCO through the shell before the logic's first write
+HOLD_CYCLES = 3
+HOLD_CODES = {"band": 9, "fine": 17, "trk": 5}
 
 
 def pwl(levels, name):
@@ -51,21 +55,27 @@ def tracking(word, trk_bits):
 
 def deck(so_path, cycles, trk_bits):
     rows = {r[0]: r for r in bus_schedule()}
-    bits = {"we": [], "hi": []}
+    bits = {"we": []}
     for i in range(3):
         bits[f"a{i}"] = []
-    for i in range(8):
+    for i in range(16):
         bits[f"b{i}"] = []
     for k in range(cycles):
-        _, we, hi, addr, byte = rows.get(k, (k, 0, 0, 0, 0))
-        bits["we"].append(we)
-        bits["hi"].append(hi)
+        _, addr, word = rows.get(k, (k, None, 0))
+        bits["we"].append(int(addr is not None))
         for i in range(3):
-            bits[f"a{i}"].append((addr >> i) & 1)
-        for i in range(8):
-            bits[f"b{i}"].append((byte >> i) & 1)
+            bits[f"a{i}"].append(((addr or 0) >> i) & 1)
+        for i in range(16):
+            bits[f"b{i}"].append((word >> i) & 1)
+    held = [int(k < HOLD_CYCLES) for k in range(cycles)]
+    bits["hold"] = held
+    for name, width in (("band", 4), ("fine", 6), ("trk", 4)):
+        for i in range(width):
+            bits[f"h{name}{i}"] = [level * ((HOLD_CODES[name] >> i) & 1) for level in held]
     inputs = (["rstn", "ckr", "fb"] + [f"q{i}" for i in range(7, -1, -1)] + ["up", "dn", "lead"]
-              + ["we", "hi", "a2", "a1", "a0"] + [f"b{i}" for i in range(7, -1, -1)])
+              + ["hold"] + [f"hband{i}" for i in range(3, -1, -1)] + [f"hfine{i}" for i in range(5, -1, -1)]
+              + [f"htrk{i}" for i in range(3, -1, -1)]
+              + ["we", "a2", "a1", "a0"] + [f"b{i}" for i in range(15, -1, -1)])
     outputs = ([f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(5, -1, -1)]
                + [f"trk{i}" for i in range(trk_bits - 1, -1, -1)] + [f"p{i}" for i in range(2, -1, -1)]
                + ["divrst", "biasen", "dcoen", "outen", "lock", "st2", "st1", "st0"])
@@ -132,6 +142,10 @@ def check(path, cycles, trk_bits):
     for k, s in enumerate(samples):
         print(f"{k:3d} {s}", file=sys.stderr)
     fails = []
+    held = samples[:HOLD_CYCLES - 1]
+    if any((s["band"], s["fine"], s["trk"]) != tuple(HOLD_CODES.values()) for s in held):
+        fails.append("codes held by the bench before the first write: band {band}, fine {fine}, "
+                     "tracking {trk}".format(**HOLD_CODES))
     steady = samples[25:40]
     dither = samples[46:PRESET_WRITE - 11]
     half, _ = tracking(0x2080, trk_bits)

@@ -9,9 +9,8 @@ TARGET_HZ=$(awk -v n=$RATIO -v f=$FREF 'BEGIN { printf "%.6e", n * f }')
 LATE=${LOOP_LATE:-50e-12}   # feedback behind the reference after the step; negative for the early case
 CYCLES=50
 WINDOW=10
-WAIT_CYCLES=2
-HOLD_CYCLES=4
-FIRST_WRITE_CYCLE=3
+WAIT_CYCLES=0
+FIRST_WRITE_CYCLE=2
 LOCK_COUNT=16
 GAIN_TARGET=1.41        # g*K in TDC codes per fine LSB a cycle, as the LMS aims
 # One step limit for the preset and the whole loop, 50 points a 750 MHz cycle (see the run-time note)
@@ -61,8 +60,8 @@ stop_tree() { local child; for child in $(ps -o pid= --ppid "$1" 2>/dev/null); d
 trap '[ -z "$tdc_search" ] || stop_tree "$tdc_search"' EXIT
 
 # PRESET CODES
-# One transient of the DCO with the loop's loads: band scan, fine slope, then the two integer
-# codes around the target, each timed over at least 100 periods.
+# One transient of the DCO with the loop's loads: band scan, fine slope, then the low fine code
+# around the target at tracking 0 and at the top tracking code, timed over 100 periods in all.
 deck preset --target "$TARGET_HZ" --result preset.result --wrdata unused.txt > "$RUN_DIR/preset.cir"
 run_ngspice preset.cir
 result=$RUN_DIR/preset.result
@@ -78,9 +77,17 @@ settled=0
 is_one "$(printed "$result" settled)" && settled=1
 [ $settled = 1 ] || echo "the target does not lie between two measured codes (see $result)" >&2
 BAND=$(awk -v b="$(printed "$result" band)" 'BEGIN { printf "%d", b + 0.5 }')
+RESERVOIRS=
+for node in top1 top2 top3 top4 top5 bot1 bot2 bot3 bot4 bot5; do
+    mean=$(printed "$result" "mean_$node")
+    awk -v v="$mean" 'BEGIN { exit !(v ~ /^[-+0-9.eE]+$/ && v >= 0 && v <= 2) }' ||
+        die "the preset search gave no running mean of $node (see $result)"
+    RESERVOIRS="${RESERVOIRS:+$RESERVOIRS,}$node=$mean"
+done
 PRESET_FRACTION=$(awk -v x="$(printed "$result" fraction)" 'BEGIN { printf "%.4f", x }')
 FINE_CODE=$(awk -v x="$PRESET_FRACTION" 'BEGIN { printf "%d", x * 256 + 0.5 }')
 FINE_STEP_HZ=$(awk -v s="$(printed "$result" fine_slope)" 'BEGIN { printf "%.6e", s }')
+# Band 15 is timed only above band 10 and band 0 only below band 5; they read 0 otherwise.
 echo "fine 32: band 0 $(mhz "$(printed "$result" f_band0)"), 5 $(mhz "$(printed "$result" f_band5)")," \
     "10 $(mhz "$(printed "$result" f_band10)"), 15 $(mhz "$(printed "$result" f_band15)") MHz" >&2
 awk -v b="$BAND" -v x="$PRESET_FRACTION" -v low="$(printed "$result" f_low)" -v top="$(printed "$result" f_top)" \
@@ -124,17 +131,17 @@ LATE=$LATE
 ENV
 
 # REGISTER WRITES
-# Manual override with enable first, so that bias and DCO settle at the preset codes while the
-# rest is written; then BAND, FINE, GAIN, LOCK (count 16, window 1). The codes are held for
-# HOLD_CYCLES more, long enough to time the DCO over 100 periods in this deck, and CTRL with
-# start in tracking leaves manual override and releases the divider after WAIT_CYCLES.
+# The bench holds the preset codes and enables from t = 0. Manual override with enable first, then
+# BAND, FINE and GAIN, then CTRL with start in tracking, which leaves manual override and releases
+# the divider two edges later; LOCK (count 16, window 1) follows while the sequencer waits.
 ctrl_manual=$(( (WAIT_CYCLES << 8) | (RATIO << 4) | 0x7 ))
 ctrl_track=$(( (WAIT_CYCLES << 8) | (RATIO << 4) | 0xB ))
-WRITES="0:$ctrl_manual,2:$BAND,3:$FINE_CODE,4:$GAIN,6:$(( (LOCK_COUNT << 8) | 1 )),0:$ctrl_track"
+WRITES="0:$ctrl_manual,2:$BAND,3:$FINE_CODE,4:$GAIN,0:$ctrl_track,6:$(( (LOCK_COUNT << 8) | 1 ))"
 
 # CLOSED LOOP
-deck loop --top "$RUN_DIR/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" \
-    --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES --hold-cycles $HOLD_CYCLES \
+deck loop --top "$RUN_DIR/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" --band "$BAND" --fine-code "$FINE_CODE" \
+    --reservoirs "$RESERVOIRS" \
+    --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES \
     --cycles $CYCLES --late $LATE --target "$TARGET_HZ" --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
 run_ngspice loop.cir
 meta=$RUN_DIR/loop.meta
