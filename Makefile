@@ -33,6 +33,7 @@ test: meas cosim
 	bash bench/logic/reset_test.sh
 	bash bench/logic/run.sh
 	python3 bench/noise/test_estimate.py
+	python3 bench/tdc/test_search.py
 	bash model/build.sh
 	$(BUILD)/model/model_tests tests/cases/model
 	bash tests/cases/model/agreement_test.sh

@@ -17,6 +17,12 @@ REPLAY_EDGE = 1.5e-9            # replayed fb pulse in the first cycle, at vdd/2
 MAX_QUERIES = 120
 INTERPOLATE_WIDTH = 3e-12       # the latch rate is near linear only within about 1.5 ps of a threshold
 GALLOP = 48e-12                 # step from a known end toward the edge of the window
+REACH = 2.5e-12                 # an end's rate over the slope gives its distance to the threshold within this
+CLOSE_REACH = 1e-12             # within this, one end's rate beats the line through both ends
+SLOPE_WIDTHS = (0.5e-12, 3e-12)  # a bracket this wide with rates at both ends gives the latch slope
+LINE_WIDTH = 16e-12             # brackets this narrow lie apart, and the thresholds' line can place a query
+PROBE = 0.45                    # probes this many resolutions either side of an estimate
+PROBES = 4                      # probes a path may take before the bracket is halved instead
 ERROR = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no such vector", re.I)
 
 
@@ -92,6 +98,11 @@ class Bracket:
         self.interpolated = False
         self.stalled = False
         self.nudge = 0.0
+        self.probes = 0
+        self.lined = False
+        self.aimed = set()          # queries placed near the threshold by the line or a probe
+        self.rates = {}             # latch rate at each aimed query, where usable
+        self.balanced = set()       # queries that left the latch near balance, with no usable rate
 
     def width(self):
         return self.hi - self.lo
@@ -288,6 +299,8 @@ class Search:
         self.skew = None
         self.ref_base = None        # loop timing: ref source delay that aligns ref with fb
         self.power_window = None
+        self.balanced = [False] * PATHS     # of the last query, by path
+        self.slopes = {}            # latch rate against fb shift, by path
         self.max_step = "13.3p" if self.loop and args.loop_options else "250p"
         parts = dict(item.split("=") for item in args.parts.split(",")) if args.parts else {}
         self.cycles = int(parts.get("cycles", 1)) if self.loop else 1
@@ -342,10 +355,12 @@ class Search:
             time, clk, levels = self.levels("y")
         decisions = [v > self.half for v in levels]
         usable = []
+        self.balanced = []
         for k in range(PATHS):
             linear = all(abs(v[k] - self.half) < 0.4 * self.vdd for v in (level_a, level_b))
             agrees = (rates[k] > 0) == decisions[k]
             usable.append(rates[k] if linear and agrees and rates[k] != 0 else None)
+            self.balanced.append(linear and not agrees)
         return decisions, usable
 
     def set_sources(self, x):
@@ -368,9 +383,16 @@ class Search:
                     bracket.hi, bracket.rate_hi = x, rates[k]
             elif x > bracket.lo:
                 bracket.lo, bracket.rate_lo = x, rates[k]
+            if self.balanced[k]:
+                bracket.balanced.add(x)
+            if x in bracket.aimed and rates[k] is not None:
+                bracket.rates[x] = rates[k]
         for k, bracket in enumerate(self.brackets):
             if bracket.lo >= bracket.hi:
                 raise SearchError(f"path {k} decided against its own bracket at fb {x:.4e} s")
+            if (bracket.rate_lo is not None and bracket.rate_hi is not None
+                    and SLOPE_WIDTHS[0] <= bracket.width() <= SLOPE_WIDTHS[1]):
+                self.slopes[k] = (bracket.rate_hi - bracket.rate_lo) / bracket.width()
 
     # QUERIES
     def align(self):
@@ -442,6 +464,66 @@ class Search:
         self.update(x, decisions, rates)
 
     # SEARCH
+    def probe_point(self, bracket):
+        """Bench timing, full resolution: the threshold from the latch rate at the nearer end over
+        the slope of the paths resolved so far, or from the line through the rates at both ends,
+        then a probe a little under half a resolution below it, and one above."""
+        if bracket.probes >= PROBES or not self.slopes and bracket.width() > INTERPOLATE_WIDTH:
+            return None
+        slopes = sorted(self.slopes.values())
+        slope = slopes[len(slopes) // 2] if slopes else None
+        # Far from a threshold the rate falls again, so only ends that were aimed at it are read alone
+        ends = [(x, r) for x, r in ((bracket.lo, bracket.rate_lo), (bracket.hi, bracket.rate_hi))
+                if r is not None and x in bracket.aimed]
+        single = None
+        if slope and slope > 0 and ends:
+            end, rate = min(ends, key=lambda e: abs(e[1]))
+            if abs(rate / slope) <= REACH:
+                single = end - rate / slope
+        both = bracket.estimate() if bracket.width() <= INTERPOLATE_WIDTH else None
+        if single is not None and (both is None or abs(single - end) <= CLOSE_REACH):
+            estimate = single
+        else:
+            estimate = both
+        # Two aimed queries give the path's own line, since the slope differs from path to path
+        aimed = sorted(bracket.rates.items(), key=lambda item: abs(item[1]))[:2]
+        if len(aimed) == 2 and abs(aimed[0][0] - aimed[1][0]) >= 0.2 * self.args.resolution:
+            (x0, r0), (x1, r1) = aimed
+            if (r1 - r0) / (x1 - x0) > 0:
+                estimate = x0 - r0 * (x1 - x0) / (r1 - r0)
+        # An aimed end that left the latch at balance lies on the threshold itself
+        for end in (bracket.lo, bracket.hi):
+            if end in bracket.aimed and end in bracket.balanced:
+                estimate = end
+        if estimate is None or not bracket.lo <= estimate <= bracket.hi:
+            return None
+        probe = PROBE * self.args.resolution
+        margin = 0.1 * self.args.resolution
+        for x in (estimate - probe, estimate + probe):
+            if bracket.lo + margin < x < bracket.hi - margin:
+                bracket.probes += 1
+                return x
+        return None
+
+    def line_point(self, k):
+        """The line through the brackets of all paths, weighted by their widths, at path k. The
+        nominal thresholds lie within about 1.5 ps of it, where the latch rate gives the distance."""
+        bracket = self.brackets[k]
+        if not INTERPOLATE_WIDTH < bracket.width() <= LINE_WIDTH:
+            return None
+        known = [(n, (b.lo + b.hi) / 2, 1 / b.width() ** 2) for n, b in enumerate(self.brackets)
+                 if b.width() <= LINE_WIDTH]
+        if len(known) < 3:
+            return None
+        total = sum(w for _, _, w in known)
+        mean_n = sum(n * w for n, _, w in known) / total
+        mean_t = sum(t * w for _, t, w in known) / total
+        spread = sum(w * (n - mean_n) ** 2 for n, _, w in known)
+        step = sum(w * (n - mean_n) * (t - mean_t) for n, t, w in known) / spread
+        x = mean_t + step * (k - mean_n)
+        margin = 0.1 * bracket.width()
+        return x if bracket.lo + margin < x < bracket.hi - margin else None
+
     def next_point(self, bracket):
         """Midpoint, or the zero of the latch rate pushed past the side that moved last."""
         resolution = self.args.resolution
@@ -472,6 +554,20 @@ class Search:
         by a bisection, and interpolated queries that keep landing on one side push harder."""
         bracket = self.brackets[k]
         lo, hi = bracket.lo, bracket.hi
+        x = None
+        if not self.loop and not self.args.separate_only:
+            x = self.probe_point(bracket)
+            if x is None and not bracket.lined:
+                x = self.line_point(k)
+                bracket.lined = x is not None
+            if x is not None:
+                bracket.aimed.add(x)
+        if x is not None:
+            self.query(x)
+            if self.args.trace:
+                print(f"path {k} x {x * 1e12:8.3f} lo {bracket.lo * 1e12:8.3f} hi {bracket.hi * 1e12:8.3f} "
+                      f"cpu {self.spice.cpu():6.1f} probe", file=sys.stderr)
+            return
         x = self.next_point(bracket)
         self.query(x)
         if self.args.trace:
@@ -504,7 +600,12 @@ class Search:
                           and not (self.args.separate_only and self.separated(k))]
             if not open_paths:
                 break
-            self.refine(max(open_paths, key=lambda k: self.brackets[k].width()))
+            widths = {k: self.brackets[k].width() for k in open_paths}
+            if self.loop or self.args.separate_only or max(widths.values()) > LINE_WIDTH:
+                self.refine(max(open_paths, key=widths.get))
+            else:
+                # one path at a time once all lie apart, so that the latch slope is known early
+                self.refine(min(open_paths, key=widths.get))
 
     def thresholds(self):
         return [(bracket.lo + bracket.hi) / 2 for bracket in self.brackets]
