@@ -55,3 +55,33 @@ The other changes were dropped for these reasons:
 The search is close to its lower bound in queries. Once the paths are apart, every query halves the bracket of one path, so 0.2 ps from a 12 ps spacing needs about 6 queries a path. A threefold cut therefore needs a different search, for example interpolating a continuous quantity such as the sampling-latch node at the fb edge, which was not tried.
 
 The search has since moved to the sampling latches and to a session that chooses each query from the ones before (see the note on the threshold search on the sampling latches). The short queries described above are no longer used.
+
+## Extraction: where a run's CPU goes
+
+The sign-off set runs the bench 63 times, and 60 of them are mismatch samples. We timed the parts of a run at tt on the nominal and first sample headers of `signoff sim signoff/zintap.toml tdc --corner tt`, through the search's own session with the CPU of ngspice read before and after each step (host load 9 to 10).
+
+| part | CPU |
+|---|---|
+| ngspice start-up with the kit models | 2.6 to 2.9 s |
+| full-cycle query, nominal (to the end of the cycle, with the supply record) | about 8.8 s |
+| full-cycle query, sample (to the retimed q at 12 ns) | 5.7 to 6.1 s |
+| one query | 2.9 to 3.2 s |
+| of which the operating point | 0.18 s |
+| of which 0 to 0.29 ns, before the first edge | 0.38 s |
+| of which the edges, 0.29 to 1.55 ns | about 2 s |
+| of which the wait for every latch to resolve | 0.2 to 0.9 s |
+
+The deck has 2485 equations, and device evaluation takes three quarters of the analysis time, at about 4 ms a Newton iteration. A query takes about 130 accepted points at the bench's tolerances.
+
+A sample cannot take fewer than nine queries with the full-cycle one. Its verdict needs a query in every gap between neighbouring thresholds and one beyond each end of the line, and a query lands in one of these nine places only. The former search already takes 9 to 12, and 9.5 on average on made-up thresholds with mismatch. A sample therefore costs at least 2.7 + 6 + 8 × 3 = 33 s at tt, so the 60 samples need at least 33 CPU minutes on this deck, whatever the search.
+
+## Other cuts tried
+
+- The delay-stage output crossing at mid-supply, read in the full-cycle query, as an estimate of each threshold. The offset between the two goes from 166 to 184 ps across the paths at tt, so an estimate carried from one resolved path misses the next by 2 to 4 ps. The guided search took more queries than the former one, and a sample at ff took 29 queries against 10.
+- The level of the delay-stage output or of the latch input at a fixed time after the clock, from a query with fb 200 ps late so that no latch closes early. Calibrated on one path it misses the others by 1 to 2 ps at best.
+- A line of evenly spaced thresholds to place a sample's queries in the gaps. On made-up thresholds it took 9.3 to 11.2 queries against 9.4 to 9.9 for the former bisection.
+- `option bypass=1`. A query took 4% less CPU and the latch rates moved.
+- Starting each query from a saved state just before its first edge. ngspice-45 has no `savesnap` or `loadsnap`.
+- Reading the decisions earlier. Paths 5 to 6 ps from a threshold resolve 300 to 480 ps after the clock, and the search already reads at 310 ps and then every 184 ps.
+
+The cuts that remain would change what a sample measures: fewer samples, looser tolerances for the samples (a third of the iterations, with thresholds moved by up to 3.5 ps), or no retimed q in a sample's full-cycle query (about 3 s a sample).
