@@ -102,16 +102,16 @@ EOF
 # TUNING DECK
 {
     cat <<EOF
-DCO tuning bench: bands, gain and tracking step near 750 MHz, drift, power
+DCO tuning bench: bands, frequency and power near 750 MHz, drift
 .include $HEADER
 .include $NETLIST
 .include $STDCELLS
 
 * CODES
+* Static here, so sources drive the code lines without the kit buffers of the code-activity deck.
 EOF
     for name in $code_names; do
-        echo "v$name ${name}_level 0 0"
-        echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+        echo "v$name $name 0 0"
     done
     circuit
     cat <<EOF
@@ -123,10 +123,11 @@ EOF
 
     # PROBE
     # A short run at the lowest code sets the first point's step and length. It must see three
-    # edges at band 0, fine 0, the slowest point at every corner.
+    # edges at band 0, fine 0, the slowest point at every corner. A 40 ps step is still over 50 a
+    # cycle there.
     set_codes 0 0 0
     cat <<EOF
-tran 2e-11 40e-9 0 2e-11
+tran 4e-11 40e-9 0 4e-11
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(dco_out)=$half rise=2
@@ -203,14 +204,10 @@ EOF
         echo "alter vband$bit dc = \$&level"
     done
 
-    # GAIN AND TRACKING STEP
-    # The same step for every point here, so that the integration error cancels
-    # in the differences, and the default tolerance, since a tracking step is
-    # only 1.5e-4 of the frequency.
+    # FREQUENCY AND POWER NEAR 750 MHZ
+    # The drift's reference, at the default tolerance
     echo "option reltol=1e-3"
     fine_point lock 0 0 8e8 7e8
-    fine_point trk15 0 15 8e8 7e8
-    fine_point fine_up 2 0 8e8 7e8
     echo "echo \"LOCK \$f_lock\""
 
     # DRIFT
@@ -250,6 +247,10 @@ disabled=$(awk '/^DISABLED/ && $2 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && $2 + 0 !=
 # cancels in the differences.
 toggle_points="hold31 hold32 hold31_trk1 hold31_trk15 toggle_fine toggle_trk step"
 step_at=35e-9
+# One whole toggle period, after the start-up of the ring and its bias lines. Three periods
+# read the same figures within their scatter from one period to the next, at 1.6 times the CPU.
+window_from=30e-9
+window_to=50e-9
 {
     cat <<EOF
 DCO code activity bench: toggled codes against held codes, settling after a step
@@ -259,9 +260,14 @@ DCO code activity bench: toggled codes against held codes, settling after a step
 
 * CODES
 EOF
+    # Kit buffers on the lines that toggle in some point, sources on the lines held in all
     for name in $code_names; do
-        echo "v$name ${name}_level 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)"
-        echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+        case $name in
+            fine*|trk0)
+                echo "v$name ${name}_level 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)"
+                echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2" ;;
+            *) echo "v$name $name 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)" ;;
+        esac
     done
     circuit
     cat <<EOF
@@ -295,7 +301,7 @@ EOF
             fi
             bit=$((bit + 1))
         done
-        stop=92e-9
+        stop=$(awk -v t="$window_to" 'BEGIN { print t + 2e-9 }')
         [ "$point" = step ] && stop=72e-9
         cat <<EOF
 let tmax = 1/(50*1.1*$f_lock_estimate)
@@ -335,13 +341,13 @@ frequency() {
         }' <<< "$all" || die "too few edges in $file"
 }
 
-# Mean frequency over three whole toggle periods, 30 to 90 ns: the phase at each
-# end of the window is interpolated between the edges around it.
+# Mean frequency over the toggle window: the phase at each end of the window is
+# interpolated between the edges around it.
 window_frequency() {
     local file=$RUN_DIR/point_$1.txt edges
     [ -s "$file" ] || die "missing waveform $file"
     edges=$("$ZMEAS" edges "$file" 'v(dco_out)' --level "$half") || die "zmeas edges failed on $file"
-    awk -v from=30e-9 -v to=90e-9 '
+    awk -v from="$window_from" -v to="$window_to" '
         { t[NR] = $1 }
         END {
             for (i = 1; i < NR; i++) {
@@ -389,8 +395,6 @@ mv "$bands.tmp" "$bands"
 band_figures=$("$ZMEAS" bands "$bands") || die "zmeas bands failed"
 
 f_lock=$(frequency lock 10)
-f_trk15=$(frequency trk15 10)
-f_up=$(frequency fine_up 10)
 
 lock_file=$RUN_DIR/point_lock.txt
 start=$(first_edge "$lock_file" 10) || die "zmeas edges failed on $lock_file"
@@ -445,15 +449,15 @@ for name in f_low_mhz f_high_mhz overlap_pct band_step_mhz fine_step_mhz; do
     echo "$name = $value"
 done
 echo "fine_span_bands = $fine_span"
-awk -v a="$f_trk15" -v b="$f_lock" 'BEGIN { printf "trk_step_mhz = %.4f\n", (a - b) / 15e6 }'
-awk -v a="$f_up" -v b="$f_lock" 'BEGIN { printf "kdco_mhz_per_lsb = %.4f\n", (a - b) / 2e6 }'
-# Ratio, edge shifts and toggle shifts from the held points of the code-activity deck, which
-# are read after the bias lines have settled. The points of the tuning deck are read from
-# 13 ns after their start, too early for differences of one tracking step.
+# Gain, tracking step, ratio, edge shifts and toggle shifts from the held points of the
+# code-activity deck, which are read after the bias lines have settled. Points of the tuning
+# deck are read from 13 ns after their start, too early for differences of one tracking step.
 fine_lsb=$(awk -v a="$f_hold31" -v c="$f_hold32" 'BEGIN { printf "%.6e", c - a }')
 # The tracking step is the mean over codes 0 to 15, because a single step is only about 1.5e-4
 # of the frequency and its figure scatters by several percent.
 trk_step=$(awk -v a="$f_hold31" -v t="$f_hold31_trk15" 'BEGIN { printf "%.6e", (t - a) / 15 }')
+awk -v d="$trk_step" 'BEGIN { printf "trk_step_mhz = %.4f\n", d / 1e6 }'
+awk -v l="$fine_lsb" 'BEGIN { printf "kdco_mhz_per_lsb = %.4f\n", l / 1e6 }'
 awk -v d="$trk_step" -v l="$fine_lsb" 'BEGIN { printf "trk_ratio = %.4f\n", d / l }'
 # Shift of the feedback edge when one tracking step is held for a reference cycle
 awk -v a="$f_hold31" -v d="$trk_step" -v r="$ref_period" 'BEGIN { printf "trk_shift_750_ps = %.2f\n", r * d / a * 1e12 }'
