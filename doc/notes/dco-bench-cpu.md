@@ -26,5 +26,84 @@ both, the other three neither. On a host shared with six other helpers the bench
 | ss, 1.71 V, -40 °C (tree) | 675 |
 | ff, 1.71 V, 125 °C (tree) | 794 |
 
-At ss and ff this is over the 12 minutes a corner that CI allows the bench. The cuts above have
-not been made.
+At ss and ff this was over the 12 minutes a corner that CI allows the bench.
+
+## Where the time went, and the cuts made
+
+At tt the unchanged bench took 1174 s of CPU under `signoff sim`, on a host loaded to 10 to 13
+runnable jobs on 8 cores. One band point is about 1000 time steps at 50 a cycle, and each step
+takes about four Newton iterations over some 370 devices. The shares of the run were:
+
+| Part | Share |
+|---|---|
+| probe and 32 band points | 47% |
+| code near 750 MHz, with tracking code 15 and two fine codes up | 10% |
+| drift points and the disabled current | 6% |
+| code-activity deck, seven runs | 35% |
+| start-up deck | 2% |
+
+The cuts below leave the band points' reading alone, and shorten or drop only what other points
+already give.
+
+- The code-activity points are read over one toggle period, 30 to 50 ns, and end at 52 ns instead
+  of 92 ns (the step run keeps its 72 ns). On the waveforms of the unchanged run at tt, the three
+  20 ns periods of the old window gave ratios of 0.06231, 0.06276 and 0.06222 and fine toggle
+  shifts of 0.024, 0.042 and 0.003 LSB, so one period reads these figures within the scatter from
+  one period to the next, about ±0.4% on the ratio and ±0.02 LSB on a toggle, against limits of
+  ±1.5% and 0.1 LSB.
+- `trk_step_mhz` and `kdco_mhz_per_lsb` come from the held points of the code-activity deck, as
+  the ratio already did, and the tuning deck no longer runs tracking code 15 and two fine codes up
+  at the lock code. Both figures are now read after the bias lines settle, at fine 31 instead of
+  the lock code, and `kdco_mhz_per_lsb` is the step from fine 31 to 32.
+- Sources drive the code lines of the tuning deck, where every code is static, instead of kit
+  buffers. The code-activity deck keeps buffers on the lines that toggle in some point (fine 0 to
+  5 and tracking bit 0) and uses sources on the others, the same circuit for all its points. The
+  buffers were a quarter of the devices. The band points moved by at most 5e-5.
+- The probe runs at a 40 ps step instead of 20 ps. It only sets the first point's step and
+  length, and band 0, fine 0 moved by 4e-4 through its length.
+
+Two further cuts were measured and not made:
+
+- Shorter band points: at tt, 12 cycles instead of 15 would save a fifth of their time but lower
+  f_low by 1.4% and f_high by 0.5%, because the ring still speeds up when it is read. That would
+  ease the f_low row.
+- `option bypass=1` took 37% off a band point but moved its frequency by -1e-3, a third of a fine
+  LSB, and it would not cancel in the differences of the code-activity deck.
+
+Stepping the band codes through one transient does not save time either: the model fit tried it
+and found that a segment needs about 20 ns to settle, as long as a point from its own operating
+point (`model-fit-cpu.md`).
+
+| Corner | cpu_s before | cpu_s after | load (1 min) |
+|---|---|---|---|
+| tt | 1174 | 741 | 9 to 13 |
+| ss | 1062 | 683 | 12 to 14 |
+
+The figures that moved, before and after (the others printed the same value at both corners,
+among them `settle_ns`, `drift_pct`, `power_mw`, `disabled_ua` and every start-up figure):
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| f_low_mhz | 390.59 | 390.44 | 435.97 | 435.96 |
+| overlap_pct | 55.195 | 55.208 | 56.657 | 56.669 |
+| band_step_mhz | 49.478 | 49.488 | 40.726 | 40.726 |
+| fine_step_mhz | 1.6994 | 1.6995 | 1.4324 | 1.4322 |
+| fine_span_bands | 2.156 | 2.157 | 2.207 | 2.206 |
+| trk_step_mhz | 0.1098 | 0.1057 | 0.0828 | 0.0825 |
+| kdco_mhz_per_lsb | 1.7654 | 1.6962 | 1.3186 | 1.3216 |
+| trk_ratio | 0.0624 | 0.0623 | 0.0624 | 0.0624 |
+| trk_shift_750_ps | 2.64 | 2.62 | 2.22 | 2.19 |
+| toggle_fine_lsb | 0.023 | 0.0243 | 0.0268 | 0.0258 |
+| toggle_trk_lsb | 0 | 0.003 | 0.0002 | 0.0027 |
+
+At tt `trk_step_mhz` and `kdco_mhz_per_lsb` fell by 4%, since they are now read after the
+settling and at fine 31, and at ss they moved by under 0.4%. The toggle figures moved within
+their scatter from one toggle period to the next. Every row held at each corner.
+
+The bench is still well over the 3 minutes a corner of the plan. Two thirds of what is left is the
+band points, whose reading we kept. A cheaper reading of the band points would have to change what
+f_low and f_high mean, for instance a settled frequency from a longer single run at fewer codes.
+
+Runs: `signoff sim signoff/zintap.toml dco --corner tt` and `--corner ss`, on the committed bench
+and on the bench before these cuts, on the same host at the same time; the window and
+truncation figures come from the waveforms of the runs before the cuts.

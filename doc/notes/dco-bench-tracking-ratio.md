@@ -5,3 +5,5 @@ With the ring of 8 um PMOS and 4 um NMOS and every DAC current scaled by 0.8, th
 The bench now takes the ratio, the edge shifts and the unit of the toggle figures from the held points of the code-activity deck, which are read from 30 to 90 ns with one time step for all. From the same runs they give 0.1262 (tt), 0.1300 (ss) and 0.1318 (ff), close to the 0.131 of the DAC alone with ideal starve and dump nodes at tt.
 
 Run that showed it: `CORNER=tt|ss|ff bash bench/dco/run.sh` on the schematic, the ratios recomputed from its point_hold*.txt waveforms.
+
+The held points are now read from 30 to 50 ns, one toggle period, and also give the tracking step and gain figures (see the bench CPU note).
