@@ -60,7 +60,8 @@ already give.
   5 and tracking bit 0) and uses sources on the others, the same circuit for all its points. The
   buffers were a quarter of the devices. The band points moved by at most 5e-5.
 - The probe runs at a 40 ps step instead of 20 ps. It only sets the first point's step and
-  length, and band 0, fine 0 moved by 4e-4 through its length.
+  length. Through the predicted lengths that follow from it, band 0, fine 0 moved by 4e-4 at tt and
+f_low by up to 5e-4.
 
 Two further cuts were measured and not made:
 
@@ -78,32 +79,35 @@ point (`model-fit-cpu.md`).
 |---|---|---|---|
 | tt | 1174 | 741 | 9 to 13 |
 | ss | 1062 | 683 | 12 to 14 |
+| ff | 1288 | 854 | 12 to 14 |
 
-The figures that moved, before and after (the others printed the same value at both corners,
-among them `settle_ns`, `drift_pct`, `power_mw`, `disabled_ua` and every start-up figure):
+The figures that moved, before and after. The others printed the same value at every corner or
+moved by one in the last digit, among them `f_high_mhz`, `settle_ns`, `drift_pct`, `power_mw`,
+`disabled_ua` and every start-up figure.
 
-| Figure | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| f_low_mhz | 390.59 | 390.44 | 435.97 | 435.96 |
-| overlap_pct | 55.195 | 55.208 | 56.657 | 56.669 |
-| band_step_mhz | 49.478 | 49.488 | 40.726 | 40.726 |
-| fine_step_mhz | 1.6994 | 1.6995 | 1.4324 | 1.4322 |
-| fine_span_bands | 2.156 | 2.157 | 2.207 | 2.206 |
-| trk_step_mhz | 0.1098 | 0.1057 | 0.0828 | 0.0825 |
-| kdco_mhz_per_lsb | 1.7654 | 1.6962 | 1.3186 | 1.3216 |
-| trk_ratio | 0.0624 | 0.0623 | 0.0624 | 0.0624 |
-| trk_shift_750_ps | 2.64 | 2.62 | 2.22 | 2.19 |
-| toggle_fine_lsb | 0.023 | 0.0243 | 0.0268 | 0.0258 |
-| toggle_trk_lsb | 0 | 0.003 | 0.0002 | 0.0027 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| f_low_mhz | 390.59 | 390.44 | 435.97 | 435.96 | 461.12 | 460.91 |
+| overlap_pct | 55.195 | 55.208 | 56.657 | 56.669 | 53.577 | 53.573 |
+| band_step_mhz | 49.478 | 49.488 | 40.726 | 40.726 | 59.954 | 59.97 |
+| fine_step_mhz | 1.6994 | 1.6995 | 1.4324 | 1.4322 | 2.0042 | 2.0042 |
+| fine_span_bands | 2.156 | 2.157 | 2.207 | 2.206 | 2.095 | 2.095 |
+| trk_step_mhz | 0.1098 | 0.1057 | 0.0828 | 0.0825 | 0.1415 | 0.1413 |
+| kdco_mhz_per_lsb | 1.7654 | 1.6962 | 1.3186 | 1.3216 | 2.2535 | 2.2681 |
+| trk_ratio | 0.0624 | 0.0623 | 0.0624 | 0.0624 | 0.0623 | 0.0623 |
+| trk_shift_750_ps | 2.64 | 2.62 | 2.22 | 2.19 | 3.67 | 3.68 |
+| toggle_fine_lsb | 0.023 | 0.0243 | 0.0268 | 0.0258 | 0.0422 | 0.051 |
+| toggle_trk_lsb | 0 | 0.003 | 0.0002 | 0.0027 | 0.001 | 0.0035 |
 
 At tt `trk_step_mhz` and `kdco_mhz_per_lsb` fell by 4%, since they are now read after the
-settling and at fine 31, and at ss they moved by under 0.4%. The toggle figures moved within
+settling and at fine 31, and at ss and ff they moved by under 0.7%. The toggle figures moved within
 their scatter from one toggle period to the next. Every row held at each corner.
 
-The bench is still well over the 3 minutes a corner of the plan. Two thirds of what is left is the
-band points, whose reading we kept. A cheaper reading of the band points would have to change what
-f_low and f_high mean, for instance a settled frequency from a longer single run at fewer codes.
+The bench is still well over the 3 minutes a corner of the plan. About half of what is left
+is the band points, whose reading we kept, a third the seven code-activity runs, and the rest the lock
+and drift points and the start-up deck.
 
-Runs: `signoff sim signoff/zintap.toml dco --corner tt` and `--corner ss`, on the committed bench
-and on the bench before these cuts, on the same host at the same time; the window and
-truncation figures come from the waveforms of the runs before the cuts.
+Runs: `signoff sim signoff/zintap.toml dco --corner tt`, `--corner ss` and `--corner ff`, on the committed bench
+and on the bench before these cuts, on the same shared host. The window and truncation figures
+come from the waveforms of the runs before the cuts, and the bypass figure from a copy of the
+tuning deck at band 7, fine 0.
