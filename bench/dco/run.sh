@@ -108,10 +108,12 @@ DCO tuning bench: bands, frequency and power near 750 MHz, drift
 .include $STDCELLS
 
 * CODES
-* Static here, so sources drive the code lines without the kit buffers of the code-activity deck.
+* Static here, so sources drive the code lines through a driver's resistance, without the kit
+* buffers of the code-activity deck.
 EOF
     for name in $code_names; do
-        echo "v$name $name 0 0"
+        echo "v$name ${name}_source 0 0"
+        echo "r$name ${name}_source $name 1k"
     done
     circuit
     cat <<EOF
@@ -266,7 +268,8 @@ EOF
             fine*|trk0)
                 echo "v$name ${name}_level 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)"
                 echo "xbuf_$name ${name}_level 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2" ;;
-            *) echo "v$name $name 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)" ;;
+            *) echo "v$name ${name}_source 0 dc 0 pulse(0 0 10n 50p 50p 9.95n 20n)"
+               echo "r$name ${name}_source $name 1k" ;;
         esac
     done
     circuit
