@@ -30,6 +30,7 @@ $(BUILD)/cosim/zintap_cosim.so: $(RTL) bench/logic/build_cosim.sh bench/logic/tr
 # TESTS
 test: meas cosim
 	ctest --test-dir $(BUILD)/meas --output-on-failure
+	bash bench/logic/cosim_check.sh
 	bash bench/logic/reset_test.sh
 	bash bench/logic/run.sh
 	python3 bench/noise/test_estimate.py
