@@ -27,7 +27,7 @@ The bench moves the reference at the first feedback edge after the release. With
 
 The deck now waits for the end of the first fall of the reference source after the feedback edge and moves the pulse there, so the reference edge nearest the feedback edge is kept and no high time is cut. A deck whose move would come later than the new rising edge stops with `step_ok = 0`. The bench prints `ref_high_min_ns`, the shortest reference high time, and `ckr_period_min_ns`, the shortest ckr period, from two cycles before the step to three after it.
 
-Runs: `CORNER=tt RUN_TAG=x2 bash bench/loop/run.sh`, and `CORNER=tt|ff RUN_TAG=x3 bash bench/loop/run.sh` with the four-bit DCO (schematic), figures in `build/run/loop/*/preset.result` and the bench's output.
+Runs: `CORNER=tt RUN_TAG=x2 bash bench/loop/run.sh`, and `CORNER=tt|ff RUN_TAG=x3 bash bench/loop/run.sh` with the four-bit DCO (schematic), figures in each run folder's `preset.result` and the bench's output.
 
 ## Search time
 
