@@ -221,7 +221,7 @@ def loop_deck(args):
         "* no reference high time is cut and the rising edge nearest the feedback edge is kept.",
         f"meas tran source_edge when v(ref_src)={half} rise=1 from={REF_START - REF_EDGE:.6e}",
         f"meas tran buffer_edge when v(ref)={half} rise=1 from={REF_START - REF_EDGE:.6e}",
-        f"let delay = edge + {REF_PERIOD:.6e} - {args.late:.6e} - (buffer_edge - source_edge) - {REF_EDGE / 2:.6e}",
+        f"let delay = edge + {REF_PERIOD:.6e} - ({args.late:.6e}) - (buffer_edge - source_edge) - {REF_EDGE / 2:.6e}",
         f"let fall_end = {fall_end:.6e}"
         f" + (floor((edge - {fall_end:.6e}) / {REF_PERIOD:.6e}) + 1) * {REF_PERIOD:.6e}",
         "let step_ok = 1",

@@ -142,7 +142,7 @@ WRITES="0:$ctrl_manual,2:$BAND,3:$FINE_CODE,4:$GAIN,0:$ctrl_track,6:$(( (LOCK_CO
 deck loop --top "$RUN_DIR/zintap_top.spice" --cosim "$COSIM" --writes "$WRITES" --band "$BAND" --fine-code "$FINE_CODE" \
     --reservoirs "$RESERVOIRS" \
     --first-write-cycle $FIRST_WRITE_CYCLE --wait-cycles $WAIT_CYCLES \
-    --cycles $CYCLES --late $LATE --target "$TARGET_HZ" --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
+    --cycles $CYCLES --late="$LATE" --target "$TARGET_HZ" --meta loop.meta --wrdata loop.txt > "$RUN_DIR/loop.cir"
 run_ngspice loop.cir
 meta=$RUN_DIR/loop.meta
 [ -s "$meta" ] || die "the loop run stopped before the reference step"
