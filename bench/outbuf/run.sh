@@ -32,8 +32,7 @@ read -r sweep_from en_off < <(awk -v t="$period" -v w="$SWEEP_PS" 'BEGIN {
     n = int(2 * w / 5 + 1.01); printf "%.6e %.6e\n", 31 * t + 0.2e-9, (32 + 6 * n) * t + 0.2e-9 + t / 4 }')
 tstop=$(awk -v t="$en_off" -v p="$period" 'BEGIN { printf "%.6e\n", t + 5 * p }')
 
-# A second buffer, on its own source so that the first one's input is not loaded, sees its input
-# stop and restart, as when the DCO is disabled and enabled again.
+# A second buffer sees its input stop and restart, as when the DCO is disabled and enabled again.
 # At four phases of in, en2 falls as the input stops, the input restarts 20 ns later (one
 # reference cycle, the shortest stop), and en2 rises again ten cycles after that.
 STOP_NS=${STOP_NS:-20}
@@ -77,6 +76,28 @@ cw_in in 0 5f
 cw_open open 0 5f
 xbuf vbuf 0 en in out zintap_outbuf
 cw_fabric out 0 0.5p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 2p $tstop 0 10p
+wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate)
+.endc
+.end
+DECK
+
+# The stop and restart have a deck of their own, which ends ten cycles after the last restart
+# of en2 instead of running through the sweep.
+restart_stop=$(awk -v t="$(tail -n 1 <<< "$stop_events" | awk '{ print $3 }')" -v p="$period" \
+    'BEGIN { printf "%.6e\n", t + 12 * p }')
+cat > "$RUN_DIR/restart.spice" <<DECK
+* zintap_outbuf stopped and restarted, into 0.5 pF
+.include $HEADER
+.include $NETLIST
+.include $STDCELLS
+.options method=trap
+.param period=$period
+vsupply vdd 0 {vdd}
 vhalt halt_source 0 pwl($halt_points)
 rhalt halt_source halt_r 100
 xhalt halt_r 0 0 vdd vdd halt sky130_fd_sc_hd__buf_2
@@ -94,8 +115,8 @@ cw_fabric2 out2 0 0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2p $tstop 0 10p
-wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate) v(in2) v(out2) v(en2) v(xbuf2.clear_b)
+tran 2p $restart_stop 0 10p
+wrdata restart.txt v(in2) v(out2) v(en2) v(xbuf2.clear_b)
 .endc
 .end
 DECK
@@ -103,6 +124,9 @@ DECK
 run_ngspice outbuf.spice
 wave=$RUN_DIR/outbuf.txt
 [ -s "$wave" ] || die "no waveform"
+run_ngspice restart.spice
+restart_wave=$RUN_DIR/restart.txt
+[ -s "$restart_wave" ] || die "no waveform of the restart"
 
 # EDGES
 edges() {  # column, level, direction flag, output file
@@ -221,7 +245,7 @@ awk -v a="$rise_min" -v b="$rise_max" -v c="$fall_min" -v d="$fall_max" \
 # here, so that a run that finishes always gives its figures.
 count_edges() {  # column, from, to, level
     local found
-    found=$("$ZMEAS" edges "$wave" "$1" --level "${4:-$mid}" --from "$2" --to "$3" 2> "$RUN_DIR/count.err") &&
+    found=$("$ZMEAS" edges "$restart_wave" "$1" --level "${4:-$mid}" --from "$2" --to "$3" 2> "$RUN_DIR/count.err") &&
         { wc -l <<< "$found"; return; }
     grep -q "no crossing of" "$RUN_DIR/count.err" && { echo 0; return; }
     die "zmeas edges failed on $1 from $2 to $3: $(cat "$RUN_DIR/count.err")"
@@ -229,7 +253,7 @@ count_edges() {  # column, from, to, level
 restart_pulses=0
 clear_times=""
 while read -r halt_at restart_at en2_at; do
-    clear_at=$("$ZMEAS" edges "$wave" 'v(xbuf2.clear_b)' --level "$mid" --falling --from "$halt_at" \
+    clear_at=$("$ZMEAS" edges "$restart_wave" 'v(xbuf2.clear_b)' --level "$mid" --falling --from "$halt_at" \
                --to "$restart_at" | head -n 1) || die "the flops of xbuf2 are not cleared after $halt_at s"
     clear_times+="$(awk -v a="$halt_at" -v c="$clear_at" 'BEGIN { printf "%.3f", (c - a) * 1e9 }') "
     stopped=$(count_edges 'v(in2)' "$(awk -v a="$halt_at" 'BEGIN { print a + 1e-9 }')" "$restart_at")
