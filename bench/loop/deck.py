@@ -120,10 +120,11 @@ def loop_deck(args):
     writes = [(int(a, 0), int(v, 0)) for a, v in (w.split(":") for w in args.writes.split(","))]
     bus, last_write = bus_points(writes, args.first_write_cycle)
     # The bench holds the preset codes and enables from t = 0, and hands the codes to the logic once
-    # its BAND and FINE writes are in force. The DCO is timed at them until the loop's first fresh
-    # sample, three edges after tracking starts, with the divider and output buffer loading it.
+    # its BAND and FINE writes are in force, one edge after the FINE write, since the filter
+    # registers its DAC code. The DCO is timed at them until the loop's first fresh sample, three
+    # edges after tracking starts, with the divider and output buffer loading it.
     addresses = [a for a, _ in writes]
-    codes_cycle = args.first_write_cycle + max(addresses.index(2), addresses.index(3))
+    codes_cycle = args.first_write_cycle + max(addresses.index(2), addresses.index(3)) + 1
     release = ckr_edge(codes_cycle) + 5e-9
     ctrl_last = args.first_write_cycle + len(addresses) - 1 - addresses[::-1].index(0)
     track = ctrl_last + 2 + args.wait_cycles
