@@ -14,13 +14,13 @@ The shim that ngspice builds for a Verilated model sets an input bit by shifting
 
 ## The DCO from its operating point
 
-With the codes in force at t = 0 the DCO starts from the deck's operating point, where the ring is stopped. It then ran fast and settled only after about 90 ns (lead-in deck at tt, schematic TDC, band 5, FINE 6886, frequency over 10 output periods):
+With the codes in force at t = 0 the DCO starts from the deck's operating point, where the ring is stopped. A DCO deck with the loop's loads at the same codes (`bench/loop/deck.py dco`, tt, schematic, band 5, fine 26, tracking 14, frequency over 10 periods) shows how long it takes to settle:
 
-| time | 69 ns | 82 ns | 95 ns | 109 ns |
-|---|---|---|---|---|
-| frequency | 757.8 MHz | 752.5 MHz | 749.5 MHz | 749.6 MHz |
+| time | 2 ns | 17 ns | 30 ns | 44 ns | 57 ns | 70 ns and later |
+|---|---|---|---|---|---|---|
+| frequency | 691.7 MHz | 745.7 MHz | 750.8 MHz | 750.1 MHz | 749.7 MHz | 749.56 to 749.62 MHz |
 
-A DCO deck with the same codes and loads (`bench/loop/deck.py dco`, 150 ns) showed why. The bias lines and the DAC's nodes sit at their running values from the start, but the drains of the starving devices (top1 to top5, bot1 to bot5), which are the ring's charge reservoirs, start at the rails of a stopped stage (top3 at 1.80 V and bot3 at 0.00 V against 1.670 and 0.434 V running) and take about 60 ns to reach their running means.
+The bias lines and the DAC's nodes sit at their running values from the start, but the drains of the starving devices (top1 to top5, bot1 to bot5), which are the ring's charge reservoirs, start at the rails of a stopped stage (top3 at 1.80 V and bot3 at 0.00 V against 1.670 and 0.434 V running) and take about 60 ns to reach their running means.
 
 The preset deck therefore also prints the mean of each reservoir over its last timing, and the loop deck sets them as initial conditions beside the ring's kick. With approximate values the same DCO deck read 750.9 MHz from 15 ns and 749.6 MHz from 41 ns against 749.56 MHz settled, so the timing starts at 40 ns.
 
