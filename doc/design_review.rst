@@ -668,3 +668,121 @@ The changes to the logic, the model, and the TDC, loop and logic benches since t
      - None needed.
 
 The logic bench passed on the changed RTL with 146 checks, none missed and two listed, a latency of 2 cycles and 48 s of CPU. On the three earlier fits the model agreed with its linear transfer at every ratio. It gave bandwidths of 1.14 to 1.53 MHz and peaking of at most 1.19 dB, with g·K from 1.32 to 1.61 against the target of 1.41. The fits were taken before this revision's fit changes, so these are not the sign-off figures. A linear calculation with 2.5 periods of latency, Kp = 1/16 and Ki/Kp = 2^-6 gives 1.17 MHz and 1.15 dB at g·K = 1.41, and 0.95 to 1.41 MHz at ±15%, which is consistent with the target. What was read is the changes to ``rtl``, ``bench``, ``model``, ``signoff``, ``doc/logic.md`` and the notes changed or added in this revision, against the specification, the architecture, the design review and the tool notes. Of the fit scripts (``bench/model/fit.sh`` and ``fit_dco.py``) only the TDC search call and the tracking-step check were read. The resized TDC (its netlist, layout script and notes) was read as it landed, but none of its figures was rerun, and its mismatch samples at ss and ff are not yet in its notes. Nothing else was read.
+
+Review of the locked loop
+-------------------------
+
+The landing in which the transistor loop locks at every corner on the extracted TDC was reviewed
+by reading its netlists, benches, logic, model, flow and documents, and by measuring beside a
+clean-clone CI run. Each row gives the failing case, its severity, the fix, and the test or run
+that covers it now. Rows whose fix is not built yet say so and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Random jitter reads 19.85 ps against 15. White noise of the bias mirror and the starving
+       devices rules beside the filter resistor, so the larger filter alone reaches 13.9 ps.
+     - high
+     - Source degeneration under the starving devices and the bias mirrors, the larger filter, and
+       twice the reference current.
+     - Not yet built (``zintap:spec:random_jitter`` in ``signoff/pending``).
+   * - V2
+     - The estimate runs from 17.1 to 20.7 ps over the LMS's spread of g·K, and counts a resistor
+       at a starving device's source as a shared bias source.
+     - medium
+     - Print the estimate at the low end of the spread, and count such a resistor as its stage's own.
+     - Not yet built.
+   * - V3
+     - A disable of 20 ns leaves the starve node hundreds of fine LSB off 1 us after re-enable.
+     - high
+     - A wider kick device, and a row on the starve-node error after short disables.
+     - Not yet built (``review_p3_short_disable``).
+   * - V4
+     - Under mismatch the fine 31-to-32 carry is 1.39 ± 1.17 tracking steps, 4 of 30 seeds
+       non-monotonic, and the netlists write only m=.
+     - medium
+     - mult= on arrayed devices and a worst-carry row over 20 seeds.
+     - Not yet built (``review_p2_dac_mismatch``).
+   * - V5
+     - The model and the transistors pull in differently after the step, and the comparison has
+       faults of its own in pairing, start state, step, windows and garbled input.
+     - high
+     - A replay of the transistor run's codes into the model's DCO, thresholds in the loop's
+       timing, and the five comparison faults mended with tests.
+     - Not yet built (``zintap:spec:model_agreement``).
+   * - V6
+     - CI took 102 minutes of its 120 in the project's own run, 75 minutes and 305 CPU minutes on a
+       clean clone. The loop waited behind the DCO and TDC runs, its deck spent 495 ns before the
+       step, and tdc.toml took eight lanes of its own.
+     - high
+     - The locked limits list the loop's rows first. tdc.toml runs on two lanes. The loop deck
+       holds the preset codes from t = 0 through the logic's co-simulation shell, writes the
+       registers over a 16-bit bus, and reaches the step about 195 ns in. The preset search, the
+       TDC and DCO benches and the output buffer bench are cut.
+     - CIRUN
+   * - V7
+     - The logic bench misses four slips (a settling time-out without an update count, lock one
+       sample late, loss at 9 overflows, a BAND write without manual override), and 126 of its 146
+       checks run on the bench's own plant.
+     - high
+     - Cases that catch each slip, the calibration-fail cases on the model, and a failing exit for
+       unknown outputs in the reset test.
+     - Not yet built.
+   * - V8
+     - A CTRL write with a ratio outside 10 to 15 is refused whole, so 0x0000 leaves the DCO running.
+     - medium
+     - A disable is taken whatever the ratio field holds.
+     - Not yet built.
+   * - V9
+     - The logic is 5495 cells before layout, and detailed route starts from 3204 violations.
+     - medium
+     - Product and division by shift and add, and a smaller swing logic.
+     - Not yet built. A flow setting that reuses the global route's pin access was tried and
+       not kept (note on the flow's run time).
+   * - V10
+     - The flow's input delays use the schematic's TDC clock-to-output, while the extraction moves
+       q 0.52 to 0.74 ns after ckr at ss.
+     - medium
+     - Input delays from the extracted TDC.
+     - Not yet built (``review_p10_tdc_retiming``).
+   * - V11
+     - No slip in the DCO's DACs, bias or divider moves a model row through the fit.
+     - medium
+     - A mistyped drive width of one TDC path, sized from the real fit.
+     - Not yet built (``fault_circuit_model``).
+   * - V12
+     - The README and datasheet lack statuses, a set-up section and true sources, and the review
+       table and notes carry stale rows, clock times and build paths.
+     - medium
+     - Documents read from the run, one current review table, short notes.
+     - Not yet built.
+   * - W1
+     - The CPU cap of 200 minutes is not met by cutting the loop's lead-in alone.
+     - high
+     - The TDC, DCO, model and flow benches shrink too; 240 CPU minutes is the most that may land.
+     - CIRUN
+   * - W4
+     - A 200 ns lead-in cannot hold codes written over the bus after reset and then time the DCO
+       over 100 periods.
+     - medium
+     - The preset codes are held from t = 0, as the enables are.
+     - Loop bench: ``preset_error_pct`` at every corner in the clean-clone CI run (CIHELD).
+   * - W2
+     - With degeneration the ss margin from the band search's code to either fine rail falls to
+       2.0 to 2.3%, under the ±3% of drift allowed, while the fine span still passes.
+     - high
+     - A row on the least margin to either fine rail, at least 3%, with the fine DAC sized for it.
+     - Not yet built.
+   * - W3
+     - At ff a 50 ps step from the lock point lands past the TDC's top threshold in the loop's
+       timing, near the loss rule before the first lock.
+     - high
+     - The loop at ff with the step taken from the lock point; a loss there is a fault of the loop.
+     - Not yet built (``review_q1_step_origin``).

@@ -30,7 +30,7 @@ The logic closes the loop between the TDC and BB-PFD outputs and the DCO codes, 
 | lock | out | 1 | lock flag |
 | state | out | 3 | sequencer state |
 
-zintap_logic has one parameter, TRK_BITS (4), so the tracking DAC steps 1/16 of a fine LSB. zintap_cosim packs the ports as din[26:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead, bus_we, bus_hi, bus_addr[2:0], bus_byte[7:0]} and dout[24:0] = {band, fine, trk[3:0], div_p, div_rst, bias_en, dco_en, out_en, lock, state}. Its byte bus stores the high byte when bus_hi = 1 and writes the word when bus_hi = 0.
+zintap_logic has one parameter, TRK_BITS (4), so the tracking DAC steps 1/16 of a fine LSB. zintap_cosim packs the ports as din[13:0] = {rst_n, ckr, fb, q[7:0], up, dn, lead}, din_hold[14:0] = {hold, band[3:0], fine[5:0], trk[3:0]}, din_bus[19:0] = {bus_we, bus_addr[2:0], bus_wdata[15:0]} and dout[24:0] = {band, fine, trk[3:0], div_p, div_rst, bias_en, dco_en, out_en, lock, state}. While hold is high, dout carries the held codes in place of the logic's, so that a bench can start the DCO at its preset before the logic leaves reset. No port is wider than 31 bits, because ngspice's shim for Verilated models sets an input bit by an int shift.
 
 ## Loop filter
 

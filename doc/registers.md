@@ -76,7 +76,7 @@ The acquisition gear raises both weights (Kp x4 and Ki x16 in gear 2, x2 and x4 
 
 ## Write sequences
 
-Each row is one bus write (address, value). Through the d_cosim shell a word is written in two ckr cycles: first `bus_hi` = 1 with the high byte, then `bus_hi` = 0 with the address and the low byte. The reset synchroniser releases the registers at the second ckr edge after `rst_n` rises.
+Each row is one bus write (address, value), taken at one ckr edge. The d_cosim shell carries the whole 16-bit word. The reset synchroniser releases the registers at the second ckr edge after `rst_n` rises.
 
 Start in tracking at N = 15 from band B and fine code F (for example F = 33.40625 gives 0x2168), with g = 1.0 and a lock count of 16:
 
