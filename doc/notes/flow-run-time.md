@@ -22,3 +22,35 @@ With the two-stage filter the repairs have little left to do (55 s after global 
 
 
 The bench now gives the flow four cores by default (`FLOW_CORES`, passed as NUM_CORES), since the detailed router and pin access use them and their CPU time stays the same, and its sign-off limit is 90 minutes, so that a run on a loaded CI host ends with figures rather than a time-out. The bench's wall time is still over the 30 minutes planned, and the row flow_bench_time stays open.
+
+## One pin access for both route steps
+
+The global route step runs `pin_access` and leaves its access points in the database (5_1_grt.odb), and the incremental route after its repairs updates them for the cells that were resized or moved. The detailed router of this OpenROAD takes `-no_pin_access`, which skips its own pass and reads those points. The bench now gives the router the flow's own arguments with that option added (`DETAILED_ROUTE_ARGS` in `bench/flow/config.mk`).
+
+The detailed route then starts from the same state as before. Its first iteration ends with 3,204 violations, 1,770 of them shorts on met1, as in the stock flow, since both runs route the same database with the same access points. The global route databases of the stock run and of the run with the option are the same file (same hash), as nothing before the detailed route changed.
+
+| Step, stock flow | CPU (min) | Wall, 1 thread (min) | Wall, 2 threads (min) |
+|---|---|---|---|
+| Synthesis to clock tree | 3.9 | 5.0 | 6.0 |
+| Pin access in the global route step | 10.6 | 13.9 | 9.0 |
+| Rest of the global route step | 1.7 | 2.1 | 2.2 |
+| First iteration of the detailed route | 9.7 | | 7.5 |
+| Second iteration (3,204 to 1,669 violations) | 9.0 | | 6.8 |
+
+The detailed route of the stock flow repeats the same pin access on the same database, about 10.6 minutes of CPU, and that is the cut. The stock figures come from `FLOW_CORES=1 RUN_TAG=base1 bash bench/flow/run.sh`, stopped in the detailed route's pin access, and the detailed route from `FLOW_CORES=2 RUN_TAG=c1 bash bench/flow/run.sh` with the option, stopped in its third iteration. The host ran other benches at a load of 9 to 10 on 8 cores. Pin access hardly gains from a second thread: most of it is the pattern search over 3,659 groups of neighbouring cells, and its cost follows the number of unique cells (216) and of instances, so it will shrink less than the routing when the logic does.
+
+## Less of met1 and met2 for the global route
+
+The platform derates every routing layer by 0.2, and the global route then keeps nearly all wire on met1 and met2: 40% and 45% of their capacity against 5% and 10% of met3 and met4. The detailed router's first iteration finds most of its shorts on met1. We tried a derate of 0.5 on met1 and 0.3 on met2 in the global route step only (`PRE_GLOBAL_ROUTE_TCL`), so that placement is unchanged. Run from the clock tree database of the run above with one thread (`make finish` in $FLOW_HOME with that configuration, then the figures script).
+
+| Figure | Stock derate | met1 0.5, met2 0.3 |
+|---|---|---|
+| global route usage, met1 / met2 / met3 | 40% / 45% / 5% | 54% / 51% / 14% |
+| violations after the first iteration | 3,204 | 2,198 |
+| shorts on met1 after the first iteration | 1,770 | 1,078 |
+| violations after the second iteration | 1,669 | 957 |
+| violations after the third iteration | | 866 |
+| CPU of the first and second iterations (min) | 9.7, 9.0 | 7.0, 6.9 |
+
+The stock run had two threads and this one a single thread, so part of the CPU difference is the threads' overhead. The shorts fall by a third, but the third iteration, which reroutes every region with a shifted grid, gains little, so the number of iterations to zero and the timing figures on the routed layout decide whether the setting is kept. The run had not finished when this note was written, and the setting is not in the bench.
+
