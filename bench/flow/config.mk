@@ -31,8 +31,3 @@ export TNS_END_PERCENT = 5
 
 # The flow takes the first -period of the SDC as picoseconds, and the SDC is in ns.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
-
-# ROUTING
-# The global route step leaves its pin access in the database, so the detailed router reads it
-# rather than computing it again. These are the flow's own arguments with -no_pin_access added.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
