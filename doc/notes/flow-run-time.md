@@ -25,7 +25,7 @@ The bench now gives the flow four cores by default (`FLOW_CORES`, passed as NUM_
 
 ## One pin access for both route steps
 
-The global route step runs `pin_access` and leaves its access points in the database (5_1_grt.odb), and the incremental route after its repairs updates them for the cells that were resized or moved. The detailed router of this OpenROAD takes `-no_pin_access`, which skips its own pass and reads those points. The bench now gives the router the flow's own arguments with that option added (`DETAILED_ROUTE_ARGS` in `bench/flow/config.mk`).
+The global route step runs `pin_access` and leaves its access points in the database (5_1_grt.odb), and the incremental route after its repairs updates them for the cells that were resized or moved. The detailed router of this OpenROAD takes `-no_pin_access`, which skips its own pass and reads those points. We gave the router the flow's own arguments with that option added (`DETAILED_ROUTE_ARGS` in `bench/flow/config.mk`), and took it out again, for the reason below.
 
 The detailed route then starts from the same state as before. Its first iteration ends with 3,204 violations, 1,770 of them shorts on met1, as in the stock flow, since both runs route the same database with the same access points. The global route databases of the stock run and of the run with the option are the same file (same hash), as nothing before the detailed route changed.
 
@@ -37,7 +37,7 @@ The detailed route then starts from the same state as before. Its first iteratio
 | First iteration of the detailed route | 9.7 | | 7.5 |
 | Second iteration (3,204 to 1,669 violations) | 9.0 | | 6.8 |
 
-The detailed route of the stock flow repeats the same pin access on the same database, about 10.6 minutes of CPU, and that is the cut. The stock figures come from `FLOW_CORES=1 RUN_TAG=base1 bash bench/flow/run.sh`, stopped in the detailed route's pin access, and the detailed route from `FLOW_CORES=2 RUN_TAG=c1 bash bench/flow/run.sh` with the option, stopped in its third iteration. The host ran other benches at a load of 9 to 10 on 8 cores. Pin access hardly gains from a second thread: most of it is the pattern search over 3,659 groups of neighbouring cells, and its cost follows the number of unique cells (216) and of instances, so it will shrink less than the routing when the logic does.
+The detailed route of the stock flow repeats the same pin access on the same database, about 10.6 minutes of CPU, and that is what the option saves. The stock figures come from `FLOW_CORES=1 RUN_TAG=base1 bash bench/flow/run.sh`, stopped in the detailed route's pin access, and the detailed route from `FLOW_CORES=2 RUN_TAG=c1 bash bench/flow/run.sh` with the option, stopped in its third iteration. The host ran other benches at a load of 9 to 10 on 8 cores. Pin access hardly gains from a second thread: most of it is the pattern search over 3,659 groups of neighbouring cells, and its cost follows the number of unique cells (216) and of instances, so it will shrink less than the routing when the logic does.
 
 ## Less of met1 and met2 for the global route
 
@@ -49,8 +49,13 @@ The platform derates every routing layer by 0.2, and the global route then keeps
 | violations after the first iteration | 3,204 | 2,198 |
 | shorts on met1 after the first iteration | 1,770 | 1,078 |
 | violations after the second iteration | 1,669 | 957 |
-| violations after the third iteration | | 866 |
+| violations after iterations 3 to 6 | | 866, 240, 15, 0 |
+| CPU of the whole detailed route to zero (min) | | 30.5 |
 | CPU of the first and second iterations (min) | 9.7, 9.0 | 7.0, 6.9 |
 
-The stock run had two threads and this one a single thread, so part of the CPU difference is the threads' overhead. The shorts fall by a third, but the third iteration, which reroutes every region with a shifted grid, gains little, so the number of iterations to zero and the timing figures on the routed layout decide whether the setting is kept. The run had not finished when this note was written, and the setting is not in the bench.
+The stock run had two threads and this one a single thread, so part of the CPU difference is the threads' overhead. The shorts fall by a third, but the third iteration, which reroutes every region with a shifted grid, gains little, so the number of iterations to zero and the timing figures on the routed layout decide whether the setting is kept. The detailed route reached zero violations after six iterations. The setting is not in the bench, as its run ended in the crash below before any timing figure.
+
+## The reroute after antenna repair needs pin access
+
+In the run with the lower derates, the check after the detailed route found antenna violations, and the flow inserted 3 diodes and called the detailed router again with the same arguments. With `-no_pin_access` the new diodes have no access points, and OpenROAD stopped on an assertion in `GuideProcessor::coverPins` (signal 6), so the bench failed. The stock flow computes the pin access again in that second call. Skipping the router's pin access is therefore safe only while the route needs no diode, which no setting can promise for a netlist that is still changing, and the option is not kept. It would need the flow to pass `-no_pin_access` to the first call only, or a pin access pass for the inserted diodes before the reroute.
 
