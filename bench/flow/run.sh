@@ -18,7 +18,7 @@ fi
 rm -rf "$WORK"
 mkdir -p "$WORK"
 
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$bench/config.mk" WORK_HOME="$WORK" NUM_CORES="${FLOW_CORES:-4}")
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$bench/config.mk" WORK_HOME="$WORK" NUM_CORES="${FLOW_CORES:-2}")
 
 # FLOW
 if ! /usr/bin/time -f '%e %U %S' -o "$WORK/time.txt" "${flow[@]}" finish > "$WORK/flow.log" 2>&1; then

@@ -21,7 +21,7 @@ A second run with a smaller die (CORE_UTILIZATION 55 and PLACE_DENSITY 0.65 in p
 With the two-stage filter the repairs have little left to do (55 s after global route), but the run is still over the limit. The flow bench with one core (`FLOW_CORES=1 RUN_TAG=landed bash bench/flow/run.sh`, at nice 10 until global route, host load about 10 on 8 cores) took 68.7 minutes of wall time and 61.0 minutes of CPU time. Pin access in the global route step took 14.8 minutes of wall time (9.3 of CPU), and the detailed route 45.5 minutes on one thread, with its own pin access and 9 iterations from 2,750 violations to 0, 5 of them left for the stubborn-tile passes. The bench under sign-off runs with two cores (NUM_CORES 2), which the detailed router uses. We found no setting that shortens the route without changing its result: the pin access of the global route step is unconditional in the flow's script.
 
 
-The bench now gives the flow four cores by default (`FLOW_CORES`, passed as NUM_CORES), since the detailed router and pin access use them and their CPU time stays the same, and its sign-off limit is 90 minutes, so that a run on a loaded CI host ends with figures rather than a time-out. The bench's wall time is still over the 30 minutes planned, and the row flow_bench_time stays open.
+The bench gave the flow four cores by default (`FLOW_CORES`, passed as NUM_CORES), since the detailed router and pin access use them and their CPU time stays the same. In sign-off the flow runs beside the three loop runs, which set the run's length, so it now takes two. Its sign-off limit is 90 minutes, so that a run on a loaded CI host ends with figures rather than a time-out. The bench's wall time is still over the 30 minutes planned, and the row flow_bench_time stays open.
 
 ## One pin access for both route steps
 
