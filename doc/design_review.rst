@@ -99,7 +99,8 @@ row is listed in ``signoff/pending``.
      - On overflow the sign comes from the TDC count (0 or 8), and up or dn override it for errors
        beyond half a reference period.
      - ``zintap_pi_filter``. The logic bench starts a case from 50 ps early. The transistor loop
-       from 50 ps early is not yet built.
+       from 50 ps early (``make loop-early`` at tt, schematic) did not lock: a listed miss
+       (``review_s2``, note on the loop from 50 ps early).
    * - S3
      - A ratio change while locked leaves the DCO in the old band, 250 MHz away.
      - medium
@@ -726,7 +727,11 @@ that covers it now. Rows whose fix is not built yet say so and stand in ``signof
        holds the preset codes from t = 0 through the logic's co-simulation shell, writes the
        registers over a 16-bit bus, and reaches the step about 195 ns in. The preset search, the
        TDC and DCO benches and the output buffer bench are cut.
-     - CIRUN
+     - Clean-clone CI run of commit 3c1dde7, green: the loop runs started with sign-off and
+       ended 53 (ss), 60 (tt) and 68 (ff) minutes later. Wall time 4392 s. The benches used about 440 CPU
+       minutes (loop 180, flow 89, TDC 52 for 63 runs, model 45, DCO 37, output buffer 18 with
+       its fault, divider 9, tdc.toml's TDC runs 9, logic 2), so the 60 and 200 aimed at and the 75 and 240 that
+       may land are missed (``ci_budget`` in ``signoff/pending``).
    * - V7
      - The logic bench misses four slips (a settling time-out without an update count, lock one
        sample late, loss at 9 overflows, a BAND write without manual override), and 126 of its 146
@@ -767,13 +772,14 @@ that covers it now. Rows whose fix is not built yet say so and stand in ``signof
      - The CPU cap of 200 minutes is not met by cutting the loop's lead-in alone.
      - high
      - The TDC, DCO, model and flow benches shrink too; 240 CPU minutes is the most that may land.
-     - CIRUN
+     - The same CI run: about 440 CPU minutes in the benches (``ci_budget``).
    * - W4
      - A 200 ns lead-in cannot hold codes written over the bus after reset and then time the DCO
        over 100 periods.
      - medium
      - The preset codes are held from t = 0, as the enables are.
-     - Loop bench: ``preset_error_pct`` at every corner in the clean-clone CI run (CIHELD).
+     - Loop bench: ``preset_error_pct`` at every corner in the clean-clone CI run of commit 3c1dde7: 0.0001% (tt), 0.0101% (ss) and
+       0.0122% (ff), against 0.05%.
    * - W2
      - With degeneration the ss margin from the band search's code to either fine rail falls to
        2.0 to 2.3%, under the ±3% of drift allowed, while the fine span still passes.
