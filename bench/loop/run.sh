@@ -166,7 +166,8 @@ edge=$(printed "$meta" edge)
 finish=$(printed "$meta" finish)
 [ -n "$edge" ] && [ -n "$finish" ] || die "no first feedback edge in loop.meta"
 last_time=$(tail -n 1 "$RUN_DIR/loop.txt" | awk '{ print $1 }')
-awk -v a="$last_time" -v b="$finish" 'BEGIN { exit !(a >= b) }' || die "the loop run ended at $last_time s, before $finish s"
+# The deck can stop a few ps short of finish, which lies 1 ns past the last window.
+awk -v a="$last_time" -v b="$finish" 'BEGIN { exit !(a >= b - 1e-9) }' || die "the loop run ended at $last_time s, before $finish s"
 start=$("$ZMEAS" edges "$RUN_DIR/loop.txt" 'v(ref)' --level "$LEVEL" --from "$edge" | head -1)
 window_from=$(awk -v t="$start" -v n=$CYCLES -v w=$WINDOW 'BEGIN { printf "%.6e", t + (n - w) * 20e-9 - 1e-9 }')
 window_to=$(awk -v t="$start" -v n=$CYCLES 'BEGIN { printf "%.6e", t + n * 20e-9 - 1e-9 }')
