@@ -2,7 +2,7 @@
 
 ## First attempt: DCO with switched DAC cells
 
-The model rows (bandwidth_low, bandwidth_high, peaking, cold_lock) were not met. These figures come from the model on the fits of the schematic blocks (`make fit`, the DCO with switched DAC cells), with the logic of the working tree at 15:36 UTC on the day of the runs. The logic was changing during the runs, and a ratio that locked in one build failed in the next.
+The model rows (bandwidth_low, bandwidth_high, peaking, cold_lock) were not met. These figures come from the model on the fits of the schematic blocks (`make fit`, the DCO with switched DAC cells), with the logic of the working tree as it then stood. The logic was changing during the runs, and a ratio that locked in one build failed in the next.
 
 ### Fits
 
@@ -32,7 +32,7 @@ Runs: `make fit CORNER=c` for each corner, `build/model/zintap_model signoff --f
 
 ## Second attempt: DCO with steering DAC cells
 
-The DCO was then rebuilt with DAC cells that steer their current, a fine span of about 2.1 band steps and tracking cells from a scaled reference. On new fits, with the logic of the working tree at 16:05 UTC, the model rows are met at tt and ss, and at ff the figures are within the limits but the linear check fails at two ratios. These figures come from the model on the fits of the schematic blocks.
+The DCO was then rebuilt with DAC cells that steer their current, a fine span of about 2.1 band steps and tracking cells from a scaled reference. On new fits, with the logic changed since, the model rows are met at tt and ss, and at ff the figures are within the limits but the linear check fails at two ratios. These figures come from the model on the fits of the schematic blocks.
 
 | corner | tracking step | code step: kick κ, τ | fine span over band step | bandwidth | peaking | worst cold lock |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Runs: `CORNER=tt RUN_TAG=fast FIT_TMAX=33p bash bench/model/fit.sh` (step limit 
 
 ## Third attempt: four tracking bits
 
-The DCO then took a fourth tracking bit of 1/16 fine LSB, with one fine unit split into sixteen slices (review N1). These figures come from the model on fits of the schematic blocks made by the present `bench/model/fit.sh` (tracking step against the local fine LSB, `model-fit-tracking-step.md`), with the logic of the working tree at 21:35 UTC. The ss fit took its TDC thresholds before the TDC changed at 21:41 UTC (-78 to +34 ps, where the TDC bench now gives -93 to -8 ps), and tt and ff after it.
+The DCO then took a fourth tracking bit of 1/16 fine LSB, with one fine unit split into sixteen slices (review N1). These figures come from the model on fits of the schematic blocks made by the present `bench/model/fit.sh` (tracking step against the local fine LSB, `model-fit-tracking-step.md`), with the logic of the fourth tracking bit. The ss fit took its TDC thresholds before the TDC's last change (-78 to +34 ps, where the TDC bench now gives -93 to -8 ps), and tt and ff after it.
 
 | corner | tracking step | code step: kick κ, τ | bandwidth | peaking | worst cold lock |
 |---|---|---|---|---|---|
