@@ -12,7 +12,7 @@ The model bench must cost about 6 to 8 minutes of CPU a corner, fit included, be
 
 ## First attempt: one transient through the codes
 
-All points of a deck were put in one transient, each code held for 6 ns to settle and read over the next 6 ns, in rising frequency. The steps did not settle in that time. These figures come from the schematic at tt (`build/run/fit/tt_model_new`, 20:47 to 20:52 UTC):
+All points of a deck were put in one transient, each code held for 6 ns to settle and read over the next 6 ns, in rising frequency. The steps did not settle in that time. These figures come from the schematic at tt (`build/run/fit/tt_model_new`):
 - band 0 from fine 0 to 63 read 493.2 MHz over the first half of its window and 511.5 MHz over the second;
 - the 8 LSB step from fine 40 to 48 at band 5 was still 2.1 MHz (16% of the step) short 6.7 ns after the change and 0.3 MHz short at 13 ns;
 - the top tracking code, reached from fine 32, read 0.4 MHz below tracking code 0 at the same fine code, a tracking step of -0.027 LSB.
@@ -22,7 +22,7 @@ The DAC settles with a time constant near 4 ns and a longer tail, so a segment w
 ## Fix
 
 - Each point still starts from its operating point and is read from 10 to 20 ns. The frequency still creeps after the start (at tt from 744 MHz at 8 ns to 763 MHz at 30 ns at band 5), but points a fine LSB apart creep alike, so the tracking step from their differences stays sound.
-- Bands 0, 5, 10 and 15 are measured, and the bands between come from a cubic in the band code. On the 16 bands measured at 20:41 UTC (tt), the cubic through these four predicts the other twelve within 0.17% at fine 0 and 63, and through every third band within 0.14%. The residual is mostly the points' own start creep, which moves a band's reading by up to 0.5% between a 6 to 12 ns and a 10 to 20 ns window.
+- Bands 0, 5, 10 and 15 are measured, and the bands between come from a cubic in the band code. On the 16 bands measured (tt), the cubic through these four predicts the other twelve within 0.17% at fine 0 and 63, and through every third band within 0.14%. The residual is mostly the points' own start creep, which moves a band's reading by up to 0.5% between a 6 to 12 ns and a 10 to 20 ns window.
 - The 8 LSB step follows the operating-code point in the same run, 30 ns after its start, and is read for 25 ns. The extreme and the decay lie within the first 15 ns.
 - The drift points serve only the temperature ramp of the design review, so the model bench's fit leaves them out (FIT_DRIFT=0), and `make fit` keeps them.
 - The TDC thresholds come from the fit's own bisection with the TDC bench's drivers and loads, to 0.5 ps rather than 0.1 ps, with ckr from a source 1.2 ns after the reference, so that a query ends at 2.6 ns. The same deck with ckr at 10.5 ns gives the same eight codes at feedback delays of 22.1, 23.1, 48.3 and 49.3 ps, each 0.5 ps from a found threshold.
@@ -30,7 +30,7 @@ The DAC settles with a time constant near 4 ns and a longer tail, so a segment w
 
 ## Result
 
-At tt, with the machine loaded (load average 9 to 10 on 8 cores), the fit took 402 s of CPU (`build/fit/tt_model_t4.json`, 21:06 to 21:13 UTC):
+At tt, with the machine loaded (load average 9 to 10 on 8 cores), the fit took 402 s of CPU (`build/fit/tt_model_t4.json`):
 
 | stage | before (CI run) | after |
 |---|---|---|
@@ -46,11 +46,11 @@ With the DCO of four tracking bits, the whole model bench outside signoff (fit a
 
 | corner | fit | run |
 |---|---|---|
-| tt | 426 s | `CORNER=tt RUN_TAG=t4 NOISE=0 bash bench/model/run.sh`, 21:39 UTC |
-| ss | 417 s | `CORNER=ss RUN_TAG=t4 NOISE=0 bash bench/model/run.sh`, 21:15 UTC |
-| ff | 547 s | `CORNER=ff RUN_TAG=t5 NOISE=0 bash bench/model/run.sh`, 21:54 UTC, present scripts |
-| tt | 346 s | `CORNER=tt RUN_TAG=t6 NOISE=0 bash bench/model/run.sh`, 22:18 UTC, present scripts, load 9 to 12 |
-| ff | 609 s | `signoff sim signoff/zintap.toml model --corner ff`, 22:46 UTC, present scripts, load 6 to 10 |
+| tt | 426 s | `CORNER=tt RUN_TAG=t4 NOISE=0 bash bench/model/run.sh` |
+| ss | 417 s | `CORNER=ss RUN_TAG=t4 NOISE=0 bash bench/model/run.sh` |
+| ff | 547 s | `CORNER=ff RUN_TAG=t5 NOISE=0 bash bench/model/run.sh`, present scripts |
+| tt | 346 s | `CORNER=tt RUN_TAG=t6 NOISE=0 bash bench/model/run.sh`, present scripts, load 9 to 12 |
+| ff | 609 s | `signoff sim signoff/zintap.toml model --corner ff`, present scripts, load 6 to 10 |
 
 The bench therefore sits at 6 to 9 minutes a corner, depending on the load, at the top of its budget. The noise estimate at tt adds about 290 s on top (`bench/noise/run.sh`).
 

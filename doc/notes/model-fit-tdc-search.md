@@ -2,7 +2,7 @@
 
 The fit had a threshold search of its own, a copy of the TDC bench's with ckr from a source of its own 1.2 ns after the reference (design review P4 and D1). It now runs the TDC bench's search (`bench/tdc/search.py`, bench mode, port-referred, 0.5 ps instead of the bench's 0.2 ps), so the model and the TDC bench take the same thresholds. The search at the loop's timing (`--mode loop`, FIT_TDC_MODE=loop in the fit) costs about 13 CPU minutes a corner and is not used by the model bench.
 
-Thresholds on the extracted TDC in ps, with the fit's own search (CI run) and with the shared search (model bench under `signoff sim`, 04:10 to 04:56 UTC):
+Thresholds on the extracted TDC in ps, with the fit's own search (CI run) and with the shared search (model bench under `signoff sim`):
 
 | corner | search | t0 | t1 | t2 | t3 | t4 | t5 | t6 | t7 | mean step |
 |---|---|---|---|---|---|---|---|---|---|---|

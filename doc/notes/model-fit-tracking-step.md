@@ -1,6 +1,6 @@
 # Fitted tracking step short of 1/16 with four tracking bits
 
-With the DCO of four tracking bits (in the tree from 21:11 UTC), the model bench at tt failed its check against the linear transfer. These figures come from the model on the tt fit of the schematic blocks (`CORNER=tt RUN_TAG=t4 NOISE=0 bash bench/model/run.sh`, 21:39 to 21:50 UTC):
+With the DCO of four tracking bits, the model bench at tt failed its check against the linear transfer. These figures come from the model on the tt fit of the schematic blocks (`CORNER=tt RUN_TAG=t4 NOISE=0 bash bench/model/run.sh`):
 
 | N | locked code | gK | model bandwidth | linear |
 |---|---|---|---|---|
@@ -11,9 +11,9 @@ The fit gave a tracking step of 0.0578 fine LSB, where the DCO bench gives 0.062
 
 Cause: the fit divided the tracking span by the mean fine LSB between fine 32 and 48, while a carry moves the frequency by the LSB at the operating code itself. A run of the same two points for 50 ns gave 0.0578 over 10 to 20 ns and 0.0589 to 0.0593 over 20 to 50 ns, so the start creep accounts for only 2% of the shortfall, and the rest is the difference between the local and the mean fine LSB.
 
-Fix: the detail deck adds the operating code plus one fine LSB, started like the other points, and the tracking step is taken against the difference of those two points. At tt the fit then gives 0.0632, and every ratio agrees with the linear transfer (bandwidth 1.13 to 1.36 MHz, peaking 1.22 dB, lock 18.1 us at N = 15), and a whole new run of the bench at 22:18 UTC gives the same step and agreement (`model-corner-lock.md`).
+Fix: the detail deck adds the operating code plus one fine LSB, started like the other points, and the tracking step is taken against the difference of those two points. At tt the fit then gives 0.0632, and every ratio agrees with the linear transfer (bandwidth 1.13 to 1.36 MHz, peaking 1.22 dB, lock 18.1 us at N = 15), and a whole new run of the bench gives the same step and agreement (`model-corner-lock.md`).
 
-Runs: the detail stage of `bench/model/fit.sh` alone on the tt run folder above (21:53 UTC), then `build/model/zintap_model signoff --fit F`; the 50 ns pair from a copy of that folder's detail deck.
+Runs: the detail stage of `bench/model/fit.sh` alone on the tt run folder above, then `build/model/zintap_model signoff --fit F`; the 50 ns pair from a copy of that folder's detail deck.
 
 ## Timed run after the creep (design review P8)
 
@@ -30,7 +30,7 @@ Four schedules were tried on the tt schematic at band 5, fine 38 (the detail dec
 
 The creep is not a line: the operating code falls from 770.7 MHz at 32 ns to 769.4 MHz at 50 ns and settles at 769.17 MHz by about 90 ns. A code change also leaves a tail of about 0.1 MHz for 10 to 15 ns (the carry from tracking code 15 to the next fine code overshoots by 8 MHz), and the single periods scatter by about ±0.1 MHz. A 12 ns read therefore moves the ratio by a few percent with its window, and a 30 ns read by about ±0.5%.
 
-The fit at each corner, in the model bench under signoff (schematic, present schedule). The ss and ff runs carried the DCO with the larger reference filter that was in the tree from 04:18 to 04:31 UTC, whose DC operating point is that of the tree's DCO:
+The fit at each corner, in the model bench under signoff (schematic, present schedule). The ss and ff runs carried the DCO with the larger reference filter that was tried in the tree and not kept, whose DC operating point is that of the tree's DCO:
 
 | corner | code | fine LSB | tracking step | from 1/16 | DCO bench at fine 31 |
 |---|---|---|---|---|---|
@@ -40,4 +40,4 @@ The fit at each corner, in the model bench under signoff (schematic, present sch
 
 At ff two read windows of the same run (85 to 115 ns and 95 to 115 ns for the tracking code) agree within 11 kHz, so the -1.64% is the local fine LSB at fine 33, not the read. The DCO bench's figure is the local ratio at fine 31, where every fine bit changes at the carry, and at fine 33 and 38 only fine bit 0 does.
 
-The fit fails when the step is more than 3% from 1/16. The design review proposed 0.5%, which the local LSB alone exceeds at ff, and a first limit of 1.5% failed the ff fit (`signoff sim signoff/zintap.toml model --corner ff`, 04:42 UTC). The model's linear check no longer depends on this figure, because it takes the DCO gain that the loop sees in the sweep (`model-linear-check-filtered-dco.md`).
+The fit fails when the step is more than 3% from 1/16. The design review proposed 0.5%, which the local LSB alone exceeds at ff, and a first limit of 1.5% failed the ff fit (`signoff sim signoff/zintap.toml model --corner ff`). The model's linear check no longer depends on this figure, because it takes the DCO gain that the loop sees in the sweep (`model-linear-check-filtered-dco.md`).

@@ -30,9 +30,9 @@ Runs: the CI run's model folders at each corner (fit.json of `signoff run signof
 
 ## Peaking tolerance
 
-With the two-stage filter, the ff fit of the model bench (`signoff sim signoff/zintap.toml model --corner ff`, 04:56 UTC) gave every bandwidth within 12% of the linear transfer, but at N = 10 a swept peaking of 1.65 dB against 1.14 dB, 0.51 dB apart, so the run failed on the 0.5 dB tolerance. The difference is not noise. Four times the measuring cycles (12000 a frequency) gave 1.64 dB at the same ratio. At depths of 2 and 3 TDC steps other ratios move by up to 0.6 dB, and at 3 steps the lock flag falls during the sweep. The other ratios and corners lie between -0.32 and +0.09 dB. We take this to be the quantization of the TDC acting on the loop at the peak, but this is not shown. The check's tolerances stay at 15% and 0.5 dB, so the ff run gives no figure while N = 10 disagrees, and the ff rows stay open with the sweep's figures (bandwidth 1.055 to 1.365 MHz, peaking 1.65 dB, lock 17.86 us).
+With the two-stage filter, the ff fit of the model bench (`signoff sim signoff/zintap.toml model --corner ff`) gave every bandwidth within 12% of the linear transfer, but at N = 10 a swept peaking of 1.65 dB against 1.14 dB, 0.51 dB apart, so the run failed on the 0.5 dB tolerance. The difference is not noise. Four times the measuring cycles (12000 a frequency) gave 1.64 dB at the same ratio. At depths of 2 and 3 TDC steps other ratios move by up to 0.6 dB, and at 3 steps the lock flag falls during the sweep. The other ratios and corners lie between -0.32 and +0.09 dB. We take this to be the quantization of the TDC acting on the loop at the peak, but this is not shown. The check's tolerances stay at 15% and 0.5 dB, so the ff run gives no figure while N = 10 disagrees, and the ff rows stay open with the sweep's figures (bandwidth 1.055 to 1.365 MHz, peaking 1.65 dB, lock 17.86 us).
 
-The tt fit below is that of the tree's DCO (04:14 UTC), and the ss and ff fits carried the DCO with the larger reference filter that was in the tree from 04:18 to 04:31 UTC, with the same DC operating point.
+The tt fit below is that of the tree's DCO, and the ss and ff fits carried the DCO with the larger reference filter that was tried in the tree and not kept, with the same DC operating point.
 
 | corner (two-stage filter, fits of the model bench) | bandwidth, worst against linear | peaking, worst difference |
 |---|---|---|

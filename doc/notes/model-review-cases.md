@@ -1,6 +1,6 @@
 # Design review cases run on the model
 
-The design review names several cases that only the model can run. Each is a mode of `build/model/zintap_model` on a fit from `make fit`. The figures below come from the model on the tt fit of the schematic blocks (`CORNER=tt RUN_TAG=fast FIT_TMAX=33p bash bench/model/fit.sh`, step limit 33 ps) with the DCO of steering DAC cells (fine step 1.53 MHz, tracking step 0.124 LSB, no overshoot), with the logic of the working tree at 16:05 UTC on the day of the runs.
+The design review names several cases that only the model can run. Each is a mode of `build/model/zintap_model` on a fit from `make fit`. The figures below come from the model on the tt fit of the schematic blocks (`CORNER=tt RUN_TAG=fast FIT_TMAX=33p bash bench/model/fit.sh`, step limit 33 ps) with the DCO of steering DAC cells (fine step 1.53 MHz, tracking step 0.124 LSB, no overshoot), with the logic of the working tree as it then stood.
 
 | Case | Command | Result at tt |
 |---|---|---|
@@ -21,7 +21,7 @@ R3 at ff and S1 at ss and ff, on the fits of the same DCO, are in `model-corner-
 
 ## R5 and N3 with four tracking bits
 
-On fresh fits of the schematic blocks with the DCO of four tracking bits and the TDC of 21:41 UTC, the 50 ps step run (`step --fit F --gain G --preset-shift S --cycles 50`) gave the first locked cycle below. G is the loop bench's preset gain, 32·1.5/K with K from the fit's fine slope and mean TDC step, or GAIN 1.0 (32) as before.
+On fresh fits of the schematic blocks with the DCO of four tracking bits and the TDC, the 50 ps step run (`step --fit F --gain G --preset-shift S --cycles 50`) gave the first locked cycle below. G is the loop bench's preset gain, 32·1.5/K with K from the fit's fine slope and mean TDC step, or GAIN 1.0 (32) as before.
 
 | corner | gain | -0.25 | -0.1 | -0.05 | 0 | +0.05 | +0.1 | +0.25 LSB |
 |---|---|---|---|---|---|---|---|---|
@@ -30,6 +30,6 @@ On fresh fits of the schematic blocks with the DCO of four tracking bits and the
 | ff | 6 | none | none | none | none | none | none | none |
 | ff | 32 | none | 37 | 35 | 37 | 37 | 48 | none |
 
-The TDC's thresholds now lie at -71.6 to -6.3 ps at tt and -53.3 to -0.6 ps at ff, so the loop settles with its feedback edge 30 to 40 ps early, and the step of 50 ps late overflows the TDC for several cycles. With the bench's gain the integrator then needs longer than 50 cycles. The TDC bench's own search gives the same thresholds within 2 ps (`build/run/tdc/tt_sch_layout`, 22:12 UTC). These are the thresholds of the netlist that the benches build outside signoff. Under signoff the model bench's own search at ff gave -30.0 to +35.4 ps (22:53 UTC), so the TDC netlist that signoff supplies differs, and the table above holds for the former only.
+The TDC's thresholds now lie at -71.6 to -6.3 ps at tt and -53.3 to -0.6 ps at ff, so the loop settles with its feedback edge 30 to 40 ps early, and the step of 50 ps late overflows the TDC for several cycles. With the bench's gain the integrator then needs longer than 50 cycles. The TDC bench's own search gives the same thresholds within 2 ps (`build/run/tdc/tt_sch_layout`). These are the thresholds of the netlist that the benches build outside signoff. Under signoff the model bench's own search at ff gave -30.0 to +35.4 ps, so the TDC netlist that signoff supplies differs, and the table above holds for the former only.
 
 Runs: `CORNER=tt RUN_TAG=t6 NOISE=0 bash bench/model/run.sh` and `CORNER=ff RUN_TAG=t5 NOISE=0 bash bench/model/run.sh` for the fits, then the step runs above.
