@@ -53,14 +53,34 @@ done <<< "$stop_events"
 # DECK
 # Two matched kit drivers: one drives the block, the other only the same wire. The difference
 # of their supply power gives the input capacitance, Miller charge included.
-cat > "$RUN_DIR/outbuf.spice" <<DECK
-* zintap_outbuf into 0.5 pF
+deck_head() {   # title
+    cat <<DECK
+* $1
 .include $HEADER
 .include $NETLIST
 .include $STDCELLS
 .options method=trap
 .param period=$period
 vsupply vdd 0 {vdd}
+DECK
+}
+deck_tail() {   # stop time, waveform file, columns...
+    local stop=$1 file=$2
+    shift 2
+    cat <<DECK
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 2p $stop 0 10p
+wrdata $file $*
+.endc
+.end
+DECK
+}
+
+{ deck_head "zintap_outbuf into 0.5 pF"
+cat <<DECK
 vbuf vbuf 0 {vdd}
 vdrive drive 0 {vdd}
 vspare spare 0 {vdd}
@@ -76,28 +96,16 @@ cw_in in 0 5f
 cw_open open 0 5f
 xbuf vbuf 0 en in out zintap_outbuf
 cw_fabric out 0 0.5p
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 2p $tstop 0 10p
-wrdata outbuf.txt v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate)
-.endc
-.end
 DECK
+deck_tail "$tstop" outbuf.txt 'v(in) v(out) v(vbuf) i(vbuf) v(drive) i(vdrive) v(spare) i(vspare) v(en) v(xbuf.en_gate)'
+} > "$RUN_DIR/outbuf.spice"
 
 # The stop and restart have a deck of their own, which ends ten cycles after the last restart
 # of en2 instead of running through the sweep.
 restart_stop=$(awk -v t="$(tail -n 1 <<< "$stop_events" | awk '{ print $3 }')" -v p="$period" \
     'BEGIN { printf "%.6e\n", t + 12 * p }')
-cat > "$RUN_DIR/restart.spice" <<DECK
-* zintap_outbuf stopped and restarted, into 0.5 pF
-.include $HEADER
-.include $NETLIST
-.include $STDCELLS
-.options method=trap
-.param period=$period
-vsupply vdd 0 {vdd}
+{ deck_head "zintap_outbuf stopped and restarted, into 0.5 pF"
+cat <<DECK
 vhalt halt_source 0 pwl($halt_points)
 rhalt halt_source halt_r 100
 xhalt halt_r 0 0 vdd vdd halt sky130_fd_sc_hd__buf_2
@@ -111,15 +119,9 @@ xstop mid2 halt 0 0 vdd vdd in2 sky130_fd_sc_hd__nor2_2
 cw_in2 in2 0 5f
 xbuf2 vdd 0 en2 in2 out2 zintap_outbuf
 cw_fabric2 out2 0 0.5p
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 2p $restart_stop 0 10p
-wrdata restart.txt v(in2) v(out2) v(en2) v(xbuf2.clear_b)
-.endc
-.end
 DECK
+deck_tail "$restart_stop" restart.txt 'v(in2) v(out2) v(en2) v(xbuf2.clear_b)'
+} > "$RUN_DIR/restart.spice"
 
 run_ngspice outbuf.spice
 wave=$RUN_DIR/outbuf.txt
