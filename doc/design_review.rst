@@ -798,3 +798,22 @@ that covers it now. Rows whose fix is not built yet say so and stand in ``signof
      - high
      - The loop at ff with the step taken from the lock point; a loss there is a fault of the loop.
      - Not yet built (``review_q1_step_origin``).
+
+Faults found in later runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At ff, 125 °C, 1.89 V the settled ring's 0.8 V low level kept the restorer on, so codes
+       below 630 MHz gave no divider clock.
+     - high
+     - A skewed first stage on ring4, tripping higher.
+     - ``make dco``: row dco_settled_divider.

@@ -255,12 +255,21 @@ xs5_ns bot5 bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 m=8 ad=3.48 as
 cw_ring5 ring5 vss 1f
 
 * LEVEL RESTORER
-xo1_pa tap ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the ring
+* Once the starving drains have settled, the ring's low level sits up to about 0.8 V at the
+* lowest band currents in fast silicon at 125 C. The first stage trips above it (0.8 to 1.05 V
+* over the corners), and takes ring4 so that the output is low while the ring is held.
+xo0_p level ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up sets the high trip point
+xo0_n level ring4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+xo0_dp dummy ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the level stage's gate area, so ring4 and ring5 carry one load
+xo0_dn dummy ring5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the level stage's gate area, so ring4 and ring5 carry one load
+xo1_pa tap level vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the level stage
 xo1_pb tap en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds tap high when off
-xo1_na tap ring5 o1_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the ring
-xo1_nb o1_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with ring input
+xo1_na tap level o1_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the level stage
+xo1_nb o1_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with the level input
 xo2_n out tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives divider and outbuf
 xo2_p out tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives divider and outbuf
+cw_level level vss 1f
+cw_dummy dummy vss 1f
 cw_tap tap vss 1f
 cw_out out vss 2f
 .ends zintap_dco

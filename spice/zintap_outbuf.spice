@@ -14,8 +14,9 @@ cw_en_sync2 en_sync2 vss 1f
 * STOP DETECTOR
 * The flops see no clock while the DCO is stopped, so they would keep a stale enable and pass the
 * first cycles after a restart. When in has stayed low for 3 to 8 ns (ff to ss), idle crosses the
-* inverter's threshold and clears both flops. The DCO's lowest band keeps in low for under 1.3 ns a
-* cycle, and the DCO stops for at least one reference cycle (20 ns).
+* inverter's threshold and clears both flops. Settled, the DCO's lowest band keeps in low for up to
+* 1.2 ns a cycle at ff and -40 C and 1.8 ns at ss and 125 C, and the DCO stops for at least one
+* reference cycle (20 ns).
 xidle_n idle in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ empties idle within a high phase
 xidle_p idle in idle_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges only while in is low
 xidle_src idle_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.4 uA at tt, sets the clear time

@@ -262,7 +262,8 @@ disabled=$(awk '/^DISABLED/ && $2 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && $2 + 0 !=
 # At the band near 750 MHz: fine 31 and 32 held and toggled every 10 ns, the
 # tracking LSB held and toggled at fine 31, tracking code 15 held at fine 31, and
 # a fine step from 16 to 48. One time step for all, so that the integration error
-# cancels in the differences.
+# cancels in the differences. It gives 100 points a cycle, because at 50 the error left in
+# one fine step was up to 3%, twice the tolerance of the tracking ratio.
 toggle_points="hold31 hold32 hold31_trk1 hold31_trk15 toggle_fine toggle_trk step"
 step_at=35e-9
 # One whole toggle period, after the start-up of the ring and its bias lines. Three periods
@@ -323,7 +324,7 @@ EOF
         stop=$(awk -v t="$window_to" 'BEGIN { print t + 2e-9 }')
         [ "$point" = step ] && stop=72e-9
         cat <<EOF
-let tmax = 1/(50*1.1*$f_lock_estimate)
+let tmax = 1/(100*1.1*$f_lock_estimate)
 tran \$&tmax $stop 0 \$&tmax
 wrdata point_$point.txt v(dco_out)
 destroy all
@@ -500,6 +501,9 @@ awk -v b="$lock_band" -v c="$lock_fine" -v f="$f_lock" \
 
 # START-UP
 bash "$(dirname "$0")/startup.sh" | grep -v '^startup_cpu_s' || die "start-up deck failed"
+
+# LOWEST CODES SETTLED, HOT
+bash "$(dirname "$0")/settled.sh" || die "settled deck failed"
 
 # RUN TIME
 # CPU of this script and every process that it waited for

@@ -33,26 +33,28 @@ hot fast one. No run with the passives against the transistors was made, because
 
 | Figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
 |---|---|---|
-| f_low (MHz) | 417.1 | 452.0 |
-| f_high (MHz) | 1022.0 | 1327.5 |
-| overlap (%) | 56.7 | 54.0 |
-| fine span (band steps) | 2.230 | 2.067 |
-| tracking ratio | 0.0623 | 0.0627 |
-| toggle fine 31/32 (fine LSB) | 0.065 | 0.053 |
-| toggle tracking LSB (fine LSB) | 0.004 | 0.001 |
-| settle after a code step (ns) | 5.46 | 17.05 |
-| drift (%) | +3.69 | +2.10 |
-| power (mW) | 2.67 | 2.39 |
-| disabled supply current at 125 °C (uA) | 0.146 | 1.1 |
+| f_low (MHz) | 415.6 | 438.0 |
+| f_high (MHz) | 1002.4 | 1297.2 |
+| overlap (%) | 56.8 | 53.9 |
+| fine span (band steps) | 2.231 | 2.066 |
+| tracking ratio | 0.0624 | 0.0623 |
+| toggle fine 31/32 (fine LSB) | 0.056 | 0.052 |
+| toggle tracking LSB (fine LSB) | 0.001 | 0.003 |
+| settle after a code step (ns) | 6.09 | 6.81 |
+| drift (%) | +3.61 | +2.50 |
+| power (mW) | 2.70 | 2.44 |
+| disabled supply current at 125 °C (uA) | 0.157 | 1.42 |
 | starve node 1 us after enable (fine LSB) | 0.09 | -0.08 |
 | starve node 2 us after enable (fine LSB) | 0.31 | 0.06 |
 | peak supply current after enable (mA) | 6.99 | 12.91 |
-| cpu_s | 675 | 794 |
+| lowest codes at 125 °C not followed by the divider | 0 | 0 |
+| cpu_s | 396 | 406 |
 
 Every DCO row holds at both crossings except the drift at the cold slow one. There the code
-near 750 MHz gives 760.7 MHz at -40 °C, 788.7 MHz at 27 °C (+3.69%) and 773.9 MHz at 125 °C
-(+1.73%), against the specification's 3%. The slow process bends most between -40 and 27 °C,
-and the ss corner of signoff, at 125 °C, reads the same curve from its other end (+1.97%).
+near 750 MHz (band 9, fine 25) gives 754.3 MHz at -40 °C, 781.5 MHz at 27 °C (+3.61%) and
+766.1 MHz at 125 °C (+1.57%), against the specification's 3%. The slow process bends most
+between -40 and 27 °C, and the ss corner of signoff, at 125 °C, reads the same curve from its
+other end (+2.03%).
 
-Runs: `CORNER=ss TEMP=-40 bash bench/dco/run.sh` and `CORNER=ff TEMP=125 VDD=1.71 bash
+Runs: `CORNER=ss VDD=1.71 TEMP=-40 bash bench/dco/run.sh` and `CORNER=ff TEMP=125 VDD=1.71 bash
 bench/dco/run.sh`.
