@@ -32,46 +32,47 @@ at every corner. "Schematic" means the transistor netlists in `spice/` with esti
 areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, which the
 sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
 those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
-the clean-clone CI run of commit 7e5d777 (`.ci/run`, both sign-off runs), whose circuits, logic
+the clean-clone CI run of commit ced22ca (`.ci/run`, both sign-off runs), whose circuits, logic
 and benches are those of this revision. Rows that are not met are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 390.6 (ss 436.0, ff 461.1) | schematic | signoff bench `dco` |
-| Highest frequency of the highest band | ≥ 750 MHz | 1219.7 (ss 1019.3, ff 1465.9) | schematic | signoff bench `dco` |
-| Least overlap of adjacent bands | ≥ 5% | 55.2 (ss 56.7, ff 53.6) | schematic | signoff bench `dco` |
-| Fine span over the band step | ≥ 2 | 2.156 (ss 2.207, ff 2.095) | schematic | signoff bench `dco` |
-| Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.023 (ss 0.027, ff 0.042) | schematic | signoff bench `dco` |
-| Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.000, ff 0.001) | schematic | signoff bench `dco` |
-| Tracking step over fine step | 1/16 ± 1.5% | 0.0624 (ss 0.0624, ff 0.0623) | schematic | signoff bench `dco` |
-| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.49 (ss +1.97, ff +2.07) | schematic | signoff bench `dco` |
-| Mean TDC step | 7 to 21 ps | 12.11 (ss 15.74, ff 9.47) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
-| TDC offset at the bench's ports | | +9.13 (ss +0.29, ff +5.47) ps | extracted | signoff bench `tdc` |
+| Lowest frequency of the lowest band reaching 500 MHz | ≤ 500 MHz | 386.8 (ss 427.9, ff 458.5) | schematic | signoff bench `dco` |
+| Highest frequency of the highest band | ≥ 750 MHz | 1197.6 (ss 999.1, ff 1443.0) | schematic | signoff bench `dco` |
+| Least overlap of adjacent bands | ≥ 5% | 55.3 (ss 56.8, ff 53.9) | schematic | signoff bench `dco` |
+| Fine span over the band step | ≥ 2 | 2.153 (ss 2.210, ff 2.092) | schematic | signoff bench `dco` |
+| Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.034 (ss 0.031, ff 0.040) | schematic | signoff bench `dco` |
+| Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.002, ff 0.001) | schematic | signoff bench `dco` |
+| Tracking step over fine step | 1/16 ± 1.5% | 0.0625 (ss 0.0626, ff 0.0624) | schematic | signoff bench `dco` |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.78 (ss +2.03, ff -2.20) | schematic | signoff bench `dco` |
+| Lowest codes at 125 °C, settled, that the divider at N = 10 or clk_out does not follow | 0 | 0 at tt, ss and ff | schematic | signoff bench `dco` |
+| Mean TDC step | 7 to 21 ps | 12.10 (ss 15.74, ff 9.49) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
+| TDC offset at the bench's ports | | +9.21 (ss +0.34, ff +5.49) ps | extracted | signoff bench `tdc` |
 | Mean TDC step and offset, schematic | | 9.83 ps and +8.25 ps at tt | schematic | `CORNER=tt RUN_TAG=sch_final bash bench/tdc/run.sh`, outside sign-off |
 | Missing TDC codes, 20 mismatch samples | 0 | 0 in all 60 samples (20 at each corner) and in every nominal run | extracted | signoff bench `tdc` |
 | TDC area | | 18,440 µm² | extracted | `signoff run signoff/tdc.toml` |
 | Divider's first period after restart, N = 10 and 15 | N | 10 and 15 at tt, ss and ff | schematic | signoff bench `divider` |
-| Shortest output pulse with en swept across the input edge | ≥ 45% | 49.94 (ss 49.60, ff 49.91) | schematic | signoff bench `outbuf` |
+| Shortest output pulse with en swept across the input edge | ≥ 45% | 49.95 (ss 49.59, ff 49.91) | schematic | signoff bench `outbuf` |
 | Output pulses passed after a stopped input, en low | 0 | 0 at tt, ss and ff | schematic | signoff bench `outbuf` |
 | Logic bench failures | 0 | 0 failures, 2 listed cases, LMS failure flagged, latency 2 cycles | RTL | signoff bench `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL | `make reset-test` |
-| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.115 to 1.272 (ss 1.040 to 1.277, ff 1.124 to 1.431) | model | signoff bench `model` |
-| Peaking over N = 10 to 15 | ≤ 2 dB | 1.35 (ss 1.16, ff 1.11) | model | signoff bench `model` |
-| Cold-start lock, worst ratio | ≤ 20 µs | 14.6 (ss 14.0, ff 18.7) | model | signoff bench `model` |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 19.85, DCO noise ruling it | model | signoff bench `model` |
-| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 24 (ss 25, ff 32) | schematic, TDC extracted | signoff bench `loop` |
-| DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0010 (ss 0.0045, ff 0.0027) | schematic, TDC extracted | signoff bench `loop` |
-| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.89 (ss 4.63, ff 7.18) | schematic, TDC extracted | signoff bench `loop` |
-| Model against transistors after the step | ≤ 20% | 52.05 (ss 20.95, ff 48.03) | model and schematic | signoff bench `loop` |
-| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.34 (analog 5.42, logic 0.92) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
-| Loop bench CPU a corner | | 4184 s (ss 4160, ff 4984) | | signoff bench `loop` |
+| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.101 to 1.309 (ss 1.124 to 1.342, ff 1.022 to 1.415) | model | signoff bench `model` |
+| Peaking over N = 10 to 15 | ≤ 2 dB | 1.37 (ss 1.17, ff 1.19) | model | signoff bench `model` |
+| Cold-start lock, worst ratio | ≤ 20 µs | 15.0 (ss 16.0, ff 16.8) | model | signoff bench `model` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 20.10, DCO noise ruling it | model | signoff bench `model` |
+| Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 25 (ss 21, ff 31) | schematic, TDC extracted | signoff bench `loop` |
+| DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0048 (ss 0.0048, ff 0.0186) | schematic, TDC extracted | signoff bench `loop` |
+| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.48 (ss 10.04, ff 6.52) | schematic, TDC extracted | signoff bench `loop` |
+| Model against transistors after the step | ≤ 20% | 21.66 (ss 13.11, ff 664.01) | model and schematic | signoff bench `loop` |
+| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.40 (analog 5.46, logic 0.94) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
+| Loop bench CPU a corner | | 1259 s (ss 1131, ff 1508) | | signoff bench `loop` |
 | Flow violations (setup, hold, slew, capacitance, routing DRC, antenna) | 0 | 0 | routed layout | signoff bench `flow` |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.305 (fast +3.222) | routed layout | signoff bench `flow` |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.097 | routed layout | signoff bench `flow` |
-| Logic's cells and routed power | | 5701 cells, 9.84 mW (flow's default activity) | routed layout | signoff bench `flow` |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.238 (fast +3.207) | routed layout | signoff bench `flow` |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.088 | routed layout | signoff bench `flow` |
+| Logic's cells and routed power | | 5711 cells, 10.16 mW (flow's default activity) | routed layout | signoff bench `flow` |
 
-Power by block at tt, 750 MHz: the loop deck's supply over the last 10 cycles gives 5.42 mW for
-the analog blocks with the output buffer into 0.5 pF, and the synthesised logic 0.92 mW (OpenSTA on
+Power by block at tt, 750 MHz: the loop deck's supply over the last 10 cycles gives 5.46 mW for
+the analog blocks with the output buffer into 0.5 pF, and the synthesised logic 0.94 mW (OpenSTA on
 the locked model's activity). The block benches give the DCO about 2.7 mW, the output buffer
 1.74 mW, the TDC 0.54 mW and the divider 0.29 mW, each at its own bench's operating point.
 
@@ -91,8 +92,8 @@ The plots in `doc/plots/` are generated and committed with their generators:
   at tt, from `make loop-behavioural` then
   `bash bench/loop/plot.sh build/run/loop/tt_behavioural doc/plots/loop_lock_tt_standins.png`
 - `loop_lock_tt.png`, phase error, TDC code and fine code per cycle of the transistor loop at tt
-  with the extracted TDC (run tt3 of the loop bench outside sign-off, with sign-off's header and
-  extraction), from `bash bench/loop/plot.sh RUN_DIR doc/plots/loop_lock_tt.png`
+  with the extracted TDC (the loop bench's run at tt in the clean-clone CI run), from
+  `bash bench/loop/plot.sh RUN_DIR doc/plots/loop_lock_tt.png`
 - `tdc_layout.png`, the drawn TDC, from `make tdc-layout-plot` (`tools/plot_layout.py` on the GDS
   that `make tdc-layout` builds)
 
