@@ -817,3 +817,9 @@ Faults found in later runs
      - high
      - A skewed first stage on ring4, tripping higher.
      - ``make dco``: row dco_settled_divider.
+   * - D2
+     - At ff a 4 ps centre code kept the calibration waiting until lms_fail; other mismatch
+       samples locked after 20 µs.
+     - high
+     - Integral held in a step; wait within one code; first g 9/8 of the estimate.
+     - ``make model CORNER=ff``: cold_lock_survey rows.

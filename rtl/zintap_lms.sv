@@ -39,7 +39,7 @@ module zintap_lms (
     localparam logic [7:0]  STEP_CODE   = 8'd91;
     localparam logic signed [5:0] TARGET = 6'sd6;
     localparam logic [4:0]  MAX_UPDATES = 5'd24;
-    localparam logic [2:0]  K_FIRST     = 3'd3;
+    localparam logic [2:0]  K_FIRST     = 3'd2;   // first step 1/4 of g
     localparam logic [2:0]  K_LAST      = 3'd4;
     localparam logic [15:0] GAIN_MAX    = 16'hFF00;   // 7.97
     localparam logic [15:0] GAIN_MIN    = 16'h0200;   // 1/16
@@ -58,7 +58,7 @@ module zintap_lms (
     logic [4:0]  timer;
     logic [15:0] gain_acc;        // g with 13 fraction bits
     logic [2:0]  k;
-    logic        last_dir, have_dir, turned;
+    logic        last_dir, have_dir;
     logic [4:0]  updates;
     logic [3:0]  count_start, count_mid;
     logic        beyond;          // the phase left the TDC range
@@ -89,22 +89,30 @@ module zintap_lms (
     assign gain_estimate = (scaled > 24'(GAIN_MAX)) ? GAIN_MAX :
                            (scaled < 24'(GAIN_MIN)) ? GAIN_MIN : scaled[15:0];
 
-    // Acquisition and the calibration start from 1.5 times the estimate.
-    // At a TDC step of 21 ps the estimate is as low as half the target, and
-    // a loop at that g settles too slowly to leave acquisition, while a
-    // start above the target costs the calibration little.
-    assign gain_preset = (gain_estimate > 16'hAA00) ? GAIN_MAX : gain_estimate + (gain_estimate >> 1);
+    // Acquisition and the calibration start from 9/8 of the estimate. Over
+    // the corners and TDC steps of 7 to 21 ps that lies from 0.55 to 3.9
+    // times the converged g in the model. At 1.5 times the estimate the fast
+    // corner's lowest ratio started 3.5 to 5 times above it, where each step
+    // threw the loop out of the TDC range and it rang there for
+    // microseconds; at the estimate itself a TDC step of 21 ps with a low
+    // DCO gain started at half the target, too slow to acquire in time.
+    assign gain_preset = (gain_estimate > 16'hE2AA) ? GAIN_MAX : gain_estimate + (gain_estimate >> 3);
 
-    // A step starts after four samples in a row at the centre code, so that
-    // the loop is not still crossing it with a frequency error that would
-    // drift the phase while the code is held.
+    // A step starts at the centre code after three samples in a row within
+    // one code of it, so that the loop is not still crossing the range with
+    // a frequency error that would drift the phase while the code is held.
+    // The centre code may be narrower than the phase's own dither (a
+    // tracking LSB moves it 5.5 ps a cycle at 500 MHz in fast silicon), so
+    // the run is not asked of the centre code alone. The filter holds its
+    // integral, so the proportional steps of those samples are not frozen
+    // into the hold.
     logic [1:0] centre_run;
     logic       centred;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                          centre_run <= '0;
-        else if (error != 4'sd0 || overflow) centre_run <= '0;
-        else if (centre_run != 2'd3)         centre_run <= centre_run + 2'd1;
+        if (!rst_n)                                           centre_run <= '0;
+        else if (error > 4'sd1 || error < -4'sd1 || overflow) centre_run <= '0;
+        else if (centre_run != 2'd3)                          centre_run <= centre_run + 2'd1;
     end
 
     assign centred = centre_run == 2'd3;
@@ -162,11 +170,10 @@ module zintap_lms (
     assign hold      = (phase == FIRST) || (phase == FIRST_TAIL) || (phase == SECOND) || (phase == SECOND_TAIL);
 
     // SEQUENCE
-    // Until the first change of direction the step grows (k down, to 1/4)
-    // after two updates the same way, so that a first gain far off is
-    // reached in a few updates. From then on it only shrinks (k up) at each
-    // change of direction, and convergence is the first change of direction
-    // at the smallest step.
+    // The step starts at 1/4 of g, so that a first gain 3.9 times too high
+    // is reached in five updates, and it shrinks (k up) at each change of
+    // direction. Convergence is the first change of direction at the
+    // smallest step.
     logic last_update, reversal, railed;
 
     assign last_update = updates == MAX_UPDATES - 5'd1;
@@ -181,7 +188,6 @@ module zintap_lms (
             k           <= K_FIRST;
             last_dir    <= 1'b0;
             have_dir    <= 1'b0;
-            turned      <= 1'b0;
             half_done   <= 1'b0;
             moved_half  <= '0;
             beyond_half <= 1'b0;
@@ -217,7 +223,6 @@ module zintap_lms (
                 if (!estimate) gain_acc <= {gain_init, 8'd0};
                 k         <= K_FIRST;
                 have_dir  <= 1'b0;
-                turned    <= 1'b0;
                 half_done <= 1'b0;
                 updates   <= '0;
                 converged <= 1'b0;
@@ -288,9 +293,7 @@ module zintap_lms (
                             have_dir <= !on_target;
                         end
 
-                        if (reversal && k != K_LAST)                                 k <= k + 3'd1;
-                        else if (!reversal && !drifted && have_dir && !turned && k != 3'd2) k <= k - 3'd1;
-                        if (reversal) turned <= 1'b1;
+                        if (reversal && k != K_LAST) k <= k + 3'd1;
 
                         if (reversal && k == K_LAST) begin
                             phase     <= IDLE;

@@ -388,8 +388,10 @@ module zintap_pi_filter #(
         else            integ_next = plain_sum;
     end
 
-    // During a calibration step the code stays where the loop left it, so
-    // that only the injected step moves the phase. The injection is zero
+    // During a calibration step the code stays at the loop's integral, so
+    // that only the injected step moves the phase, and the last sample's
+    // proportional step, which may come from a code beside the centre, is
+    // not held with it. The injection is zero
     // outside the hold, and it reaches the code without the sample
     // register's cycle, as the calibration's timing expects.
     logic [13:0]        hold_base;
@@ -433,7 +435,7 @@ module zintap_pi_filter #(
             hold_base  <= 14'h2000;
         end else begin
             code <= code_next;
-            if (!hold) hold_base <= code_next;
+            if (!hold) hold_base <= (force_en || load) ? code_next : integ_next[21:8];
 
             if (force_en || load) integ <= signed'({3'd0, code_next, 8'd0});
             else if (active)      integ <= integ_next;

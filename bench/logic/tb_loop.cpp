@@ -428,7 +428,7 @@ void ratio_case(Results& r) {
 int calibration_fail_case(Results& r) {
     struct Case { const char* name; double tdc; double band_step; int gain; double rail; };
     int flagged = 1;
-    for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 8, 1.0 / 16},
+    for (const Case& c : {Case{"lms_fail.g_below_rail", 1.33e-12, 47e6, 11, 1.0 / 16},
                           Case{"lms_fail.g_above_rail", 300e-12, 23.5e6, 255, 255 / 32.0}}) {
         std::string name = c.name;
         Bench b(run_dir + "/trace_" + name.substr(9) + ".txt");

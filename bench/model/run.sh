@@ -60,6 +60,48 @@ if [ "${NOISE:-}" = 1 ] || { [ "$CORNER" = tt ] && [ "${NOISE:-}" != 0 ]; }; the
     [ -s "$noise" ] && noise_args=(--noise "$noise" --psd "$RUN_DIR/phase_noise.txt")
 fi
 
+# COLD-START SURVEY
+# At the fast corner, where the loop gain multiplier converges lowest, cold starts at every ratio
+# from 20 DCO phases over TDC threshold sets: the fit's own, the TDC bench's 20 mismatch samples
+# (the same search with the kit's mismatch on, seeds 1 to 20, to 0.5 ps), the fit's own with its
+# centre code narrowed to 4 ps about its middle, and the two narrow-centre sets of
+# tests/cases/model. SURVEY=1 runs it at the other corners too, SURVEY=0 leaves it out.
+survey_figures=""
+if [ "${SURVEY:-}" = 1 ] || { [ "$CORNER" = ff ] && [ "${SURVEY:-}" != 0 ]; }; then
+    survey=$RUN_DIR/survey
+    mkdir -p "$survey"
+    sets=$survey/thresholds.txt
+    python3 - "$FIT_JSON" > "$sets" <<'PY' || die "no thresholds in $FIT_JSON"
+import json, sys
+t = json.load(open(sys.argv[1]))["tdc"]["thresholds_s"]
+print("fit", *("%.4e" % x for x in t))
+middle = (t[3] + t[4]) / 2
+narrow = t[:3] + [middle - 2e-12, middle + 2e-12] + t[5:]
+print("fit_narrow_centre", *("%.4e" % x for x in narrow))
+PY
+    grep -v '^#' "$ROOT/tests/cases/model/narrow_centre_thresholds.txt" >> "$sets"
+    grep -q '^\.param MC_MM_SWITCH=0' "$HEADER" || die "no MC_MM_SWITCH=0 line in $HEADER to turn mismatch on"
+    for seed in $(seq 1 20); do
+        folder=$survey/sample_$seed
+        mkdir -p "$folder"
+        cp "$RUN_DIR/.spiceinit" "$folder/.spiceinit"
+        sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e '/^\.option seed=/d' "$HEADER" |
+            awk -v seed="$seed" '/^\.temp / && !done { print ".option seed=" seed; done = 1 } { print }' > "$folder/header.spice"
+        grep -q "^\.option seed=$seed\$" "$folder/header.spice" || die "no seed line in $folder/header.spice"
+        python3 "$ROOT/bench/tdc/search.py" --header "$folder/header.spice" --netlist "$NETLIST" --stdcells "$STDCELLS" \
+            --vdd "$VDD" --folder "$folder" --mode bench --resolution 0.5e-12 --no-power > "$folder/search.txt" ||
+            die "the TDC search of mismatch sample $seed failed (see $folder/tdc_search.log)"
+        awk -v name="tdc_sample_$seed" '$1 ~ /^[0-7]$/ && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { t[$1] = $2; n++ }
+            END { if (n != 8) exit 1; printf "%s", name; for (k = 0; k < 8; k++) printf " %s", t[k]; print "" }' \
+            "$folder/thresholds.txt" >> "$sets" || die "no eight thresholds for mismatch sample $seed"
+    done
+    "$MODEL" survey --fit "$FIT_JSON" --thresholds "$sets" --phases 20 > "$RUN_DIR/survey.out" 2> "$RUN_DIR/survey.err" ||
+        die "the cold-start survey failed (see $RUN_DIR/survey.err)"
+    grep '^#' "$RUN_DIR/survey.out" | grep -v ': no lock in ' >&2 || true
+    survey_figures=$(grep -E '^survey_[a-z_]+ = [-0-9.eE+]+$' "$RUN_DIR/survey.out") ||
+        die "the cold-start survey printed no figures"
+fi
+
 # MODEL
 # Exit 3 (no noise estimate) and 4 (a ratio without lock) leave those figures out, so their rows
 # fail as not measured; a disagreement with the linear transfer (1) or a crash fails the run.
@@ -69,6 +111,7 @@ status=0
 cat "$RUN_DIR/model.err" >&2
 grep '^#' "$RUN_DIR/model.out" >&2 || true
 grep -vE '^#' "$RUN_DIR/model.out" | grep -E '^[a-z_]+ = [-0-9.eE+]+$' || true
+[ -z "$survey_figures" ] || echo "$survey_figures"
 awk -v start="$cpu_start" -v hz="$(getconf CLK_TCK)" '{ printf "cpu_s = %.0f\n", ($14 + $15 + $16 + $17 - start) / hz }' /proc/$$/stat
 case $status in
     0) ;;

@@ -473,6 +473,92 @@ int cold(const Fit& fit, const Options& o) {
     return status;
 }
 
+// COLD-START SURVEY
+// Cold starts at every ratio from many DCO phases, on the fit's DCO with each
+// set of TDC thresholds in a file (a name and eight thresholds in seconds a
+// line). The phases come from the seeds 1 to --phases, which set nothing else.
+struct SurveySet {
+    std::string name;
+    std::array<double, 8> thresholds{};
+};
+
+std::vector<SurveySet> survey_sets(const std::string& path) {
+    std::vector<SurveySet> sets;
+    FILE* file = std::fopen(path.c_str(), "r");
+    if (!file) throw std::runtime_error("cannot read " + path);
+    char line[512];
+    int number = 0;
+    while (std::fgets(line, sizeof line, file)) {
+        number++;
+        if (line[0] == '#' || line[0] == '\n') continue;
+        SurveySet set;
+        char name[128];
+        auto& t = set.thresholds;
+        if (std::sscanf(line, "%127s %lf %lf %lf %lf %lf %lf %lf %lf", name, &t[0], &t[1], &t[2], &t[3], &t[4], &t[5],
+                        &t[6], &t[7]) != 9) {
+            std::fclose(file);
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected a name and eight thresholds");
+        }
+        for (int i = 1; i < 8; i++)
+            if (!(t[size_t(i)] > t[size_t(i - 1)])) {
+                std::fclose(file);
+                throw std::runtime_error(path + ":" + std::to_string(number) + ": thresholds not in rising order");
+            }
+        set.name = name;
+        sets.push_back(set);
+    }
+    std::fclose(file);
+    if (sets.empty()) throw std::runtime_error("no threshold sets in " + path);
+    return sets;
+}
+
+int survey(const Fit& fit, const Options& o) {
+    const std::vector<SurveySet> sets = survey_sets(o.get("thresholds"));
+    const int phases = int(o.number("phases", 20));
+    const long limit = long(o.number("limit", 5000));
+    if (phases < 1) throw std::runtime_error("--phases must be positive");
+    double slowest = -1;
+    long starts = 0, unlocked = 0;
+    std::string slowest_at;
+    for (const SurveySet& set : sets) {
+        Fit trial = fit;
+        trial.thresholds = set.thresholds;
+        const auto& t = set.thresholds;
+        double set_slowest = -1;
+        long set_unlocked = 0;
+        std::string set_at;
+        for (int ratio : ratios(o))
+            for (int phase = 1; phase <= phases; phase++) {
+                Loop loop(trial, uint32_t(phase));
+                ColdStart c = cold_start(loop, ratio, limit);
+                starts++;
+                std::string at = "N " + std::to_string(ratio) + ", phase " + std::to_string(phase);
+                if (c.lock_cycle < 0) {
+                    set_unlocked++;
+                    std::printf("# %s, %s: no lock in %.0f us, state %s, STATUS 0x%04x\n", set.name.c_str(), at.c_str(),
+                                limit * kRefPeriod * 1e6, kStateNames[loop.state()], loop.read(1));
+                } else if (c.lock_us() > set_slowest) {
+                    set_slowest = c.lock_us();
+                    set_at = at;
+                }
+            }
+        std::printf("# %s: thresholds %.1f to %.1f ps, mean step %.2f ps, centre code %.2f ps; slowest lock %.2f us (%s), "
+                    "%ld of %zu starts without lock\n",
+                    set.name.c_str(), t[0] * 1e12, t[7] * 1e12, trial.tdc_step() * 1e12, (t[4] - t[3]) * 1e12,
+                    set_slowest, set_at.c_str(), set_unlocked, ratios(o).size() * size_t(phases));
+        unlocked += set_unlocked;
+        if (set_slowest > slowest) {
+            slowest = set_slowest;
+            slowest_at = set.name + ", " + set_at;
+        }
+    }
+    std::printf("# %ld cold starts over %zu TDC sets, %d DCO phases and ratios %s; slowest at %s\n", starts, sets.size(),
+                phases, o.get("ratio", "10-15").c_str(), slowest_at.c_str());
+    if (slowest > 0) std::printf("survey_slowest_lock_us = %.3f\n", slowest);
+    std::printf("survey_unlocked_starts = %ld\n", unlocked);
+    return 0;
+}
+
 // PHASE STEP
 // As the transistor loop bench: start in tracking at N = 15 from the
 // model's own code for 750 MHz, g preset, lock count 16; the reference is
@@ -569,6 +655,7 @@ void usage() {
                  "usage: zintap_model MODE --fit FIT.json|ideal [options]\n"
                  "  signoff [--ratio 10-15] [--noise noise.json] [--psd table.txt] [--seed S]\n"
                  "  cold    [--ratio 10-15] [--scale X] [--limit CYCLES] [--seed S]\n"
+                 "  survey  --thresholds FILE [--ratio 10-15] [--phases 20] [--limit CYCLES]\n"
                  "  step    [--late-ps 50] [--cycles 30] [--preset-shift LSB] [--gain G32]\n"
                  "          [--band B --fine-code FINE]   (the loop bench's preset, FINE with 8 fraction bits)\n"
                  "          [--threshold I --threshold-shift-ps PS]\n"
@@ -604,6 +691,7 @@ int main(int argc, char** argv) {
         Fit fit = o.get("fit") == "ideal" ? Fit::ideal(ZINTAP_TRK_BITS) : Fit::load(o.get("fit"));
         if (mode == "signoff") status = signoff(fit, o);
         else if (mode == "cold") status = cold(fit, o);
+        else if (mode == "survey") status = survey(fit, o);
         else if (mode == "step") status = phase_step(fit, o);
         else if (mode == "agreement") status = agreement(fit, o);
         else if (mode == "histogram") status = histogram(fit, o);

@@ -76,11 +76,11 @@ The edge counter runs on fb and is cleared asynchronously by a ckr register. It 
 
 ## Calibration
 
-The LMS normalises g·K to 1.41. Its first gain comes from the band search: the count difference over 4 bands gives the fine step as a share of the target frequency, taking 31 fine LSB a band, and with a TDC step of 12 ps g = 3.40 / count_step. GAIN scales that estimate (32 = as estimated). As acquisition starts, g is set to 1.5 times that estimate, and the calibration starts from there. After a start in tracking, with no search, the calibration starts from GAIN.
+The LMS normalises g·K to 1.41. Its first gain comes from the band search: the count difference over 4 bands gives the fine step as a share of the target frequency, taking 31 fine LSB a band, and with a TDC step of 12 ps g = 3.40 / count_step. GAIN scales that estimate (32 = as estimated). As acquisition starts, g is set to 9/8 of that estimate, and the calibration starts from there. Over the corners and TDC steps of 7 to 21 ps the start lies from 0.55 to 3.9 times the converged g in the model, highest at ff, N = 10. After a start in tracking, with no search, the calibration starts from GAIN.
 
-An update waits at least 4 cycles and until the error has been 0 for 4 samples in a row, then holds the filter's code and adds a code step of g·91/256 fine LSB for 6 cycles, waits 3 cycles, steps back for 6 cycles and waits 3 more. At the target each step moves the phase by 3 TDC codes, half a code inside the TDC range, so the two moves add up to 6. A larger sum, or an overflow after the first step, moves g down by a factor 1 - 2^-k, and a smaller sum moves it up by 1 + 2^-k. An overflow only at the end of the step back is a drift, and the update is void. The order of the two steps alternates between updates.
+An update waits at least 4 cycles and until the error has stayed within one code of the centre for 4 samples in a row and is 0 in the last, then holds the filter's code at its integral (without the proportional step) and adds a code step of g·91/256 fine LSB for 6 cycles, waits 3 cycles, steps back for 6 cycles and waits 3 more. At the target each step moves the phase by 3 TDC codes, half a code inside the TDC range, so the two moves add up to 6. A larger sum, or an overflow after the first step, moves g down by a factor 1 - 2^-k, and a smaller sum moves it up by 1 + 2^-k. An overflow only at the end of the step back is a drift, and the update is void. The order of the two steps alternates between updates.
 
-k starts at 3. Until the first change of direction it falls by one (to 2) after two updates the same way, and from then on it only grows by one at each change of direction. At k = 4 each decision takes the sum of two updates, one of each order, against 12. The LMS has converged at the first change of direction at k = 4. It fails when g reaches 1/16 or 7.97, or after 24 updates, including waits for the centre code that timed out, and keeps the last g (see `notes/logic-lms-noise.md`).
+k starts at 2 and grows by one at each change of direction. At k = 4 each decision takes the sum of two updates, one of each order, against 12. The LMS has converged at the first change of direction at k = 4. It fails when g reaches 1/16 or 7.97, or after 24 updates, including waits for the centre code that timed out, and keeps the last g (see `notes/logic-lms-noise.md` and `notes/lms-narrow-centre-code.md`).
 
 ## Lock detection
 
