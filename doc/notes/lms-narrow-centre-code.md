@@ -49,8 +49,8 @@ Two things, both in the calibration.
   the growth of the step before the first reversal removed (it can no longer grow).
 
 The band search, the sign-sign LMS with its failure flag and the PI filter with its gain
-multiplier are otherwise unchanged. After the repair (the same command on this revision):
-slowest 19.68 µs, no start without lock; every set's slowest lies from 16.80 to 19.68 µs. The
+multiplier are otherwise unchanged. After the repair (the same command on this revision, and
+the clean-clone CI run of commit 4cd790a alike): slowest 19.68 µs, no start without lock; every set's slowest lies from 16.80 to 19.68 µs. The
 fit's own cold starts, one a ratio: 15.72 µs at ff (16.76 before), 15.36 at tt, 13.64 at ss. The
 converged g·K over the ratios: 1.28 to 1.42 at tt, 1.29 to 1.46 at ss, 1.24 to 1.59 at ff.
 
