@@ -391,9 +391,9 @@ module zintap_pi_filter #(
     // During a calibration step the code stays at the loop's integral, so
     // that only the injected step moves the phase, and the last sample's
     // proportional step, which may come from a code beside the centre, is
-    // not held with it. The injection is zero
-    // outside the hold, and it reaches the code without the sample
-    // register's cycle, as the calibration's timing expects.
+    // not held with it. The injection is zero outside the hold, and it
+    // reaches the code without the sample register's cycle, as the
+    // calibration's timing expects.
     logic [13:0]        hold_base;
     logic signed [18:0] held_sum, low_sum, high_sum;
     logic               use_held, use_middle, use_low, use_high, use_full;

@@ -542,10 +542,16 @@ int survey(const Fit& fit, const Options& o) {
                     set_at = at;
                 }
             }
-        std::printf("# %s: thresholds %.1f to %.1f ps, mean step %.2f ps, centre code %.2f ps; slowest lock %.2f us (%s), "
+        std::string slowest_text = "no start locked";
+        if (set_slowest > 0) {
+            char text[96];
+            std::snprintf(text, sizeof text, "slowest lock %.2f us (%s)", set_slowest, set_at.c_str());
+            slowest_text = text;
+        }
+        std::printf("# %s: thresholds %.1f to %.1f ps, mean step %.2f ps, centre code %.2f ps; %s, "
                     "%ld of %zu starts without lock\n",
                     set.name.c_str(), t[0] * 1e12, t[7] * 1e12, trial.tdc_step() * 1e12, (t[4] - t[3]) * 1e12,
-                    set_slowest, set_at.c_str(), set_unlocked, ratios(o).size() * size_t(phases));
+                    slowest_text.c_str(), set_unlocked, ratios(o).size() * size_t(phases));
         unlocked += set_unlocked;
         if (set_slowest > slowest) {
             slowest = set_slowest;
@@ -553,7 +559,7 @@ int survey(const Fit& fit, const Options& o) {
         }
     }
     std::printf("# %ld cold starts over %zu TDC sets, %d DCO phases and ratios %s; slowest at %s\n", starts, sets.size(),
-                phases, o.get("ratio", "10-15").c_str(), slowest_at.c_str());
+                phases, o.get("ratio", "10-15").c_str(), slowest_at.empty() ? "none, no start locked" : slowest_at.c_str());
     if (slowest > 0) std::printf("survey_slowest_lock_us = %.3f\n", slowest);
     std::printf("survey_unlocked_starts = %ld\n", unlocked);
     return 0;
