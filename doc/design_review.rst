@@ -83,7 +83,9 @@ row is listed in ``signoff/pending``.
      - ``make dco``: row dco_drift, at fixed codes from -40 to 125 C at each corner. The ring speeds
        up by about 0.1% a kelvin at a fixed current, so the bias current falls with temperature.
        With the steering cells and the resized ring (L15) the schematic gives -2.44, -2.03 and
-       +2.10% at tt, ss and ff.
+       +2.10% at tt, ss and ff. The row reads the ring from its tenth edge to about 44 ns, before
+       it has settled; read from 100 to 160 ns, the DCO as built drifts -3.12% at tt, 125 C
+       (``doc/notes/dco-drift-settled.md``, listed in ``signoff/pending``).
    * - S1
      - Drift after lock can exceed the fine range left, because lock may land up to half a band off
        centre. The band never moves, so the clock leaves its frequency.

@@ -166,6 +166,41 @@ def source_of(row, netlists, report_notes):
 
 STATUS_WORDS = {"pass": "met", "fail": "not met", "error": "no figure", "open": "open"}
 
+# Conditions under which a row's figures hold, written beside them in its Status cell
+DRIFT_CONDITION = (
+    "read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at "
+    "tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, schematic, "
+    "doc/notes/dco-drift-settled.md, listed)")
+
+
+def tie_condition(run_dir):
+    """Where the loop run's locked code lay against a carry of the tracking sigma-delta into the fine DAC."""
+    codes = {}
+    for corner in CORNERS:
+        printed = read_printed(run_dir, "loop", corner) or {}
+        if "preset_fine" in printed:
+            codes[corner] = printed["preset_fine"]
+    carry = "a carry of the tracking sigma-delta into the fine DAC"
+    if not codes:
+        return f"the run printed no preset code, so where its locked code lay against {carry} is not known"
+    # The carry comes with a fraction in the top sixteenth of a fine LSB; in lock the code moves by about
+    # a tracking step (1/16) a TDC code, so a fraction within two tracking steps of it counts as near.
+    near = [corner for corner, code in codes.items() if code - math.floor(code) >= 13 / 16]
+    place = (f"near {carry} at {', '.join(near)}, so the figure there may hold such carries" if near
+             else f"away from {carry}")
+    listed = ", ".join(f"{code:.2f} at {corner}" for corner, code in codes.items())
+    return (f"measured at the run's locked code, near its preset (fine {listed}), {place}. A locked code in the "
+            "top sixteenth of a fine LSB makes that carry every few cycles, each carry moves the phase for one "
+            "cycle, and the TIE is then larger. The loop bench has not measured that case")
+
+
+def row_condition(name, run_dir):
+    if name == "loop_tie":
+        return tie_condition(run_dir)
+    if name == "dco_drift":
+        return DRIFT_CONDITION
+    return ""
+
 
 # SECTIONS
 def run_section(report, report_path, tdc_report, tdc_path, values_path, run_name):
@@ -283,6 +318,9 @@ def results_section(report, rows, values, run_dir, reasons=None):
         for corner in CORNERS:
             if cells[corner] == "":
                 cells[corner] = "none"
+        condition = row_condition(name, run_dir) if item is not None else ""
+        if condition:
+            status += f"; {condition}"
         label = name + (" (stretch)" if stretch else "")
         lines.append(
             f"| {label} | {limit_text(row)} | {cells['tt']} | {cells['ss']} | {cells['ff']} | {span} | "

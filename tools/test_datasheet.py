@@ -76,6 +76,19 @@ with tempfile.TemporaryDirectory() as scratch:
     check("| delay from the DCO (ps) | 292.4 | none | none |" in sheet, "output clock table missing")
     check("| ss | 13 | 0.08 | 1.02 | 2.90 | 6.60 | 8.04 | 1.28 | 19.92 |" in sheet, "cold-start breakdown missing")
 
+    # the loop's locked code against a carry of the tracking sigma-delta, from the run's printed preset
+    for codes, near in (({"tt": 36.61, "ss": 41.55}, None), ({"tt": 27.97, "ff": 30.31}, "tt")):
+        loop_run = scratch / f"loop_{near}"
+        for corner, code in codes.items():
+            (loop_run / "spec/loop" / corner).mkdir(parents=True)
+            (loop_run / "spec/loop" / corner / "command.log").write_text(f"preset_fine = {code}\n")
+        text = datasheet.tie_condition(loop_run)
+        listed = ", ".join(f"{code:.2f} at {corner}" for corner, code in codes.items())
+        check(f"(fine {listed})" in text, f"locked codes not listed: {text}")
+        check(("away from a carry" in text) == (near is None) and
+              (near is None or f"into the fine DAC at {near}," in text), f"carry placed wrongly: {text}")
+    check("no preset code" in datasheet.tie_condition(scratch / "absent"), "a run without a preset code is not said so")
+
     # MISSING OR GARBLED INPUT
     for case in ("absent/report.json", "garbled/report.json", "no_spec/report.json"):
         status, errors = run(CASES / case, scratch / "bad.md")

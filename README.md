@@ -44,7 +44,7 @@ and benches are those of this revision. Rows that are not met are listed in `sig
 | Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.034 (ss 0.031, ff 0.040) | schematic | signoff bench `dco` |
 | Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.002, ff 0.001) | schematic | signoff bench `dco` |
 | Tracking step over fine step | 1/16 ± 1.5% | 0.0625 (ss 0.0626, ff 0.0624) | schematic | signoff bench `dco` |
-| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.78 (ss +2.03, ff -2.20) | schematic | signoff bench `dco` |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.78 (ss +2.03, ff -2.20), read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, `doc/notes/dco-drift-settled.md`, listed) | schematic | signoff bench `dco` |
 | Lowest codes at 125 °C, settled, that the divider at N = 10 or clk_out does not follow | 0 | 0 at tt, ss and ff | schematic | signoff bench `dco` |
 | Mean TDC step | 7 to 21 ps | 12.10 (ss 15.74, ff 9.49) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
 | TDC offset at the bench's ports | | +9.21 (ss +0.34, ff +5.49) ps | extracted | signoff bench `tdc` |
@@ -63,7 +63,7 @@ and benches are those of this revision. Rows that are not met are listed in `sig
 | Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 18.94, DCO noise ruling it | model | signoff bench `model` |
 | Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 25 (ss 21, ff 31) | schematic, TDC extracted | signoff bench `loop` |
 | DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0048 (ss 0.0048, ff 0.0186) | schematic, TDC extracted | signoff bench `loop` |
-| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.48 (ss 10.04, ff 6.52) | schematic, TDC extracted | signoff bench `loop` |
+| TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.48 (ss 10.04, ff 6.52). Measured at the run's locked code, near its preset (fine 36.61 at tt, 41.55 at ss, 30.31 at ff), away from a carry of the tracking sigma-delta into the fine DAC. A locked code in the top sixteenth of a fine LSB makes that carry every few cycles, each carry moves the phase for one cycle, and the TIE is then larger. The loop bench has not measured that case. | schematic, TDC extracted | signoff bench `loop` |
 | Model against transistors after the step | ≤ 20% | 21.66 (ss 13.11, ff 664.01) | model and schematic | signoff bench `loop` |
 | IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.39 (analog 5.46, logic 0.93) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
 | Loop bench CPU a corner | | 1058 s (ss 926, ff 1303) | | signoff bench `loop` |

@@ -86,7 +86,7 @@ The table gives every row of the specification and of the project at each corner
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 | - | - |  | schematic | loop | met |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | 1 to 1 | schematic | loop | met |
-| loop_tie | ≤ 80 ps | 7.48 | 10.04 | 6.52 | 6.52 to 10.04 | schematic | loop | met |
+| loop_tie | ≤ 80 ps | 7.48 | 10.04 | 6.52 | 6.52 to 10.04 | schematic | loop | met; measured at the run's locked code, near its preset (fine 36.61 at tt, 41.55 at ss, 30.31 at ff), away from a carry of the tracking sigma-delta into the fine DAC. A locked code in the top sixteenth of a fine LSB makes that carry every few cycles, each carry moves the phase for one cycle, and the TIE is then larger. The loop bench has not measured that case |
 | power | ≤ 28 mW | 6.39 | - | - |  | schematic | loop | met |
 | power_stretch (stretch) | ≤ 16 mW | 6.39 | - | - |  | schematic | loop | stretch, met |
 | model_agreement | ≤ 20 % | 21.66 | 13.11 | 664.0 | 13.11 to 664.0 | schematic | loop | not met, open |
@@ -112,7 +112,7 @@ The table gives every row of the specification and of the project at each corner
 | dco_toggle_fine | ≤ 0.1 fine LSB | 0.0338 | 0.0312 | 0.04 | 0.0312 to 0.04 | schematic | dco | met |
 | dco_toggle_trk | ≤ 0.1 fine LSB | 0 | 0.0018 | 0.0008 | 0 to 0.0018 | schematic | dco | met |
 | dco_trk_ratio | 0.06156 to 0.06344 fine steps | 0.0625 | 0.0626 | 0.0624 | 0.0624 to 0.0626 | schematic | dco | met |
-| dco_drift | -3 to 3 % | -2.78 | 2.03 | -2.20 | -2.78 to 2.03 | schematic | dco | met |
+| dco_drift | -3 to 3 % | -2.78 | 2.03 | -2.20 | -2.78 to 2.03 | schematic | dco | met; read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, schematic, doc/notes/dco-drift-settled.md, listed) |
 | dco_settled_divider | ≤ 0 codes | 0 | 0 | 0 | 0 to 0 | schematic | dco | met |
 | divider_first_edge_n10 | 10 edges | 10 | 10 | 10 | 10 to 10 | schematic | divider | met |
 | divider_first_edge_n15 | 15 edges | 15 | 15 | 15 | 15 to 15 | schematic | divider | met |
