@@ -170,7 +170,7 @@ STATUS_WORDS = {"pass": "met", "fail": "not met", "error": "no figure", "open": 
 DRIFT_CONDITION = (
     "read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at "
     "tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, schematic, "
-    "doc/notes/dco-drift-settled.md, listed)")
+    "doc/notes/dco-drift-settled.md, listed in signoff/pending as dco_drift_settled)")
 
 
 def tie_condition(run_dir):

@@ -44,7 +44,7 @@ and benches are those of this revision. Rows that are not met are listed in `sig
 | Shift of a 31/32 fine toggle at 50 MHz | ≤ 0.1 fine LSB | 0.034 (ss 0.031, ff 0.040) | schematic | signoff bench `dco` |
 | Shift of a tracking-LSB toggle at 50 MHz | ≤ 0.1 fine LSB | 0.000 (ss 0.002, ff 0.001) | schematic | signoff bench `dco` |
 | Tracking step over fine step | 1/16 ± 1.5% | 0.0625 (ss 0.0626, ff 0.0624) | schematic | signoff bench `dco` |
-| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.78 (ss +2.03, ff -2.20), read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, `doc/notes/dco-drift-settled.md`, listed) | schematic | signoff bench `dco` |
+| DCO drift at fixed codes, -40 to 125 °C | ±3% | -2.78 (ss +2.03, ff -2.20), read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, `doc/notes/dco-drift-settled.md`, listed in `signoff/pending` as dco_drift_settled) | schematic | signoff bench `dco` |
 | Lowest codes at 125 °C, settled, that the divider at N = 10 or clk_out does not follow | 0 | 0 at tt, ss and ff | schematic | signoff bench `dco` |
 | Mean TDC step | 7 to 21 ps | 12.10 (ss 15.74, ff 9.49) | extracted | `signoff run signoff/tdc.toml` and signoff bench `tdc` |
 | TDC offset at the bench's ports | | +9.21 (ss +0.34, ff +5.49) ps | extracted | signoff bench `tdc` |

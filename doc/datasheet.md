@@ -112,7 +112,7 @@ The table gives every row of the specification and of the project at each corner
 | dco_toggle_fine | ≤ 0.1 fine LSB | 0.0338 | 0.0312 | 0.04 | 0.0312 to 0.04 | schematic | dco | met |
 | dco_toggle_trk | ≤ 0.1 fine LSB | 0 | 0.0018 | 0.0008 | 0 to 0.0018 | schematic | dco | met |
 | dco_trk_ratio | 0.06156 to 0.06344 fine steps | 0.0625 | 0.0626 | 0.0624 | 0.0624 to 0.0626 | schematic | dco | met |
-| dco_drift | -3 to 3 % | -2.78 | 2.03 | -2.20 | -2.78 to 2.03 | schematic | dco | met; read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, schematic, doc/notes/dco-drift-settled.md, listed) |
+| dco_drift | -3 to 3 % | -2.78 | 2.03 | -2.20 | -2.78 to 2.03 | schematic | dco | met; read from the ring's tenth edge to about 44 ns after it starts, before it has settled; settled, the drift at tt, 125 °C fails ±3% (-3.12% from 100 to 160 ns in a copy of the bench's deck, schematic, doc/notes/dco-drift-settled.md, listed in signoff/pending as dco_drift_settled) |
 | dco_settled_divider | ≤ 0 codes | 0 | 0 | 0 | 0 to 0 | schematic | dco | met |
 | divider_first_edge_n10 | 10 edges | 10 | 10 | 10 | 10 to 10 | schematic | divider | met |
 | divider_first_edge_n15 | 15 edges | 15 | 15 | 15 | 15 to 15 | schematic | divider | met |
