@@ -825,3 +825,8 @@ Faults found in later runs
      - high
      - Integral held in a step; wait within one code; first g 9/8 of the estimate.
      - ``make model CORNER=ff``: cold_lock_survey rows.
+   * - D3
+     - At tt, ss and ff some DCO phases locked after up to 24.5 µs (first halving towards c0, ringing calibration).
+     - high
+     - Near-range sign, first-swing slip test, calibration gear and step.
+     - Model bench: cold_lock_survey rows at every corner.

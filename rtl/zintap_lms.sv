@@ -24,8 +24,12 @@ module zintap_lms (
     output logic               done
 );
 
-    // A code step of g * 91/256 fine LSB held for 6 cycles ramps the phase
-    // by 3 TDC codes when g*K = 1.41 codes a fine LSB a cycle. With the
+    // A code step of g * 137/256 fine LSB held for 4 cycles ramps the phase
+    // by 3 TDC codes when g*K = 1.41 codes a fine LSB a cycle. The loop is
+    // open during a step, and the held integral alone sets the frequency,
+    // which differs from the target while the phase still settles; a step
+    // of 6 cycles drifted the phase off the centre code by so much that the
+    // next step waited for it, so the step is short. With the
     // filter's two cycles of latency that gain keeps the closed-loop
     // bandwidth below 1.8 MHz at Kp = 1/16 and Ki/Kp = 2^-6 over the LMS's
     // spread of g*K.
@@ -34,9 +38,9 @@ module zintap_lms (
     // TDC range, so that the phase left by the loop inside the centre code
     // does not take a step on target out of range.
     localparam int          SETTLE      = 4;
-    localparam int          STEP_CYCLES = 6;
+    localparam int          STEP_CYCLES = 4;
     localparam int          TAIL        = 3;   // latency before the step shows in full
-    localparam logic [7:0]  STEP_CODE   = 8'd91;
+    localparam logic [7:0]  STEP_CODE   = 8'd137;
     localparam logic signed [5:0] TARGET = 6'sd6;
     localparam logic [4:0]  MAX_UPDATES = 5'd24;
     localparam logic [2:0]  K_FIRST     = 3'd2;   // first step 1/4 of g
@@ -147,10 +151,41 @@ module zintap_lms (
     // GAIN STEP
     logic [15:0] delta, gain_up, gain_down, gain_next;
 
-    assign delta     = gain_acc >> k;
-    assign gain_up   = (gain_acc > GAIN_MAX - delta) ? GAIN_MAX : gain_acc + delta;
-    assign gain_down = (gain_acc < GAIN_MIN + delta) ? GAIN_MIN : gain_acc - delta;
-    assign gain_next = (on_target || drifted) ? gain_acc : (too_big ? gain_down : gain_up);
+    // At the smallest step, a decision in the direction of the two before
+    // it moves g by 1/8 rather than 1/16, so that a g left far off by a
+    // noisy decision at the larger steps is not climbed back a sixteenth at
+    // a time. Both steps come from registers, off the path from the count.
+    logic        repeated, same_way;
+    logic [15:0] delta_up, delta_down;
+
+    assign same_way   = have_dir && !on_target && too_big == last_dir;
+    assign delta      = gain_acc >> k;
+    assign delta_up   = (pairing && repeated && have_dir && !last_dir) ? gain_acc >> (k - 3'd1) : delta;
+    assign delta_down = (pairing && repeated && have_dir && last_dir) ? gain_acc >> (k - 3'd1) : delta;
+    assign gain_up    = (gain_acc > GAIN_MAX - delta_up) ? GAIN_MAX : gain_acc + delta_up;
+    assign gain_down  = (gain_acc < GAIN_MIN + delta_down) ? GAIN_MIN : gain_acc - delta_down;
+
+    // Both candidates are registered, so that the decision from the count
+    // only selects one. g does not change within an update, so the
+    // registers hold the current candidates when the decision is taken.
+    logic [15:0] gain_up_q, gain_down_q;
+    logic        railed_up_q, railed_down_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_up_q     <= '0;
+            gain_down_q   <= '0;
+            railed_up_q   <= 1'b0;
+            railed_down_q <= 1'b0;
+        end else begin
+            gain_up_q     <= gain_up;
+            gain_down_q   <= gain_down;
+            railed_up_q   <= gain_up == GAIN_MAX || gain_up == GAIN_MIN;
+            railed_down_q <= gain_down == GAIN_MAX || gain_down == GAIN_MIN;
+        end
+    end
+
+    assign gain_next  = (on_target || drifted) ? gain_acc : (too_big ? gain_down_q : gain_up_q);
 
     // STEP INJECTION
     // The step size is registered, so that the product is off the path from
@@ -178,7 +213,8 @@ module zintap_lms (
 
     assign last_update = updates == MAX_UPDATES - 5'd1;
     assign reversal    = !drifted && (on_target || (have_dir && too_big != last_dir));
-    assign railed      = gain_next == GAIN_MAX || gain_next == GAIN_MIN;
+    assign railed      = (on_target || drifted) ? (gain_acc == GAIN_MAX || gain_acc == GAIN_MIN) :
+                         (too_big ? railed_down_q : railed_up_q);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,6 +224,7 @@ module zintap_lms (
             k           <= K_FIRST;
             last_dir    <= 1'b0;
             have_dir    <= 1'b0;
+            repeated    <= 1'b0;
             half_done   <= 1'b0;
             moved_half  <= '0;
             beyond_half <= 1'b0;
@@ -223,6 +260,7 @@ module zintap_lms (
                 if (!estimate) gain_acc <= {gain_init, 8'd0};
                 k         <= K_FIRST;
                 have_dir  <= 1'b0;
+                repeated  <= 1'b0;
                 half_done <= 1'b0;
                 updates   <= '0;
                 converged <= 1'b0;
@@ -291,6 +329,7 @@ module zintap_lms (
                         if (!drifted) begin
                             last_dir <= too_big;
                             have_dir <= !on_target;
+                            repeated <= pairing && same_way;
                         end
 
                         if (reversal && k != K_LAST) k <= k + 3'd1;

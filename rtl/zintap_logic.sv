@@ -207,6 +207,7 @@ module zintap_logic #(
         .active     (filter_active && !manual),
         .blank      (blank),
         .gear_wait  (lock_run && !lock),
+        .calibrating(lms_run),
         .hold       (hold),
         .load       (filter_load),
         .load_acq   (load_acq),

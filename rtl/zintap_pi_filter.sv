@@ -9,6 +9,7 @@ module zintap_pi_filter #(
     input  logic                active,        // loop closed
     input  logic                blank,         // stale TDC sample after a divider restart
     input  logic                gear_wait,     // high gear after 12 overflows in a row, not 8
+    input  logic                calibrating,   // calibration state: no high gear, integral gain x4
     input  logic                hold,          // calibration step, code held
     input  logic                load,          // integral and code from c0
     input  logic                load_acq,      // with load: start in the high gear
@@ -69,16 +70,44 @@ module zintap_pi_filter #(
     assign inverted = tdc_count != 4'd0 && tdc_count != 4'd8 && upper > lower;
     assign overflow = tdc_count == 4'd0 || tdc_count == 4'd8 || inverted;
 
-    // Out of range the count itself gives -4 or +4. Up and dn override it,
-    // and they are seen only beyond half a reference period, where the count
-    // has wrapped. An inverted code without either keeps the last sign.
+    // NEAR THE RANGE
+    // After a sample in range the phase is known modulo a period, and it
+    // cannot cross half a period in one cycle. Until the count goes from
+    // one end to the other, an overflow takes its sign from the count, and
+    // up and dn, which after a slip still point the long way round, are
+    // ignored. A sample at the centre code lets the phase leave at either end.
+    logic near, near_upper, near_either, near_now, near_high, near_low;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            near        <= 1'b0;
+            near_upper  <= 1'b0;
+            near_either <= 1'b0;
+        end else if (load || !active) begin
+            near        <= 1'b0;
+        end else if (!blank) begin
+            if (!overflow)       near <= 1'b1;
+            else if (!near_now)  near <= 1'b0;
+            near_upper  <= overflow ? tdc_count == 4'd8 : tdc_count > 4'd4;
+            near_either <= tdc_count == 4'd4;
+        end
+    end
+
+    assign near_high = near && (near_either || near_upper);
+    assign near_low  = near && (near_either || !near_upper);
+    assign near_now  = !inverted && (tdc_count == 4'd8 ? near_high : near_low);
+
+    // Out of range the count itself gives -4 or +4. Beyond half a reference
+    // period, where the count has wrapped, up or dn overrides it unless the
+    // phase is near the range. An inverted code without either keeps the
+    // last sign.
     logic last_negative;
 
     always_comb begin
         error = 4'(signed'({1'b0, tdc_count}) - 5'sd4);
         if (inverted) error = last_negative ? -4'sd4 : 4'sd4;
-        if (overflow && up && !dn) error = 4'sd4;
-        else if (overflow && dn && !up) error = -4'sd4;
+        if (up && !dn && (inverted || (tdc_count == 4'd0 && !near_low))) error = 4'sd4;
+        else if (dn && !up && (inverted || (tdc_count == 4'd8 && !near_high))) error = -4'sd4;
     end
 
     // SIGN REVERSALS
@@ -91,7 +120,7 @@ module zintap_pi_filter #(
     logic       beyond, beyond_q;
     logic [3:0] since_reversal;
 
-    assign beyond = overflow && (up ^ dn);
+    assign beyond = overflow && (up ^ dn) && !near_now;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)     beyond_q <= 1'b0;
@@ -156,13 +185,18 @@ module zintap_pi_filter #(
         endcase
     end
 
+    // During calibration the low gear's integral gain is four times its
+    // tracking value. At Ki/Kp = 2^-6 the slow pole of the loop takes about
+    // 50 cycles to bring back a phase left off the centre code, which each
+    // LMS step waits for. The steps themselves run with the integral held.
     always_comb begin
         unique case (gear)
             2'd2:    begin kp_eff = (kp_shift > 4'd2) ? kp_shift - 4'd2 : 4'd0;
                            ki_eff = (ki_shift > 4'd4) ? ki_shift - 4'd4 : 4'd0; end
             2'd1:    begin kp_eff = (kp_shift > 4'd1) ? kp_shift - 4'd1 : 4'd0;
                            ki_eff = (ki_shift > 4'd2) ? ki_shift - 4'd2 : 4'd0; end
-            default: begin kp_eff = kp_shift; ki_eff = ki_shift; end
+            default: begin kp_eff = kp_shift;
+                           ki_eff = calibrating ? ((ki_shift > 4'd2) ? ki_shift - 4'd2 : 4'd0) : ki_shift; end
         endcase
     end
 
@@ -211,6 +245,9 @@ module zintap_pi_filter #(
     // or a run already past 8 when the wait ends, still takes the high gear
     // on the next overflow. Raising the wait clears the run, so that a run
     // counted against 8 does not cut the 12-sample wait short.
+    // During calibration the high gear is not taken. A step too big for the
+    // present g leaves the TDC range, and the fixed slew and halvings then
+    // ring for longer than the LMS waits for the centre code.
     logic [2:0] in_range;
     logic [3:0] overflow_run;
     logic [3:0] settle_run;
@@ -257,7 +294,7 @@ module zintap_pi_filter #(
                 end
             end
 
-            if (overflow && run_base >= run_limit && gear != 2'd2 && !alternating) begin
+            if (overflow && run_base >= run_limit && gear != 2'd2 && !alternating && !calibrating) begin
                 if (gear == 2'd0) slew_level <= 2'd0;
                 gear     <= 2'd2;
                 in_range <= 3'd0;
@@ -319,7 +356,7 @@ module zintap_pi_filter #(
     // candidate is summed from registers in one adder, with the proportional
     // step included, and the integral's clamp and the halving act by
     // selecting one.
-    logic signed [24:0] integ, integ_mark, integ_slip, integ_next, integ_middle;
+    logic signed [24:0] integ, integ_mark, integ_slip, integ_out, integ_next, integ_middle;
     logic signed [24:0] plain_sum, code_full;
     logic signed [18:0] code_sum;
     logic [13:0]        code, code_next;
@@ -329,8 +366,20 @@ module zintap_pi_filter #(
     // A slip not yet followed by an outward crossing is told from a turn
     // inside half a period at the reversal: a slip lies nearer the mark than
     // the integral now, a turn nearer the integral now. With both distances
-    // of one sign, the sign of their difference tells the nearer one. The
-    // decision and the code at a halving use code units to keep the sums
+    // of one sign, the sign of their difference tells the nearer one.
+    //
+    // In the first swing of a cold acquisition, which starts from c0 up to
+    // half a band off, that rule cannot tell a slip from a turn. There a
+    // turn must leave the swing symmetric (the integrals at the outward and
+    // inward crossings of half a period sum to those at the mark and now,
+    // within a fine LSB) and must have given the phase time to travel back
+    // half a period, which at 80 ps a fine LSB a cycle needs |mark - slip|
+    // times the cycles since the inward crossing to reach 250 fine LSB
+    // cycles. A swing that is not symmetric, or whose product is below 175,
+    // ended in a slip, and the halving takes the slip point. The test is
+    // registered a cycle ahead of the halving.
+    //
+    // The decision and the code at a halving use code units to keep the sums
     // short, so a tie within 1/256 fine LSB may decide either way, and the
     // code can sit one unit off the target for that cycle. The integral
     // itself takes the exact target. All three values lie in 0 to INTEG_MAX.
@@ -344,6 +393,11 @@ module zintap_pi_filter #(
     logic [22:0]        half_to_mark, half_to_slip;
     logic signed [18:0] quarter_code, mark_code, slip_code, middle_code;
     logic               slip_start, take_quarter, take_slip, take_mark;
+    logic               first_swing;       // cold acquisition, no halving yet
+    logic [13:0]        out_units, mark_to_slip;
+    logic signed [16:0] asymmetry;
+    logic [21:0]        travel;            // code units times cycles, held at the top
+    logic               symmetric, first_slip_q, turn_rule;
 
     assign now_units    = integ[21:8];
     assign mark_units   = integ_mark[21:8];
@@ -352,8 +406,14 @@ module zintap_pi_filter #(
     assign from_mark    = signed'({1'b0, slip_units}) - signed'({1'b0, mark_units});
     assign to_now       = signed'({1'b0, now_units}) - signed'({1'b0, slip_units});
     assign difference   = signed'({2'd0, now_units}) + signed'({2'd0, mark_units}) - signed'({1'b0, slip_units, 1'b0});
-    assign slip_start   = slip_seen && (from_mark[14] == to_now[14]) &&
-                          (from_mark[14] ? difference < 0 : difference > 0);
+    assign turn_rule    = (from_mark[14] == to_now[14]) && (from_mark[14] ? difference < 0 : difference > 0);
+
+    assign out_units    = integ_out[21:8];
+    assign asymmetry    = signed'({3'd0, out_units}) + signed'({3'd0, slip_units}) -
+                          signed'({3'd0, mark_units}) - signed'({3'd0, now_units});
+    assign symmetric    = asymmetry < 17'sd256 && asymmetry > -17'sd256;
+
+    assign slip_start   = slip_seen && (first_swing ? first_slip_q : turn_rule);
 
     assign quarter_sum  = {3'd0, integ[21:0]} + {3'd0, integ_mark[21:0]} + {2'd0, integ_mark[21:0], 1'b0};
     assign half_to_mark = ({1'b0, integ[21:0]} + {1'b0, integ_mark[21:0]}) >> 1;
@@ -426,13 +486,18 @@ module zintap_pi_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ      <= 25'sh20_0000;
-            integ_mark <= 25'sh20_0000;
-            integ_slip <= 25'sh20_0000;
-            jumped     <= 1'b0;
-            slip_seen  <= 1'b0;
-            code       <= 14'h2000;
-            hold_base  <= 14'h2000;
+            integ        <= 25'sh20_0000;
+            integ_mark   <= 25'sh20_0000;
+            integ_slip   <= 25'sh20_0000;
+            integ_out    <= 25'sh20_0000;
+            mark_to_slip <= '0;
+            travel       <= '0;
+            first_swing  <= 1'b0;
+            first_slip_q <= 1'b0;
+            jumped       <= 1'b0;
+            slip_seen    <= 1'b0;
+            code         <= 14'h2000;
+            hold_base    <= 14'h2000;
         end else begin
             code <= code_next;
             if (!hold) hold_base <= (force_en || load) ? code_next : integ_next[21:8];
@@ -453,6 +518,22 @@ module zintap_pi_filter #(
             else if (!high_q || !active)           integ_mark <= integ;
 
             if (inward_q) integ_slip <= integ;
+
+            // First swing
+            if (force_en || load)             first_swing <= load && load_acq;
+            else if (halve_q || gear != 2'd2) first_swing <= 1'b0;
+
+            if (force_en || load)               integ_out <= signed'({3'd0, code_next, 8'd0});
+            else if (first_swing && outward_q)  integ_out <= integ;
+
+            if (inward_q) begin
+                mark_to_slip <= now_units > mark_units ? now_units - mark_units : mark_units - now_units;
+                travel       <= '0;
+            end else if (first_swing && slip_seen && travel[21:20] != 2'b11) begin
+                travel <= travel + {8'd0, mark_to_slip};
+            end
+
+            first_slip_q <= !symmetric || travel < 22'd44800;   // 175 fine LSB cycles
         end
     end
 

@@ -571,10 +571,9 @@ INTEGRATION = """\
 - The fabric must treat clk_out as valid only while lock is high. STATUS.lock_lost, lms_fail and rail are
   sticky and clear on a write of 1. After lms_fail the loop tracks at the last gain with lock low.
 - Start-up: release rst_n with ref_in running, then write CTRL. The cold-start row of the specification
-  (20 µs from that write to lock, band search and LMS included) is met in the model at every corner and
-  ratio from one DCO phase, and at ff from 20 DCO phases over the TDC's 20 mismatch samples and three
-  narrow-centre threshold sets (rows cold_lock and cold_lock_survey). Other phases at tt with a 4 ps centre
-  code can take up to 20.3 µs (listed in signoff/pending).
+  (20 µs from that write to lock, band search and LMS included) is judged in the model at every corner,
+  one start a ratio (row cold_lock), and over 1000 DCO phases at enable and the TDC's 20 mismatch samples
+  with narrow-centre and mismatch cases (row cold_lock_survey). The results table gives both.
 - clk_out runs only in TRACK and MANUAL. A loss of lock stops it low through the new acquisition, and a
   change of ratio (one CTRL write) stops it through the new band search and calibration, so the fabric
   must hold its clock tree off until lock rises again.

@@ -98,6 +98,8 @@ struct Bench {
 
     explicit Bench(const std::string& trace_path) {
         context = std::make_unique<VerilatedContext>();
+        context->threads(1);   // single-threaded logic: no pool of idle threads
+        context->quiet(true);
         dut = std::make_unique<Vzintap_logic>(context.get());
         trace = std::fopen(trace_path.c_str(), "w");
         if (trace)

@@ -61,13 +61,12 @@ if [ "${NOISE:-}" = 1 ] || { [ "$CORNER" = tt ] && [ "${NOISE:-}" != 0 ]; }; the
 fi
 
 # COLD-START SURVEY
-# At the fast corner, where the loop gain multiplier converges lowest, cold starts at every ratio
-# from 20 DCO phases over TDC threshold sets: the fit's own, the TDC bench's 20 mismatch samples
-# (the same search with the kit's mismatch on, seeds 1 to 20, to 0.5 ps), the fit's own with its
-# centre code narrowed to 4 ps about its middle, and the two narrow-centre sets of
-# tests/cases/model. SURVEY=1 runs it at the other corners too, SURVEY=0 leaves it out.
+# At every corner, cold starts at every ratio from 1000 DCO phases over TDC threshold sets: the
+# fit's own, the TDC bench's 20 mismatch samples (the same search with the kit's mismatch on,
+# seeds 1 to 20, to 0.5 ps), the fit's own with its centre code narrowed to 4 ps about its middle,
+# and the sets of tests/cases/model for this corner. SURVEY=0 leaves it out.
 survey_figures=""
-if [ "${SURVEY:-}" = 1 ] || { [ "$CORNER" = ff ] && [ "${SURVEY:-}" != 0 ]; }; then
+if [ "${SURVEY:-}" != 0 ]; then
     survey=$RUN_DIR/survey
     mkdir -p "$survey"
     sets=$survey/thresholds.txt
@@ -79,7 +78,9 @@ middle = (t[3] + t[4]) / 2
 narrow = t[:3] + [middle - 2e-12, middle + 2e-12] + t[5:]
 print("fit_narrow_centre", *("%.4e" % x for x in narrow))
 PY
-    grep -v '^#' "$ROOT/tests/cases/model/narrow_centre_thresholds.txt" >> "$sets"
+    [ "$CORNER" != ff ] || grep -v '^#' "$ROOT/tests/cases/model/narrow_centre_thresholds.txt" >> "$sets"
+    awk -v corner="$CORNER" '!/^#/ && $1 == corner { $1 = ""; sub(/^ /, ""); print }' \
+        "$ROOT/tests/cases/model/mismatch_thresholds.txt" >> "$sets"
     grep -q '^\.param MC_MM_SWITCH=0' "$HEADER" || die "no MC_MM_SWITCH=0 line in $HEADER to turn mismatch on"
     for seed in $(seq 1 20); do
         folder=$survey/sample_$seed
@@ -95,7 +96,7 @@ PY
             END { if (n != 8) exit 1; printf "%s", name; for (k = 0; k < 8; k++) printf " %s", t[k]; print "" }' \
             "$folder/thresholds.txt" >> "$sets" || die "no eight thresholds for mismatch sample $seed"
     done
-    "$MODEL" survey --fit "$FIT_JSON" --thresholds "$sets" --phases 20 > "$RUN_DIR/survey.out" 2> "$RUN_DIR/survey.err" ||
+    "$MODEL" survey --fit "$FIT_JSON" --thresholds "$sets" --phases 1000 > "$RUN_DIR/survey.out" 2> "$RUN_DIR/survey.err" ||
         die "the cold-start survey failed (see $RUN_DIR/survey.err)"
     grep '^#' "$RUN_DIR/survey.out" | grep -v ': no lock in ' >&2 || true
     survey_figures=$(grep -E '^survey_[a-z_]+ = [-0-9.eE+]+$' "$RUN_DIR/survey.out") ||

@@ -25,6 +25,11 @@ Loop::Loop(const Fit& fit, uint32_t seed, bool traced) : fit_(fit), rng_(seed), 
         throw std::runtime_error("the fitted DCO has " + std::to_string(fit.trk_bits) +
                                  " tracking bits and the logic " + std::to_string(ZINTAP_TRK_BITS));
     context_ = std::make_unique<VerilatedContext>();
+    // The logic is verilated single-threaded. A context otherwise starts a
+    // pool of idle threads, one a core, which cost more than the run itself
+    // in a survey of many short starts.
+    context_->threads(1);
+    context_->quiet(true);
     traced_ = traced;
     if (traced) {
         context_->timeunit(-12);

@@ -25,6 +25,9 @@ const char* kStateNames[] = {"reset", "wait", "band_search", "acquire", "calibra
 constexpr double kBandwidthTolerance = 0.15;   // relative
 constexpr double kPeakingTolerance = 0.5;      // dB
 
+// The specification's cold-start limit, for the survey's count of slow starts
+constexpr double kColdLimitUs = 20;
+
 struct Options {
     std::map<std::string, std::string> values;
 
@@ -518,14 +521,14 @@ int survey(const Fit& fit, const Options& o) {
     const long limit = long(o.number("limit", 5000));
     if (phases < 1) throw std::runtime_error("--phases must be positive");
     double slowest = -1;
-    long starts = 0, unlocked = 0;
+    long starts = 0, unlocked = 0, slow = 0;
     std::string slowest_at;
     for (const SurveySet& set : sets) {
         Fit trial = fit;
         trial.thresholds = set.thresholds;
         const auto& t = set.thresholds;
         double set_slowest = -1;
-        long set_unlocked = 0;
+        long set_unlocked = 0, set_slow = 0;
         std::string set_at;
         for (int ratio : ratios(o))
             for (int phase = 1; phase <= phases; phase++) {
@@ -537,9 +540,12 @@ int survey(const Fit& fit, const Options& o) {
                     set_unlocked++;
                     std::printf("# %s, %s: no lock in %.0f us, state %s, STATUS 0x%04x\n", set.name.c_str(), at.c_str(),
                                 limit * kRefPeriod * 1e6, kStateNames[loop.state()], loop.read(1));
-                } else if (c.lock_us() > set_slowest) {
-                    set_slowest = c.lock_us();
-                    set_at = at;
+                } else {
+                    if (c.lock_us() > kColdLimitUs) set_slow++;
+                    if (c.lock_us() > set_slowest) {
+                        set_slowest = c.lock_us();
+                        set_at = at;
+                    }
                 }
             }
         std::string slowest_text = "no start locked";
@@ -549,17 +555,19 @@ int survey(const Fit& fit, const Options& o) {
             slowest_text = text;
         }
         std::printf("# %s: thresholds %.1f to %.1f ps, mean step %.2f ps, centre code %.2f ps; %s, "
-                    "%ld of %zu starts without lock\n",
+                    "%ld of %zu starts over %.0f us, %ld without lock\n",
                     set.name.c_str(), t[0] * 1e12, t[7] * 1e12, trial.tdc_step() * 1e12, (t[4] - t[3]) * 1e12,
-                    slowest_text.c_str(), set_unlocked, ratios(o).size() * size_t(phases));
+                    slowest_text.c_str(), set_slow, ratios(o).size() * size_t(phases), kColdLimitUs, set_unlocked);
+        slow += set_slow;
         unlocked += set_unlocked;
         if (set_slowest > slowest) {
             slowest = set_slowest;
             slowest_at = set.name + ", " + set_at;
         }
     }
-    std::printf("# %ld cold starts over %zu TDC sets, %d DCO phases and ratios %s; slowest at %s\n", starts, sets.size(),
-                phases, o.get("ratio", "10-15").c_str(), slowest_at.empty() ? "none, no start locked" : slowest_at.c_str());
+    std::printf("# %ld cold starts over %zu TDC sets, %d DCO phases and ratios %s; %ld over %.0f us; slowest at %s\n",
+                starts, sets.size(), phases, o.get("ratio", "10-15").c_str(), slow, kColdLimitUs,
+                slowest_at.empty() ? "none, no start locked" : slowest_at.c_str());
     if (slowest > 0) std::printf("survey_slowest_lock_us = %.3f\n", slowest);
     std::printf("survey_unlocked_starts = %ld\n", unlocked);
     return 0;
