@@ -63,7 +63,7 @@ fi
 # COLD-START SURVEY
 # At every corner, cold starts at every ratio from 1000 DCO phases over TDC threshold sets: the
 # fit's own, the TDC bench's 20 mismatch samples (the same search with the kit's mismatch on,
-# seeds 1 to 20, to 0.5 ps), the fit's own with its centre code narrowed to 4 ps about its middle,
+# seeds 1 to 20, to 1 ps), the fit's own with its centre code narrowed to 4 ps about its middle,
 # and the sets of tests/cases/model for this corner. SURVEY=0 leaves it out.
 survey_figures=""
 if [ "${SURVEY:-}" != 0 ]; then
@@ -90,7 +90,7 @@ PY
             awk -v seed="$seed" '/^\.temp / && !done { print ".option seed=" seed; done = 1 } { print }' > "$folder/header.spice"
         grep -q "^\.option seed=$seed\$" "$folder/header.spice" || die "no seed line in $folder/header.spice"
         python3 "$ROOT/bench/tdc/search.py" --header "$folder/header.spice" --netlist "$NETLIST" --stdcells "$STDCELLS" \
-            --vdd "$VDD" --folder "$folder" --mode bench --resolution 0.5e-12 --no-power > "$folder/search.txt" ||
+            --vdd "$VDD" --folder "$folder" --mode bench --resolution 1e-12 --no-power > "$folder/search.txt" ||
             die "the TDC search of mismatch sample $seed failed (see $folder/tdc_search.log)"
         awk -v name="tdc_sample_$seed" '$1 ~ /^[0-7]$/ && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { t[$1] = $2; n++ }
             END { if (n != 8) exit 1; printf "%s", name; for (k = 0; k < 8; k++) printf " %s", t[k]; print "" }' \
