@@ -59,7 +59,7 @@ and benches are those of this revision. Rows that are not met are listed in `sig
 | Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.117 to 1.246 (ss 1.138 to 1.343, ff 1.110 to 1.489) | model | signoff bench `model` |
 | Peaking over N = 10 to 15 | ≤ 2 dB | 1.38 (ss 1.22, ff 1.53) | model | signoff bench `model` |
 | Cold-start lock, worst ratio | ≤ 20 µs | 15.4 (ss 13.6, ff 15.7) | model | signoff bench `model` |
-| Cold-start lock at ff, N = 10 to 15 from 20 DCO phases over 24 TDC threshold sets (the fit's, 20 mismatch samples, three with a 4 ps centre code) | ≤ 20 µs, every start locked | 19.68, 2880 of 2880 locked | model, TDC extracted | signoff bench `model` |
+| Cold-start lock over N = 10 to 15 and 1000 DCO phases at enable, on the TDC sets of the fit, the fit with a 4 ps centre code, 20 mismatch samples and the corner's cases | ≤ 20 µs, every start locked | 17.00 (ss 16.80, ff 19.08), every start locked | model, TDC extracted | the loop model on the fits and TDC sets of `signoff sim` runs of bench `model` (samples searched to 0.5 ps), not yet a CI run |
 | Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 18.94, DCO noise ruling it | model | signoff bench `model` |
 | Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 25 (ss 21, ff 31) | schematic, TDC extracted | signoff bench `loop` |
 | DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0048 (ss 0.0048, ff 0.0186) | schematic, TDC extracted | signoff bench `loop` |

@@ -52,6 +52,10 @@ calibration. Both ran long for some phases.
 - At the smallest step a decision in the direction of the two before it moves g by 1/8.
 - The model sets its Verilator contexts to one thread. Each context had started a pool of idle
   threads, one a core, and a survey of 6000 starts took 15 s rather than 6 s.
+- The 20 TDC searches of the survey at every corner make the model bench the longest run. In the
+  clean-clone CI run of commit 014612c the bench at tt and ss ran past its 45-minute limit behind
+  the loop and flow runs, so it now queues first with 75 minutes, and the survey searches its
+  samples to 1 ps rather than 0.5 ps.
 
 The band search, the sign-sign LMS with its failure flag and the PI filter with its gain multiplier
 are otherwise unchanged. The logic bench passes all 146 checks, its 17 listed survey starts
