@@ -32,8 +32,10 @@ at every corner. "Schematic" means the transistor netlists in `spice/` with esti
 areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, which the
 sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
 those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
-the clean-clone CI run of commit 4cd790a (`.ci/run`, both sign-off runs), whose circuits, logic
-and benches are those of this revision. Rows that are not met are listed in `signoff/pending`.
+the clean-clone CI run of commit 4cd790a (`.ci/run`, both sign-off runs), whose circuits are
+those of this revision. The logic and the model bench have changed since (the cold-start repair of
+`doc/notes/cold-start-phase-survey.md`), and the rows of the model, loop and logic benches have not
+yet been rerun in CI on them. Rows that are not met are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
