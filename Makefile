@@ -10,7 +10,7 @@ $(error unknown corner '$(CORNER)': use one of $(CORNERS))
 endif
 
 .PHONY: all meas cosim cosim-check test loop loop-behavioural loop-early dco tdc model logic reset-test plots flow fit datasheet \
-        tdc-layout tdc-layout-plot divider bbpfd bias outbuf noise signoff clean
+        tdc-layout tdc-layout-plot tdc-samples divider bbpfd bias outbuf noise signoff clean
 
 all: meas cosim
 
@@ -38,6 +38,7 @@ test: meas cosim
 	bash model/build.sh
 	$(BUILD)/model/model_tests tests/cases/model
 	bash tests/cases/model/agreement_test.sh
+	bash tests/cases/model/sample_key_test.sh
 	python3 tools/test_datasheet.py
 
 reset-test:
@@ -87,8 +88,13 @@ plots:
 fit: meas
 	CORNER=$(CORNER) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/fit.sh
 
+# The cold-start survey takes the extracted TDC's mismatch samples, which sign-off runs have; SURVEY=1 asks for it here
 model: meas
-	CORNER=$(CORNER) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/run.sh
+	CORNER=$(CORNER) SURVEY=$(or $(SURVEY),0) FIT_JSON=$(BUILD)/fit/$(CORNER).json bash bench/model/run.sh
+
+# Thresholds of the TDC's 20 mismatch samples at tt, ss and ff for that survey, into tests/cases/model
+tdc-samples: tdc-layout
+	bash bench/model/tdc_samples.sh
 
 # TDC layout into $(BUILD)/layout, and its picture
 # Magic exits 0 after a Tcl error, so the log's DRC line and the GDS are checked.

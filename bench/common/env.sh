@@ -6,6 +6,8 @@ KIT=$PDK_ROOT/sky130A
 STDCELLS=$KIT/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 ZMEAS=$ROOT/build/bin/zmeas
 LEAF_CELLS="zintap_bias zintap_dco zintap_divider zintap_tdc zintap_bbpfd zintap_outbuf"
+# The threshold search of the TDC mismatch samples that the model's cold-start survey takes
+TDC_SAMPLE_OPTIONS="--mode bench --resolution 1e-12 --no-power"
 
 die() { echo "$bench_name: $*" >&2; exit 1; }
 

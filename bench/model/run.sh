@@ -62,9 +62,10 @@ fi
 
 # COLD-START SURVEY
 # At every corner, cold starts at every ratio from 1000 DCO phases over TDC threshold sets: the
-# fit's own, the TDC bench's 20 mismatch samples (the same search with the kit's mismatch on,
-# seeds 1 to 20, to 1 ps), the fit's own with its centre code narrowed to 4 ps about its middle,
-# and the sets of tests/cases/model for this corner. SURVEY=0 leaves it out.
+# fit's own, the fit's own with its centre code narrowed to 4 ps about its middle, the corner's sets
+# in tests/cases/model, and the TDC bench's 20 mismatch samples. The samples' searches (seeds 1 to
+# 20, to 1 ps) are made by bench/model/tdc_samples.sh and committed; their key must match this
+# run's extracted TDC, corner header, cells, search and ngspice. SURVEY=0 leaves it out.
 survey_figures=""
 if [ "${SURVEY:-}" != 0 ]; then
     survey=$RUN_DIR/survey
@@ -81,21 +82,17 @@ PY
     [ "$CORNER" != ff ] || grep -v '^#' "$ROOT/tests/cases/model/narrow_centre_thresholds.txt" >> "$sets"
     awk -v corner="$CORNER" '!/^#/ && $1 == corner { $1 = ""; sub(/^ /, ""); print }' \
         "$ROOT/tests/cases/model/mismatch_thresholds.txt" >> "$sets"
-    grep -q '^\.param MC_MM_SWITCH=0' "$HEADER" || die "no MC_MM_SWITCH=0 line in $HEADER to turn mismatch on"
-    for seed in $(seq 1 20); do
-        folder=$survey/sample_$seed
-        mkdir -p "$folder"
-        cp "$RUN_DIR/.spiceinit" "$folder/.spiceinit"
-        sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e '/^\.option seed=/d' "$HEADER" |
-            awk -v seed="$seed" '/^\.temp / && !done { print ".option seed=" seed; done = 1 } { print }' > "$folder/header.spice"
-        grep -q "^\.option seed=$seed\$" "$folder/header.spice" || die "no seed line in $folder/header.spice"
-        python3 "$ROOT/bench/tdc/search.py" --header "$folder/header.spice" --netlist "$NETLIST" --stdcells "$STDCELLS" \
-            --vdd "$VDD" --folder "$folder" --mode bench --resolution 1e-12 --no-power > "$folder/search.txt" ||
-            die "the TDC search of mismatch sample $seed failed (see $folder/tdc_search.log)"
-        awk -v name="tdc_sample_$seed" '$1 ~ /^[0-7]$/ && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { t[$1] = $2; n++ }
-            END { if (n != 8) exit 1; printf "%s", name; for (k = 0; k < 8; k++) printf " %s", t[k]; print "" }' \
-            "$folder/thresholds.txt" >> "$sets" || die "no eight thresholds for mismatch sample $seed"
-    done
+    samples=$ROOT/tests/cases/model/tdc_sample_thresholds.txt
+    [ -s "$samples" ] || die "no $samples (make tdc-samples)"
+    stored=$(awk -v corner="$CORNER" '$1 == "key" && $2 == corner { print $3 }' "$samples")
+    [ -n "$stored" ] || die "no key for $CORNER in $samples"
+    key=$(python3 "$ROOT/bench/model/sample_key.py" --netlist "$NETLIST" --header "$HEADER" --stdcells "$STDCELLS" \
+        --search "$ROOT/bench/tdc/search.py" --options "$TDC_SAMPLE_OPTIONS") || die "no key of this run's TDC sample inputs"
+    [ "$key" = "$stored" ] ||
+        die "the TDC samples in $samples were searched on another TDC, corner, cell set, search or ngspice (key $stored, this run $key): make tdc-layout tdc-samples"
+    count=$(awk -v corner="$CORNER" '$1 == corner && $2 ~ /^tdc_sample_[0-9]+$/ && NF == 10 { $1 = ""; sub(/^ /, ""); print }' \
+        "$samples" | tee -a "$sets" | wc -l)
+    [ "$count" -eq 20 ] || die "$count TDC samples for $CORNER in $samples, not 20"
     "$MODEL" survey --fit "$FIT_JSON" --thresholds "$sets" --phases 1000 > "$RUN_DIR/survey.out" 2> "$RUN_DIR/survey.err" ||
         die "the cold-start survey failed (see $RUN_DIR/survey.err)"
     grep '^#' "$RUN_DIR/survey.out" | grep -v ': no lock in ' >&2 || true

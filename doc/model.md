@@ -78,7 +78,7 @@ where K = T²·K_DCO/(N·Δ) is the phase moved in TDC codes by one fine LSB hel
 | bw_min_mhz, bw_max_mhz, peaking_db | cold start at N = 10 to 15, 200 cycles after lock, then a sinusoidal phase modulation of the reference 2.5 TDC steps deep at 20 frequencies from 50 kHz to 10 MHz (periods of 1000 down to 5 reference cycles), at least 400 cycles of settling and 3000 of measurement at each; H is the ratio of the feedback edges' deviation to the reference's at the modulation frequency |
 | lock_us | cold start from reset release to the lock flag at each ratio; the worst is printed with its time in each sequencer state |
 | rj_ps | estimate at tt, N = 15, integrated from 10 kHz to 25 MHz |
-| survey_slowest_lock_us, survey_unlocked_starts | at every corner (SURVEY=0 leaves it out): cold starts at N = 10 to 15 from 1000 DCO phases (seeds 1 to 1000 of `zintap_model survey`) over the TDC threshold sets of the fit, the fit with its centre code narrowed to 4 ps about its middle, the TDC's 20 mismatch samples (the TDC bench's seeds 1 to 20, each searched to 1 ps with the kit's mismatch on), the corner's mismatch sets in `tests/cases/model/mismatch_thresholds.txt`, and at ff the two sets of `tests/cases/model/narrow_centre_thresholds.txt`; the slowest lock, and the starts without lock in 100 µs. Each set's slowest lock and its starts over 20 µs are printed as comments |
+| survey_slowest_lock_us, survey_unlocked_starts | at every corner (SURVEY=0 leaves it out): cold starts at N = 10 to 15 from 1000 DCO phases (seeds 1 to 1000 of `zintap_model survey`) over the TDC threshold sets of the fit, the fit with its centre code narrowed to 4 ps about its middle, the TDC's 20 mismatch samples at that corner (the TDC bench's seeds 1 to 20 on the extracted TDC, each searched to 1 ps with the kit's mismatch on by `bench/model/tdc_samples.sh` and committed in `tests/cases/model/tdc_sample_thresholds.txt`; the run fails when the file's key for the corner differs from that of its own extracted TDC, corner header, standard cells, search and ngspice), the corner's mismatch sets in `tests/cases/model/mismatch_thresholds.txt`, and at ff the two sets of `tests/cases/model/narrow_centre_thresholds.txt`; the slowest lock, and the starts without lock in 100 µs. Each set's slowest lock and its starts over 20 µs are printed as comments |
 
 The run fails when the model's bandwidth differs from the linear transfer's by more than 15%, or its peaking by more than 0.5 dB, at any ratio, or when the lock flag falls during a sweep. When a ratio does not lock within 100 µs the run leaves out bandwidth, peaking and lock time, and without a noise estimate it leaves out rj_ps, so those rows fail as not measured. At 2.5 steps the modulation leaves the error inside the TDC range near the peak, and the quantization still adds some peaking, which is why the tolerance is not tighter.
 
@@ -97,7 +97,8 @@ H is the linear transfer with the converged g at N = 15. The time error at the f
 | Command | Result |
 |---|---|
 | `make fit CORNER=ss` | `build/fit/ss.json` |
-| `make model CORNER=ss` | the signoff figures on that fit |
+| `make model CORNER=ss` | the signoff figures on that fit, without the survey, which takes the extracted TDC's samples (`SURVEY=1` asks for it) |
+| `make tdc-samples` | `tests/cases/model/tdc_sample_thresholds.txt`, the mismatch samples' thresholds at tt, ss and ff with their keys, from the drawn TDC (`make tdc-layout`); about 50 CPU minutes, spread over the cores |
 | `bash model/build.sh` | `build/model/zintap_model` and `build/model/model_tests` |
 | `build/model/model_tests` | the model's own tests |
 | `zintap_model cold --fit F [--ratio 10-15] [--scale X]` | cold start, time in each state |

@@ -52,10 +52,12 @@ calibration. Both ran long for some phases.
 - At the smallest step a decision in the direction of the two before it moves g by 1/8.
 - The model sets its Verilator contexts to one thread. Each context had started a pool of idle
   threads, one a core, and a survey of 6000 starts took 15 s rather than 6 s.
-- The 20 TDC searches of the survey at every corner make the model bench the longest run. In the
-  clean-clone CI run of commit 014612c the bench at tt and ss ran past its 45-minute limit behind
-  the loop and flow runs, so it now queues first with 75 minutes, and the survey searches its
-  samples to 1 ps rather than 0.5 ps.
+- The TDC searches of the mismatch samples are made once, outside CI: `bench/model/tdc_samples.sh`
+  (`make tdc-samples`) searches the TDC bench's seeds 1 to 20 at tt, ss and ff to 1 ps on the
+  extracted TDC and writes `tests/cases/model/tdc_sample_thresholds.txt`, with a key for each
+  corner over the extraction, the corner's header, the standard cells, the search and ngspice's
+  version. The model bench takes the samples from that file, and fails when its own run gives
+  another key. See "CI time" below.
 
 The band search, the sign-sign LMS with its failure flag and the PI filter with its gain multiplier
 are otherwise unchanged. The logic bench passes all 146 checks, its 17 listed survey starts
@@ -95,3 +97,21 @@ start beside the centre code changed nothing and were dropped.
 
 The last row of the attempts above is the kept logic. The sign-off figures of the model bench follow
 from the clean-clone CI run of this revision.
+
+## CI time
+
+With the 20 sample searches in the model bench at every corner, the clean-clone CI run of commit
+da97f62 on this host (`bash .ci/run`, empty HOME) took 3830 s of wall time and 383 CPU minutes,
+against the 60 and 200 aimed at, and the project's CI failed on that commit after 5496 s. The
+searches took about 5860 CPU seconds of ngspice. For the 40 minutes that they ran beside the loop
+runs and the DCO bench, every simulation slowed: the loop took 2529, 2244 and 3006 CPU seconds at
+tt, ss and ff, against 1058, 926 and 1303 in the clean-clone CI run of commit 4cd790a, and the loop
+at tt with the logic of commit b34eb26, run beside that CI run, took 2353 s.
+
+A sample's thresholds depend only on the extracted TDC, the corner, the standard cells, the search
+and ngspice, and the cold-start repair changes none of them. `make tdc-samples` now searches the 60
+samples once, on all cores (about 5430 CPU seconds of ngspice on this host), and the key of each
+corner binds the committed file to those inputs. Its thresholds equal those of the model bench's
+own searches in the CI run of commit da97f62 at every corner and seed, to the printed digit. The
+model bench at ff then took 418 CPU seconds (`signoff sim signoff/zintap.toml model --corner ff`,
+beside other runs), with the same slowest lock, 19.08 µs.
