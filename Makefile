@@ -117,7 +117,7 @@ flow:
 # doc/datasheet.md from the last sign-off run's report
 datasheet:
 	python3 tools/datasheet.py --report $(BUILD)/signoff/zintap/report.json --tdc-report $(BUILD)/signoff/tdc/report.json \
-		--pending signoff/pending --run-name "clean-clone CI run of commit 4cd790a" --out doc/datasheet.md
+		--pending signoff/pending --run-name "clean-clone CI run of commit 93cce54" --out doc/datasheet.md
 
 # SIGN-OFF
 signoff: meas cosim

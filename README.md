@@ -32,10 +32,8 @@ at every corner. "Schematic" means the transistor netlists in `spice/` with esti
 areas and wire loads, "extracted" the drawn TDC's capacitance-only extraction, which the
 sign-off runs simulate in every bench that holds the TDC, "model" the C++ loop model on fits of
 those netlists, and "RTL" the logic alone. Unless the row says otherwise, each figure comes from
-the clean-clone CI run of commit 4cd790a (`.ci/run`, both sign-off runs), whose circuits are
-those of this revision. The logic and the model bench have changed since (the cold-start repair of
-`doc/notes/cold-start-phase-survey.md`), and the rows of the model, loop and logic benches have not
-yet been rerun in CI on them. Rows that are not met are listed in `signoff/pending`.
+the clean-clone CI run of commit 93cce54 (`.ci/run`, both sign-off runs), whose circuits, logic
+and benches are those of this revision. Rows that are not met are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
@@ -58,24 +56,24 @@ yet been rerun in CI on them. Rows that are not met are listed in `signoff/pendi
 | Output pulses passed after a stopped input, en low | 0 | 0 at tt, ss and ff | schematic | signoff bench `outbuf` |
 | Logic bench failures | 0 | 0 failures, its 17 listed cases all passing, LMS failure flagged, latency 2 cycles | RTL | signoff bench `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL | `make reset-test` |
-| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.117 to 1.246 (ss 1.138 to 1.343, ff 1.110 to 1.489) | model | signoff bench `model` |
-| Peaking over N = 10 to 15 | ≤ 2 dB | 1.38 (ss 1.22, ff 1.53) | model | signoff bench `model` |
-| Cold-start lock, worst ratio | ≤ 20 µs | 15.4 (ss 13.6, ff 15.7) | model | signoff bench `model` |
-| Cold-start lock over N = 10 to 15 and 1000 DCO phases at enable, on the TDC sets of the fit, the fit with a 4 ps centre code, 20 mismatch samples and the corner's cases | ≤ 20 µs, every start locked | 17.00 (ss 16.80, ff 19.08), every start locked | model, TDC extracted | the loop model on the fits and TDC sets of `signoff sim` runs of bench `model` (samples searched to 0.5 ps), not yet a CI run |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 18.94, DCO noise ruling it | model | signoff bench `model` |
+| Closed-loop bandwidth over N = 10 to 15 | 0.6 to 1.8 MHz | 1.149 to 1.287 (ss 1.047 to 1.245, ff 1.181 to 1.336) | model | signoff bench `model` |
+| Peaking over N = 10 to 15 | ≤ 2 dB | 1.35 (ss 1.27, ff 1.20) | model | signoff bench `model` |
+| Cold-start lock, worst ratio | ≤ 20 µs | 12.3 (ss 13.7, ff 12.5) | model | signoff bench `model` |
+| Cold-start lock over N = 10 to 15 and 1000 DCO phases at enable, on the TDC sets of the fit, the fit with a 4 ps centre code, 20 mismatch samples and the corner's cases | ≤ 20 µs, every start locked | 17.00 (ss 17.28, ff 19.08), every start locked | model, TDC extracted | signoff bench `model`, samples from `make tdc-samples` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps rms | 19.77, DCO noise ruling it | model | signoff bench `model` |
 | Transistor loop locked, 50 cycles from 50 ps late at 750 MHz | 1 | 1 at cycle 25 (ss 21, ff 31) | schematic, TDC extracted | signoff bench `loop` |
 | DCO against its preset with the codes held in the loop deck | ≤ 0.05% | 0.0048 (ss 0.0048, ff 0.0186) | schematic, TDC extracted | signoff bench `loop` |
 | TIE peak to peak over the last 10 cycles | ≤ 80 ps | 7.48 (ss 10.04, ff 6.52). Measured at the run's locked code, near its preset (fine 36.61 at tt, 41.55 at ss, 30.31 at ff), away from a carry of the tracking sigma-delta into the fine DAC. A locked code in the top sixteenth of a fine LSB makes that carry every few cycles, each carry moves the phase for one cycle, and the TIE is then larger. The loop bench has not measured that case. | schematic, TDC extracted | signoff bench `loop` |
 | Model against transistors after the step | ≤ 20% | 21.66 (ss 13.11, ff 664.01) | model and schematic | signoff bench `loop` |
-| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.39 (analog 5.46, logic 0.93) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
-| Loop bench CPU a corner | | 1058 s (ss 926, ff 1303) | | signoff bench `loop` |
+| IP power at 750 MHz, output buffer and logic included | ≤ 28 mW (stretch 16) | 6.59 (analog 5.46, logic 1.13) | schematic, TDC extracted, synthesised logic | signoff bench `loop` |
+| Loop bench CPU a corner | | 2474 s (ss 2222, ff 2834) | | signoff bench `loop` |
 | Flow violations (setup, hold, slew, capacitance, routing DRC, antenna) | 0 | 0 | routed layout | signoff bench `flow` |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.170 (fast +3.197) | routed layout | signoff bench `flow` |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.078 | routed layout | signoff bench `flow` |
-| Logic's cells and routed power | | 5763 cells, 11.26 mW (flow's default activity) | routed layout | signoff bench `flow` |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.231 (fast +3.189) | routed layout | signoff bench `flow` |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | +0.088 | routed layout | signoff bench `flow` |
+| Logic's cells and routed power | | 6404 cells, 9.95 mW (flow's default activity) | routed layout | signoff bench `flow` |
 
 Power by block at tt, 750 MHz: the loop deck's supply over the last 10 cycles gives 5.46 mW for
-the analog blocks with the output buffer into 0.5 pF, and the synthesised logic 0.93 mW (OpenSTA on
+the analog blocks with the output buffer into 0.5 pF, and the synthesised logic 1.13 mW (OpenSTA on
 the locked model's activity). The block benches give the DCO about 2.7 mW, the output buffer
 1.74 mW, the TDC 0.54 mW and the divider 0.29 mW, each at its own bench's operating point.
 

@@ -7,6 +7,8 @@ CI must finish within 75 minutes and 240 CPU minutes, and aims at 60 and 200, so
 | commit 3c1dde7 | 4392 s | 440 | 180 | 89 | 52 | 45 | 37 | 37 |
 | commit 87cfe5a | 3722 s | 327 | 157 | 36 | 40 | 37 | 32 | 25 |
 | commit 78a0d28, the same benches | 3191 s | 273 | 132 | 35 | 27 | 37 | 23 | 19 |
+| commit da97f62, 60 TDC searches in the model bench | 3830 s | 376 | 130 | 19 | 29 | 130 | 56 | 12 |
+| commit 93cce54, the searches committed | 2995 s | 278 | 126 | 22 | 30 | 33 | 54 | 13 |
 
 ## First attempt (3c1dde7)
 
@@ -32,3 +34,12 @@ The three loop runs alone take 132 to 157 CPU minutes. Each simulates 1196 ns of
 The rest of CI takes about 140 to 170 minutes. The cap of 240 would leave the loop 23 to 33 minutes a corner, against the 40 to 58 it takes.
 
 The specification's alternative for a loop over 30 minutes a corner would take most of the loop's cost out of CI. It is a settling run with behavioural oscillator and dividers, plus ten reference cycles on transistors, started in lock. It has not been built.
+
+## Survey searches and a slower host (da97f62, 93cce54)
+
+The model bench's cold-start survey searched the TDC's 60 mismatch samples in CI at da97f62; they
+are now searched once by `make tdc-samples` and committed with a key (see the note on the cold-start
+phase survey). In both runs the loop and DCO benches took two to three times the CPU of the run of
+commit 4cd790a (loop 1058, 926 and 1303 s at tt, ss and ff, now 2474, 2222 and 2834) with the same
+decks and the same figures, and the loop at tt with the logic of commit b34eb26 took 2353 s on this
+host, so the host is slower than it was, and CI is over the 200 CPU minutes aimed at.

@@ -95,18 +95,27 @@ start beside the centre code changed nothing and were dropped.
 
 ## After the repair
 
-The last row of the attempts above is the kept logic. The sign-off figures of the model bench follow
-from the clean-clone CI run of this revision.
+The last row of the attempts above is the kept logic. In the clean-clone CI run of commit 93cce54
+(signoff bench `model`, extracted TDC, other blocks schematic, model):
+
+| Corner | Starts | Slowest lock | Over 20 µs | Without lock in 100 µs |
+|---|---|---|---|---|
+| tt | 144000 | 17.00 µs (fit_narrow_centre, N = 14) | 0 | 0 |
+| ss | 138000 | 17.28 µs (tdc_sample_20, N = 13) | 0 | 0 |
+| ff | 150000 | 19.08 µs (narrow_centre_b, N = 10) | 0 | 0 |
+
+The same run gives bandwidth 1.05 to 1.34 MHz over the ratios and corners, peaking at most 1.35 dB,
+one cold start a ratio within 13.72 µs, and g·K from 1.24 to 1.51. The transistor loop locks at
+cycles 25, 21 and 31 at tt, ss and ff, as before the repair.
 
 ## CI time
 
 With the 20 sample searches in the model bench at every corner, the clean-clone CI run of commit
 da97f62 on this host (`bash .ci/run`, empty HOME) took 3830 s of wall time and 383 CPU minutes,
 against the 60 and 200 aimed at, and the project's CI failed on that commit after 5496 s. The
-searches took about 5860 CPU seconds of ngspice. For the 40 minutes that they ran beside the loop
-runs and the DCO bench, every simulation slowed: the loop took 2529, 2244 and 3006 CPU seconds at
-tt, ss and ff, against 1058, 926 and 1303 in the clean-clone CI run of commit 4cd790a, and the loop
-at tt with the logic of commit b34eb26, run beside that CI run, took 2353 s.
+searches took about 5860 CPU seconds of ngspice. The loop took 2529, 2244 and 3006 CPU seconds at
+tt, ss and ff, against 1058, 926 and 1303 in the clean-clone CI run of commit 4cd790a, but about as
+long again in the run without the searches below, so that slowdown is not the searches'.
 
 A sample's thresholds depend only on the extracted TDC, the corner, the standard cells, the search
 and ngspice, and the cold-start repair changes none of them. `make tdc-samples` now searches the 60
@@ -115,3 +124,8 @@ corner binds the committed file to those inputs. Its thresholds equal those of t
 own searches in the CI run of commit da97f62 at every corner and seed, to the printed digit. The
 model bench at ff then took 418 CPU seconds (`signoff sim signoff/zintap.toml model --corner ff`,
 beside other runs), with the same slowest lock, 19.08 µs.
+
+In the clean-clone CI run of commit 93cce54 the model bench took 802, 494 and 676 CPU seconds at
+tt, ss and ff, and CI took 2995 s of wall time and 285 CPU minutes. The loop and DCO benches took
+two to three times their CPU of the run of commit 4cd790a with the same decks and figures, which
+keeps CI over the 200 CPU minutes aimed at on this host (ci_budget in `signoff/pending`).
