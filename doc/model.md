@@ -98,7 +98,7 @@ H is the linear transfer with the converged g at N = 15. The time error at the f
 |---|---|
 | `make fit CORNER=ss` | `build/fit/ss.json` |
 | `make model CORNER=ss` | the signoff figures on that fit, without the survey, which takes the extracted TDC's samples (`SURVEY=1` asks for it) |
-| `make tdc-samples` | `tests/cases/model/tdc_sample_thresholds.txt`, the mismatch samples' thresholds at tt, ss and ff with their keys, from the drawn TDC (`make tdc-layout`); about 50 CPU minutes, spread over the cores |
+| `make tdc-samples` | `tests/cases/model/tdc_sample_thresholds.txt`, the mismatch samples' thresholds at tt, ss and ff with their keys, from the drawn TDC (`make tdc-layout`); about 90 CPU minutes of ngspice on this host, spread over the cores |
 | `bash model/build.sh` | `build/model/zintap_model` and `build/model/model_tests` |
 | `build/model/model_tests` | the model's own tests |
 | `zintap_model cold --fit F [--ratio 10-15] [--scale X]` | cold start, time in each state |
